@@ -1,0 +1,44 @@
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+PYTHON ?= python3
+SIGNOFF ?= signoff
+LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all netlists wake test unit signoff clean
+
+all: netlists wake
+
+netlists: build/hoylen_sar.spice build/trimdac.checked
+
+# controller: Yosys to sg13g2_stdcell, then SPICE
+build/hoylen_sar.v: rtl/hoylen_sar.sv rtl/synth.ys
+	mkdir -p build
+	test -f $(LIBERTY)
+	ln -sf $(LIBERTY) build/sg13g2_stdcell_typ_1p20V_25C.lib
+	yosys -q -l build/hoylen_sar.synth.log -s rtl/synth.ys
+
+build/hoylen_sar.spice: build/hoylen_sar.v rtl/netlist_spice.py
+	$(PYTHON) rtl/netlist_spice.py build/hoylen_sar.v $@
+
+# the committed trim dac netlist must equal its generator's output
+build/trimdac.checked: circuits/gen_trimdac.py circuits/hoylen_trimdac.sp
+	mkdir -p build
+	$(PYTHON) circuits/gen_trimdac.py --output build/hoylen_trimdac.sp
+	cmp build/hoylen_trimdac.sp circuits/hoylen_trimdac.sp
+	touch $@
+
+wake: netlists
+	$(SIGNOFF) sim signoff/hoylen.toml wake --corner tt
+
+unit:
+	$(PYTHON) -m unittest discover -s tests -t . -v
+
+signoff: netlists
+	@test -n "$(CONFIGS)"
+	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
+
+test: netlists unit signoff
+
+clean:
+	rm -rf build

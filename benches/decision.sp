@@ -1,0 +1,95 @@
+hoylen decision: one trim decision from the opposite rail, 20 uV past the trip point
+.include $ROOT/circuits/hoylen_core.sp
+.include $ROOT/circuits/hoylen_analog.sp
+.param cload=150p vref=0.3 preset=0 hold=1
+.param start5={hold ? vdd : preset*vdd} start_low={hold ? 0 : preset*vdd}
+
+vsupply vdd 0 {vdd}
+vrefsrc vrefs 0 {vref}
+rref vrefs vref 1k
+vpd pdi 0 0
+rpd pdi pd 100
+vtrim trimi 0 {vdd}
+rtrim trimi trim 100
+
+* the previous decision leaves vout at one rail (preset code 000000 or 111111),
+* then the code under test 100000 starts with an equalising pulse, as in the search;
+* hold = 1 keeps the code under test from the start, for the trip point
+veq eqi 0 pwl(0 0 0.1u 0 0.105u {vdd} 0.5u {vdd} 0.505u 0 2u 0 2.005u {vdd} 2.5u {vdd} 2.505u 0)
+req eqi eq 100
+vb5 b5i 0 pwl(0 {start5} 2u {start5} 2.005u {vdd})
+rb5 b5i b5 100
+vlow lowi 0 pwl(0 {start_low} 2u {start_low} 2.005u 0)
+rb4 lowi b4 100
+rb3 lowi b3 100
+rb2 lowi b2 100
+rb1 lowi b1 100
+rb0 lowi b0 100
+
+xdut vdd 0 pd trim eq b5 b4 b3 b2 b1 b0 vref vload vout cmp hoylen_analog
+rwire vout vload 0.5
+cload vload 0 {cload}
+.csparam supply={vdd}
+
+.control
+set num_threads=1
+
+* trip point of the code under test: threshold shift of the inp devices, by bisection.
+* results are kept in variables because each op opens a new plot
+set low = -20m
+set high = 20m
+alter @n.xdut.xcore.xstage1.xinp1.nsg13_lv_pmos[delvto] = $low
+alter @n.xdut.xcore.xstage1.xinp2.nsg13_lv_pmos[delvto] = $low
+op
+let above = v(vout) gt v(vref)
+set above_at_low = "$&above"
+repeat 24
+  let middle = ($low + $high)/2
+  set middle = "$&middle"
+  alter @n.xdut.xcore.xstage1.xinp1.nsg13_lv_pmos[delvto] = $middle
+  alter @n.xdut.xcore.xstage1.xinp2.nsg13_lv_pmos[delvto] = $middle
+  op
+  let above = v(vout) gt v(vref)
+  if above eq $above_at_low
+    set low = $middle
+  else
+    set high = $middle
+  end
+end
+let trip = ($low + $high)/2
+set trip = "$&trip"
+
+* preset 0 starts vout low, so the shift under test must end it high, and the reverse
+set errors = 0
+set errors_one_cycle = 0
+foreach preset 0 1
+  alterparam hold = 0
+  alterparam preset = $preset
+  reset
+  let wanted_high = 1 - $preset
+  let side = 1
+  if wanted_high ne $above_at_low
+    let side = -1
+  end
+  let shifted = $trip - side*20u
+  set shifted = "$&shifted"
+  set wanted_high = "$&wanted_high"
+  alter @n.xdut.xcore.xstage1.xinp1.nsg13_lv_pmos[delvto] = $shifted
+  alter @n.xdut.xcore.xstage1.xinp2.nsg13_lv_pmos[delvto] = $shifted
+  tran 2n 4u
+  let half = supply/2
+  meas tran cmp_one find v(cmp) at=2.99u
+  meas tran cmp_two find v(cmp) at=3.99u
+  let miss_one = (cmp_one gt half) ne $wanted_high
+  let miss_two = (cmp_two gt half) ne $wanted_high
+  let total_one = $errors_one_cycle + miss_one
+  let total_two = $errors + miss_two
+  set errors_one_cycle = "$&total_one"
+  set errors = "$&total_two"
+end
+let trip_mv = $trip*1e3
+echo "trip_mv = $&trip_mv"
+echo "errors = $errors"
+echo "errors_one_cycle = $errors_one_cycle"
+.endc
+.end

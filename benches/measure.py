@@ -1,0 +1,235 @@
+"""Figures of the Hoylen benches, from the tables that the decks write with wrdata.
+
+Run as a signoff post script: python3 benches/measure.py BENCH reads BENCH.txt in
+$SIGNOFF_DIR (or the current folder) and prints name = value lines.
+"""
+
+import math
+import os
+import sys
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_table(path):
+    if not os.path.exists(path):
+        raise MeasureError(f"{path}: no such table")
+    with open(path) as table:
+        lines = [line.split() for line in table if line.strip()]
+    if len(lines) < 3:
+        raise MeasureError(f"{path}: fewer than two rows")
+    names = lines[0]
+    columns = {name: [] for name in names}
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(names):
+            raise MeasureError(f"{path} line {number}: {len(fields)} fields, expected {len(names)}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise MeasureError(f"{path} line {number}: not a number")
+        for name, value in zip(names, values):
+            if math.isnan(value) or math.isinf(value):
+                raise MeasureError(f"{path} line {number}: {name} is not finite")
+            columns[name].append(value)
+    return columns
+
+
+def column(table, name):
+    if name not in table:
+        raise MeasureError(f"no column {name}")
+    return table[name]
+
+
+def crossing_time(time, values, level, rising):
+    """First time that values cross level in the given direction, interpolated."""
+    for k in range(1, len(time)):
+        before, after = values[k - 1], values[k]
+        if (rising and before < level <= after) or (not rising and before > level >= after):
+            share = (level - before) / (after - before)
+            return time[k - 1] + share * (time[k] - time[k - 1])
+    return None
+
+
+def average(time, values, start, stop):
+    """Time average of a piecewise-linear signal over [start, stop]."""
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise MeasureError(f"window {start:g} to {stop:g} s lies outside the run")
+    area = 0.0
+    for k in range(1, len(time)):
+        left, right = max(time[k - 1], start), min(time[k], stop)
+        if right <= left:
+            continue
+        span = time[k] - time[k - 1]
+        value_left = values[k - 1] + (values[k] - values[k - 1]) * (left - time[k - 1]) / span
+        value_right = values[k - 1] + (values[k] - values[k - 1]) * (right - time[k - 1]) / span
+        area += 0.5 * (value_left + value_right) * (right - left)
+    return area / (stop - start)
+
+
+def last_entry(time, values, final, band, start, stop):
+    """Time at which values last enter final +- band within [start, stop].
+
+    Returns start when the signal never leaves the band in the window.
+    """
+    entry = start
+    for k in range(1, len(time)):
+        if time[k] <= start or time[k - 1] >= stop:
+            continue
+        error_before = abs(values[k - 1] - final) - band
+        error_after = abs(values[k] - final) - band
+        if error_after > 0:
+            entry = None
+        elif error_before > 0:
+            share = error_before / (error_before - error_after)
+            entry = time[k - 1] + share * (time[k] - time[k - 1])
+    if entry is None:
+        raise MeasureError("the signal ends outside its band")
+    return entry
+
+
+def loop_margin(frequency, magnitude_db, phase_deg):
+    """DC gain, first unity crossing and the worst margin over every crossing."""
+    crossings = []
+    for k in range(1, len(frequency)):
+        above_before = magnitude_db[k - 1] >= 0
+        above_after = magnitude_db[k] >= 0
+        if above_before == above_after:
+            continue
+        share = magnitude_db[k - 1] / (magnitude_db[k - 1] - magnitude_db[k])
+        log_f = math.log10(frequency[k - 1]) + share * (
+            math.log10(frequency[k]) - math.log10(frequency[k - 1]))
+        phase = phase_deg[k - 1] + share * (phase_deg[k] - phase_deg[k - 1])
+        wrapped = phase - 360.0 * math.floor((phase + 180.0) / 360.0)
+        crossings.append((10 ** log_f, 180.0 - abs(wrapped)))
+    if not crossings:
+        raise MeasureError("the loop gain never crosses unity")
+    if magnitude_db[-1] >= 0:
+        raise MeasureError("the loop gain is still above unity at the last frequency")
+    worst = min(margin for _, margin in crossings)
+    return magnitude_db[0], crossings[0][0], worst, len(crossings)
+
+
+def interpolate_log(frequency, values, at):
+    for k in range(1, len(frequency)):
+        if frequency[k - 1] <= at <= frequency[k]:
+            share = (math.log10(at) - math.log10(frequency[k - 1])) / (
+                math.log10(frequency[k]) - math.log10(frequency[k - 1]))
+            return values[k - 1] + share * (values[k] - values[k - 1])
+    raise MeasureError(f"{at:g} Hz lies outside the sweep")
+
+
+def measure_ac(folder):
+    table = read_table(os.path.join(folder, "ac.txt"))
+    gain, ugf, margin, count = loop_margin(
+        column(table, "frequency"), column(table, "mag"), column(table, "phase"))
+    return {"gain_db": gain, "ugf_mhz": ugf / 1e6, "pm_deg": margin, "crossings": count}
+
+
+def measure_noise(folder):
+    table = read_table(os.path.join(folder, "noise.txt"))
+    density = interpolate_log(column(table, "frequency"), column(table, "inoise_spectrum"), 10e3)
+    return {"vn_10k_nv": density * 1e9}
+
+
+def measure_step(folder, start_rise=2e-6, start_fall=7e-6, stop=12e-6, band=1e-4):
+    table = read_table(os.path.join(folder, "step.txt"))
+    time, vout = column(table, "time"), column(table, "v(vout)")
+    edge = 5e-9
+    rise_final = average(time, vout, start_fall - 0.5e-6, start_fall)
+    fall_final = average(time, vout, stop - 0.5e-6, stop)
+    if rise_final - fall_final < 0.09:
+        raise MeasureError(f"the output moved {rise_final - fall_final:.4f} V for a 0.1 V step")
+    rise = last_entry(time, vout, rise_final, band, start_rise + edge, start_fall) - start_rise - edge
+    fall = last_entry(time, vout, fall_final, band, start_fall + edge, stop) - start_fall - edge
+    return {"settle_ns": max(rise, fall) * 1e9, "rise_ns": rise * 1e9, "fall_ns": fall * 1e9}
+
+
+SEARCH_CYCLES = 14
+CLOCK_PERIOD = 1e-6
+
+
+def measure_wake(folder, tail=1e-6):
+    table = read_table(os.path.join(folder, "wake.txt"))
+    time = column(table, "time")
+    supply = column(table, "vdd_level")[0]
+    start = column(table, "en_time")[0]
+    half = supply / 2
+    trim = column(table, "v(xdut.trim)")
+    rdy = column(table, "v(rdy)")
+
+    trim_up = crossing_time(time, trim, half, True)
+    trim_down = crossing_time(time, trim, half, False)
+    rdy_up = crossing_time(time, rdy, half, True)
+    if trim_up is None or trim_down is None:
+        raise MeasureError("trim never rose and fell")
+    if abs(trim_down - trim_up - SEARCH_CYCLES * CLOCK_PERIOD) > 0.1 * CLOCK_PERIOD:
+        raise MeasureError(f"trim was high for {(trim_down - trim_up) * 1e6:.3f} us, "
+                           f"not the {SEARCH_CYCLES} search cycles")
+    if rdy_up is None or rdy_up < trim_down:
+        raise MeasureError("rdy never rose after the search")
+    end = time[-1]
+    if end - rdy_up < 2 * tail:
+        raise MeasureError("the run ends too soon after rdy")
+
+    vout_final = average(time, column(table, "v(vout)"), end - tail, end)
+    vref_final = average(time, column(table, "v(vref)"), end - tail, end)
+    current = average(time, column(table, "i(vsupply)"), end - tail, end)
+    entry = last_entry(time, column(table, "v(vout)"), vout_final, 1e-3 * vout_final, trim_down, end)
+
+    code = 0
+    for bit in range(6):
+        if column(table, f"v(code{bit})")[-1] > half:
+            code += 1 << bit
+    return {
+        "offset_mv": abs(vout_final - vref_final) * 1e3,
+        "settle_us": (max(rdy_up, entry) - start) * 1e6,
+        "idd_ua": -current * 1e6,
+        "code": code,
+        "rdy_us": (rdy_up - start) * 1e6,
+    }
+
+
+def measure_powerdown(folder, tail=6e-6):
+    table = read_table(os.path.join(folder, "powerdown.txt"))
+    time = column(table, "time")
+    supply = column(table, "vdd_level")[0]
+    pd_at = column(table, "pd_time")[0]
+    rdy_up = crossing_time(time, column(table, "v(rdy)"), supply / 2, True)
+    if rdy_up is None or rdy_up > pd_at:
+        raise MeasureError("the part never woke before pd")
+    end = time[-1]
+    if end - pd_at < tail + 2e-6:
+        raise MeasureError("the run ends too soon after pd")
+    current = average(time, column(table, "i(vsupply)"), end - tail, end)
+    awake = average(time, column(table, "i(vsupply)"), pd_at - 1.5e-6, pd_at)
+    return {"idd_ua": -current * 1e6, "awake_ua": -awake * 1e6}
+
+
+BENCHES = {
+    "ac": measure_ac,
+    "noise": measure_noise,
+    "step": measure_step,
+    "wake": measure_wake,
+    "powerdown": measure_powerdown,
+}
+
+
+def main(arguments):
+    if len(arguments) != 1 or arguments[0] not in BENCHES:
+        print(f"usage: measure.py {'|'.join(BENCHES)}", file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        figures = BENCHES[arguments[0]](folder)
+    except MeasureError as error:
+        print(f"measure {arguments[0]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,13 @@
+.subckt hoylen_stage2 vdd vss pd v1 v2 vbp
+
+xin v2 v1 vss vss sg13_lv_nmos w=12u l=2u ng=6   $ six times the stage1 mirror device, 21 uA at balance
+xload v2 vbp vdd vdd sg13_lv_pmos w=21u l=2u ng=21   $ three times the stage1 tail
+
+* power-down
+xpdn pdb pd vss vss sg13_lv_nmos w=0.3u l=0.13u
+xpdp pdb pd vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xclamp v2 pdb vdd vdd sg13_lv_pmos w=1u l=0.13u   $ v2 to vdd turns the stage3 pmos off
+
+* wire estimate
+cw_v2 v2 vss 15f
+.ends

@@ -1,0 +1,121 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by working concrete cases through it at the
+worst corner, and again after the first plan was fixed. Each finding below changed the plan or
+the circuit. No limit was eased. The last column names the row or bench that now covers the case;
+a case whose cover is not built yet is on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The search compares the offset only with real code levels, so it stops on the last code on
+       one side of zero and leaves up to a whole step (0.45 mV at 85 C), 0.68 mV with the
+       nonlinearity and switch terms.
+     - blocks offset rows
+     - One more unit current, half a step, sinks from d1 while trim is high, so the search ends on
+       the nearest code.
+     - offset_after_trim, function_typical, function_corners (wake); the code check of the logic
+       bench is not built yet
+   * - 2
+     - In power-down vbp goes to vdd, the stage2 load stops and v2 falls, so the stage3 PMOS passes
+       hundreds of microamperes. A bench that starts in power-down never shows it.
+     - blocks powerdown_current
+     - pd pulls v1 to vss, v2 to vdd, the stage3 mirror node to vss and the class-A load gate to
+       vdd.
+     - powerdown_current (powerdown bench wakes and trims the part, then asserts pd)
+   * - 3
+     - A 5 uA tail cannot give 75 uS at a usable inversion level, so the unity-gain frequency at
+       ss_cold would fall below 2 MHz.
+     - blocks unity_gain_frequency
+     - 7 uA tail from a weak-inversion beta multiplier, whose current follows 1/R.
+     - unity_gain_frequency (ac)
+   * - 4
+     - The trim range shrinks with temperature (plus or minus 10.1 mV at -20 C), and an
+       untrimmed offset sigma near 4 mV puts parts outside it.
+     - risk on offset_after_trim
+     - Input pair and mirror sized for a small untrimmed offset (pair 40 um2 a side, mirror on
+       the stage2 density).
+     - offset_after_trim at ss_cold (8 samples); the long mismatch record of the model is not
+       built yet
+   * - 5
+     - An open Miller switch facing v1 holds about 1 V against a railed vout or vf, and its
+       leakage at ff_hot is trimmed in as offset.
+     - degrades margin
+     - T-switches whose middle node is held at a replica of v1 while trim is high.
+     - offset_after_trim at ff_hot
+   * - 6
+     - With slow thresholds at -20 C the follower's sink fell into triode, moving the follower
+       zero where the margin is tightest.
+     - risk on phase_margin
+     - Follower and stage3 PMOS in weak inversion; the ac bench prints the sink's drain-source
+       voltage (sink_vds_mv).
+     - phase_margin at ss_cold
+   * - 7
+     - Reading the decision from vout at a logic threshold near vdd/2 leaves a static error of
+       41 to 73 uV, and the last decisions start from the opposite rail.
+     - degrades margin
+     - decide compares vout with vref and is on only while trim is high; every bit gets two
+       clock cycles.
+     - offset rows; wake_time at ss_cold with 50 and 150 pF
+   * - 8
+     - A part whose controller never trims still runs closed loop with the reset code, and a
+       nominal part can pass the offset rows.
+     - risk of a false pass
+     - The wake measurement gives figures only if rdy rose and trim was high for exactly the
+       fourteen search cycles; settle_us runs to the later of rdy and the last band entry.
+     - wake (measurement tests); the planted controller fault is not built yet
+   * - 9
+     - With both Miller loops open, v1 keeps the last decision's sign for about a microsecond,
+       so a decision after a sign change reads the old one.
+     - blocks offset rows
+     - eq shorts v1 to d1 for the first half cycle of every decision.
+     - offset_after_trim, decision bench
+   * - 10
+     - The minor loop around stage2 can ring near 40 MHz at 50 pF while the first unity crossing
+       still shows 86 degrees.
+     - blocks phase_margin
+     - Follower near 600 uS, mirror pole above 200 MHz, short stage3 PMOS; pm_deg is the worst
+       margin over every unity crossing, and the ac bench gives no figures unless a 1 mV
+       closed-loop step has decayed.
+     - phase_margin at 50, 100 and 150 pF
+   * - 11
+     - A transmission gate at v1 has almost no overdrive at ss_cold, and more than about 6 kOhm
+       in the Cc1 path re-crosses unity near 19 MHz.
+     - risk on phase_margin
+     - Two NMOS of 10/0.5 um in each path, about 470 Ohm each at ss_cold.
+     - phase_margin at ss_cold
+   * - 12
+     - If en rises just before a clock edge, the first decision could be taken about 3 us after
+       pd falls, before the bias has settled.
+     - risk on offset rows
+     - Two settle cycles after the synchroniser, and the bias must settle within 3 us of pd
+       falling.
+     - bias_wake (startup), wake_early_edge (wake with en 20 ns before an edge at ss_cold)
+   * - 13
+     - One-cycle decisions leave about half a microsecond after the equalising pulse, which is
+       too short for a 20 uV overdrive that starts from the opposite rail at 150 pF.
+     - degrades margin
+     - Two cycles for every bit, which puts rdy at 18 to 19 us after en.
+     - decision bench (20 uV either side of the trip point, from the opposite rail, 150 pF)
+   * - 14
+     - rdy stays high from the last trim for up to two cycles after a new en, and the search then
+       swings vout between the rails.
+     - risk of a false ready
+     - rdy is forced low while en is high and its synchronised copy is low, and the stored flag
+       clears on the edge that raises the copy.
+     - logic bench (not built yet)
+   * - 15
+     - A supply that rises with pd low leaves the controller in an arbitrary state, possibly
+       with rdy high and a random code, or with trim stuck high.
+     - risk of a false ready
+     - pd must be high until vdd is valid; every unused controller state returns to idle at the
+       next edge.
+     - reset test (not built yet)

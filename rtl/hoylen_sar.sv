@@ -1,0 +1,126 @@
+module hoylen_sar (
+  input  logic       clk,
+  input  logic       pd,
+  input  logic       en,
+  input  logic       cmp,
+  output logic       trim,
+  output logic       eq,
+  output logic [5:0] code,
+  output logic       rdy
+);
+
+  // while running, step holds the number of the next rising edge (E3 to E18),
+  // E0 being the first edge that sees en high
+  localparam logic [4:0] IDLE     = 5'd0;
+  localparam logic [4:0] SETTLE   = 5'd3;
+  localparam logic [4:0] LAST_BIT = 5'd16;
+  localparam logic [4:0] DONE     = 5'd18;
+  localparam logic [5:0] MID      = 6'b100000;
+
+  logic       s1, s2, s3;
+  logic [4:0] step, step_next;
+  logic [5:0] code_next;
+  logic       eq_p, eq_n;
+  logic       rdy_stored;
+
+  // en synchroniser and edge
+  always_ff @(posedge clk or posedge pd)
+    if (pd) begin
+      s1 <= 1'b0;
+      s2 <= 1'b0;
+      s3 <= 1'b0;
+    end else begin
+      s1 <= en;
+      s2 <= s1;
+      s3 <= s2;
+    end
+
+  // search sequence
+  always_comb begin
+    step_next = IDLE;
+    code_next = code;
+
+    case (step)
+      IDLE:
+        if (s2 && !s3) begin
+          step_next = SETTLE;
+          code_next = MID;
+        end
+      5'd3, 5'd5, 5'd7, 5'd9, 5'd11, 5'd13, 5'd15, 5'd17:
+        step_next = step + 5'd1;
+      5'd4: begin
+        step_next = 5'd5;
+        code_next = MID;
+      end
+      5'd6: begin
+        step_next = 5'd7;
+        code_next[5] = ~cmp;
+        code_next[4] = 1'b1;
+      end
+      5'd8: begin
+        step_next = 5'd9;
+        code_next[4] = ~cmp;
+        code_next[3] = 1'b1;
+      end
+      5'd10: begin
+        step_next = 5'd11;
+        code_next[3] = ~cmp;
+        code_next[2] = 1'b1;
+      end
+      5'd12: begin
+        step_next = 5'd13;
+        code_next[2] = ~cmp;
+        code_next[1] = 1'b1;
+      end
+      5'd14: begin
+        step_next = 5'd15;
+        code_next[1] = ~cmp;
+        code_next[0] = 1'b1;
+      end
+      LAST_BIT: begin
+        step_next = 5'd17;
+        code_next[0] = ~cmp;
+      end
+
+      // done and every spare value
+      default:
+        step_next = IDLE;
+    endcase
+  end
+
+  // trim and eq_p follow from the next step alone, so an upset heals in one edge
+  always_ff @(posedge clk or posedge pd)
+    if (pd) begin
+      step <= IDLE;
+      code <= MID;
+      trim <= 1'b0;
+      eq_p <= 1'b0;
+    end else begin
+      step <= step_next;
+      code <= code_next;
+      trim <= step_next >= SETTLE && step_next <= LAST_BIT;
+      eq_p <= step_next[0] && step_next >= 5'd5 && step_next <= 5'd15;
+    end
+
+  // eq ends at the falling edge
+  always_ff @(negedge clk or posedge pd)
+    if (pd)
+      eq_n <= 1'b0;
+    else
+      eq_n <= eq_p;
+
+  assign eq = eq_p & ~eq_n;
+
+  // ready flag
+  always_ff @(posedge clk or posedge pd)
+    if (pd)
+      rdy_stored <= 1'b0;
+    else if (s1 && !s2)
+      rdy_stored <= 1'b0;
+    else if (step == DONE)
+      rdy_stored <= 1'b1;
+
+  // rdy drops with the raw en, ahead of the synchroniser
+  assign rdy = rdy_stored & ~(en & ~s2);
+
+endmodule
