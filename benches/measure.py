@@ -203,7 +203,7 @@ def measure_powerdown(folder, tail=6e-6):
     if end - pd_at < tail + 2e-6:
         raise MeasureError("the run ends too soon after pd")
     current = average(time, column(table, "i(vsupply)"), end - tail, end)
-    awake = average(time, column(table, "i(vsupply)"), pd_at - 1.5e-6, pd_at)
+    awake = average(time, column(table, "i(vsupply)"), pd_at - 1.5e-6, pd_at - 0.1e-6)
     return {"idd_ua": -current * 1e6, "awake_ua": -awake * 1e6}
 
 

@@ -12,8 +12,11 @@ vpd pdi 0 pwl(0 {vdd} {t_en} {vdd} {t_en+2n} 0 {t_pd} 0 {t_pd+2n} {vdd})
 rpd pdi pd 100
 ven eni 0 pwl(0 0 {t_en} 0 {t_en+2n} {vdd})
 ren eni en 100
-vclk clki 0 pulse(0 {vdd} 0.5u 5n 5n 495n 1u)
-rclk clki clk 100
+* clock squared from a sine, as in the wake bench
+vclk clksine 0 sin({vdd/2} {vdd/2} 1meg 0 0 180)
+vclksupply clkvdd 0 {vdd}
+xclk1 clkb clksine clkvdd 0 sg13g2_inv_1
+xclk2 clk clkb clkvdd 0 sg13g2_inv_1
 .csparam t_pd={t_pd} supply={vdd}
 
 xdut vdd 0 vref vload vout clk en pd rdy code5 code4 code3 code2 code1 code0 hoylen
@@ -27,8 +30,8 @@ cc2 code2 0 10f
 cc1 code1 0 10f
 cc0 code0 0 10f
 
-* the flops' inner nodes hold under 1e-14 C, so chgtol must be small for them to switch right
-.options method=gear reltol=1e-4 chgtol=1e-16
+* solver settings as in the wake bench
+.options method=trap reltol=1e-4 chgtol=1e-16
 
 .control
 set num_threads=1

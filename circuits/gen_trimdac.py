@@ -10,7 +10,6 @@ INVERTER_N = "w=0.3u l=0.13u"
 INVERTER_P = "w=0.6u l=0.13u"
 DIODE_UNITS = 74
 BITS = 6
-BOOST_SINK = "w=20u l=4u ng=2"
 
 
 def nmos(name, drain, gate, source, size, reason):
@@ -35,25 +34,15 @@ def netlist():
         ".subckt hoylen_trimdac vdd vss pd trim vbp b5 b4 b3 b2 b1 b0 ia ib",
         "",
         "* unit bias",
+        "* The unit gates put about 17 pF on this line, which is still 2 to 3 % low 5 us",
+        "* after pd falls. Bit 5 is decided at balance, so no decision that the line moves",
+        "* comes before 7 us. A start-up boost on this line stalled the transient at ss_cold.",
         pmos("ref", "unit", "vbp", "vdd", "w=1u l=2u", "copy of one tail unit, 1 uA at tt"),
         nmos("clamp", "unit", "pd", "vss", "w=0.5u l=0.5u", "long to keep its leakage off the bias line"),
     ]
     for index in range(DIODE_UNITS):
         lines.append(nmos(f"diode{index}", "unit", "unit", "vss", UNIT, "1:74 to xref, 1.5 % sigma at tt"))
 
-    lines += [
-        "",
-        "* start-up boost",
-        "* The unit gates load the bias line with about 17 pF. Two more tail copies charge",
-        "* it through xboostfeed until the unit current is near 70 % of its final value,",
-        "* then xboostsink takes their current and holds boost low, so xboostfeed is off.",
-        "* The unit current is within 1 % about 5 us after pd falls.",
-        pmos("boostsrc0", "boost", "vbp", "vdd", "w=1u l=2u", "tail copy, 1 uA"),
-        pmos("boostsrc1", "boost", "vbp", "vdd", "w=1u l=2u", "tail copy, 1 uA"),
-        nmos("boostfeed", "boost", "boost", "unit", "w=1u l=2u", "long, little leakage off the line"),
-        nmos("boostsink", "boost", "unit", "vss", BOOST_SINK, "takes 2 uA once the line is near 70 % current"),
-        nmos("boostclamp", "boost", "pd", "vss", "w=0.5u l=0.5u", "holds boost low in power-down"),
-    ]
 
     for bit in reversed(range(BITS)):
         node = f"sink{bit}"

@@ -120,7 +120,8 @@ module hoylen_sar (
     else if (step == DONE)
       rdy_stored <= 1'b1;
 
-  // rdy drops with the raw en, ahead of the synchroniser
-  assign rdy = rdy_stored & ~(en & ~s2);
+  // rdy drops with the raw en, ahead of the synchroniser. The mask is held until s3
+  // rises, an edge after the flag clears, so the two never race.
+  assign rdy = rdy_stored & ~(en & ~s3);
 
 endmodule

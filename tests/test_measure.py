@@ -227,6 +227,43 @@ class Tables(unittest.TestCase):
                 measure.measure_ac(folder)
 
 
+class Powerdown(unittest.TestCase):
+    def columns(self, rdy_at):
+        columns = {"time": [], "v(rdy)": [], "i(vsupply)": [], "vdd_level": [], "pd_time": []}
+        for k in range(3201):
+            t = k * 10e-9
+            columns["time"].append(t)
+            columns["v(rdy)"].append(1.32 if t > rdy_at else 0.0)
+            current = -420e-6 if t < 22e-6 else -3e-6 - 30e-6 * math.exp(-(t - 22e-6) / 0.5e-6)
+            columns["i(vsupply)"].append(current)
+            columns["vdd_level"].append(1.32)
+            columns["pd_time"].append(22e-6)
+        return columns
+
+    def test_known_current(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write_table(folder, "powerdown.txt", self.columns(19e-6))
+            figures = measure.measure_powerdown(folder)
+        self.assertAlmostEqual(figures["idd_ua"], 3.0, delta=0.01)
+        self.assertAlmostEqual(figures["awake_ua"], 420.0, delta=0.1)
+
+    def test_never_woke_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write_table(folder, "powerdown.txt", self.columns(40e-6))
+            with self.assertRaises(measure.MeasureError):
+                measure.measure_powerdown(folder)
+
+
+class Noise(unittest.TestCase):
+    def test_density_between_points(self):
+        frequency = [1e3, 1e4 / 1.2, 1.2e4, 1e5]
+        density = [100e-9, 60e-9, 40e-9, 20e-9]
+        with tempfile.TemporaryDirectory() as folder:
+            write_table(folder, "noise.txt", {"frequency": frequency, "inoise_spectrum": density})
+            figures = measure.measure_noise(folder)
+        self.assertAlmostEqual(figures["vn_10k_nv"], 50.0, delta=1e-6)
+
+
 class Step(unittest.TestCase):
     def test_worse_edge_in_either_order(self):
         for rise_tau, fall_tau in ((80e-9, 120e-9), (120e-9, 80e-9)):
