@@ -15,7 +15,8 @@ ven eni 0 pwl(0 0 {t_en} 0 {t_en+2n} {vdd})
 ren eni en 100
 * the clock is a 1 MHz sine squared up by two inverters, as behind a crystal oscillator;
 * a sine has no breakpoints, at which the step control failed with the flops' chgtol
-.param clk_deg={360*(1 - (t_en+clk_phase)*1e6 + floor((t_en+clk_phase)*1e6))}
+.param first_edge={t_en+clk_phase}
+.param clk_deg={360*(1 - first_edge*1e6 + floor(first_edge*1e6))}
 vclk clksine 0 sin({vdd/2} {vdd/2} 1meg 0 0 {clk_deg})
 vclksupply clkvdd 0 {vdd}
 xclk1 clkb clksine clkvdd 0 sg13g2_inv_1

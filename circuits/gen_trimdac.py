@@ -36,7 +36,7 @@ def netlist():
         "* unit bias",
         "* The unit gates put about 17 pF on this line, which is still 2 to 3 % low 5 us",
         "* after pd falls. Bit 5 is decided at balance, so no decision that the line moves",
-        "* comes before 7 us. A start-up boost on this line stalled the transient at ss_cold.",
+        "* comes before 7 us.",
         pmos("ref", "unit", "vbp", "vdd", "w=1u l=2u", "copy of one tail unit, 1 uA at tt"),
         nmos("clamp", "unit", "pd", "vss", "w=0.5u l=0.5u", "long to keep its leakage off the bias line"),
     ]

@@ -18,7 +18,7 @@ xload2 out1 mirror vss vss sg13_lv_nmos w=1u l=1u  $ mirror load
 xgain out2 out1 vss vss sg13_lv_nmos w=1u l=1u  $ same as the load, no systematic offset
 xgainload out2 pbias vdd vdd sg13_lv_pmos w=2u l=1u  $ 1 uA, mirror unit
 xclamp1 out1 trim_n vss vss sg13_lv_nmos w=0.3u l=0.13u  $ holds out1 low while off
-xclamptail tail trim_n vss vss sg13_lv_nmos w=0.3u l=0.13u  $ holds the tail low while off, a floating tail stalled the transient
+xclamptail tail trim_n vss vss sg13_lv_nmos w=0.3u l=0.13u  $ holds the tail low while off, so no node floats
 xclamp2 out2 trim vdd vdd sg13_lv_pmos w=0.3u l=0.13u  $ holds out2 high while off, so cmp is 0
 
 * logic level

@@ -9,8 +9,7 @@ xinv2p trim_b trim_n vdd vdd sg13_lv_pmos w=0.6u l=0.13u  $ one switch gate, abo
 * switches
 * The vfb switch opens one inverter delay before the vref switch closes, and on
 * the falling edge both conduct for one inverter delay only.
-* Long channels: the lower threshold helps at ss_cold, and minimum-length switches
-* sitting at zero drain-source voltage stalled the wake transient.
+* long channels for their lower threshold at ss_cold
 xref inn trim_b vref vss sg13_lv_nmos w=6u l=0.5u  $ under 1 kohm at ss_cold and 0.35 V
 xfb inn trim_n vfb vss sg13_lv_nmos w=6u l=0.5u  $ under 1 kohm at ss_cold and 0.35 V
 

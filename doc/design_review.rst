@@ -98,13 +98,15 @@ a case whose cover is not built yet is on the pending list.
      - risk on offset rows
      - Two settle cycles after the synchroniser, and the bias must settle within 3 us of pd
        falling.
-     - bias_wake (startup), wake_early_edge (wake with en 20 ns before an edge at ss_cold)
+     - bias_wake (startup, every corner); wake_early_edge (wake with en 20 ns before an edge,
+       at tt and ff_hot, since the ss_cold wake transient stops in ngspice)
    * - 13
      - One-cycle decisions leave about half a microsecond after the equalising pulse, which is
        too short for a 20 uV overdrive that starts from the opposite rail at 150 pF.
      - degrades margin
      - Two cycles for every bit, which puts rdy at 18 to 19 us after en.
-     - decision bench (20 uV either side of the trip point, from the opposite rail, 150 pF)
+     - decision_overdrive (decision bench at ss_cold with 150 pF: one-cycle decisions miss one
+       of the two cases, two-cycle decisions none)
    * - 14
      - rdy stays high from the last trim for up to two cycles after a new en, and the search then
        swings vout between the rails.

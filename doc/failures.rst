@@ -38,3 +38,30 @@ input 20 uV below the trip point. Two cycles a bit decide both cases correctly
 (decision.errors_one_cycle is 1, decision.errors is 0).
 
 Fix: every bit of the search takes two cycles, and rdy rises two cycles after the loop closes.
+
+Controller flops raced in the whole-IP transient
+------------------------------------------------
+
+Seen in the first wake runs: at the first clock edge after en, all three synchroniser flops rose
+together, or trim never rose, while the same netlist worked alone.
+
+Cause: the inner nodes of the sg13g2 flops hold less than 1e-14 C, which is ngspice's default
+charge tolerance, so the step control did not follow them and a flop resolved on the wrong edge.
+
+Fix: the wake and power-down benches run with chgtol=1e-16 and reltol=1e-4, with steps of at most
+5 ns.
+
+Whole-IP transient stops at ss_cold
+-----------------------------------
+
+Still open. At ss_cold the wake transient stops with "timestep too small" at a clock edge, at a
+time that moves with every change of circuit or solver setting. The node that ngspice names is
+vref or pd, the first free nodes of the deck, so it says nothing about the cause. Tried without
+success: gear and trap, KLU, itl4=100, rshunt=1e9 and 1e12, gmin=1e-10, trtol up to 1000,
+abstol=1e-10 with vntol=1e-5, chgtol from 1e-15 to 1e-17, maximum steps of 20, 10, 5 and 2 ns,
+a clock with 5 ns and 2 ns edges and a clock squared from a sine, an ideal bias in place of the
+bias block, and longer input switches. Two changes made on the way stay in the design because
+they are sound on their own: the tail of the decision comparator is pulled to vss while trim is
+low instead of floating, and the start-up boost of the trim DAC's 17 pF unit line was taken out,
+since bit 5, the first decision, is taken at balance, where the line level does not matter. The same circuits pass at tt and ff_hot, and each block
+passes alone at ss_cold. The rows that need this run at ss_cold are on the pending list.

@@ -20,7 +20,29 @@ trim ────►│ + half step│     bias: weak-inversion beta multiplier,
 
 ## Results at the typical corner
 
-RESULTS_TABLE
+Every figure below comes from the schematic (SPICE netlists with estimated wire loads, no layout), from the run `signoff run signoff/hoylen.toml` of 2026-12-25, whose report is build/signoff/hoylen/report.json; the CI run repeats it. Where a row names no typical corner, its own corner is given.
+
+| row | limit | value | met or pending |
+|---|---|---|---|
+| dc_gain | 75 dB or more | 90.5 dB | met |
+| unity_gain_frequency | 2 MHz or more | 3.26 MHz | met |
+| phase_margin | 55 deg or more, 50 to 150 pF | 81.0 deg (worst of 50, 100 and 150 pF) | met |
+| offset_after_trim | 0.5 mV or less, 8 samples | 0.19 mV (worst sample) | pending: 7 ss_cold runs stop in ngspice |
+| wake_time | 20 us or less at ss_cold | 18.99 us at 150 pF (18.98 us at tt) | pending: the ss_cold run at 50 pF stops in ngspice |
+| supply_current | 1200 uA or less | 398.5 uA | met |
+| powerdown_current | 5 uA or less at ff_hot | 3.43 uA at ff_hot | met |
+| input_noise (stretch) | 50 nV/rtHz or less | 75.9 nV/rtHz | missed, flicker noise of the stage1 mirror and pair |
+| step_settling (stretch) | 1000 ns or less | 311 ns | met |
+| function_typical | 0.5 mV or less at vref 0.25, 0.3 and 0.35 V | 0.176, 0.174 and 0.170 mV | met |
+| function_corners | 0.5 mV or less at every corner | 0.176 mV (tt), 0.034 mV (ff_hot) | pending: the ss_cold runs stop in ngspice |
+| bias_startup | 20 us or less | 1.47 us | met |
+| model_agreement | 15 % or less | none | pending: the model is not built yet |
+| logic_bench, logic_reset | no failure, no unknown output | none | pending: not built yet |
+| flow_routed, slack_slow, slack_fast | no violation, no negative slack | none | pending: not built yet |
+
+The project adds its own rows: bias_wake (the bias settles within 3 us of pd falling, 0.38 us at tt and 0.47 us at ss_cold), wake_early_edge (offset after a wake-up with en 20 ns before a clock edge, at tt and ff_hot) and decision_overdrive (no wrong decision for 20 uV either side of the trip point, from the opposite rail with 150 pF at ss_cold; met).
+
+The stretch row input_noise gates nothing, so signoff reports it as a note and it cannot stand on the pending list; it is listed here as missed. The spec check of that run took 26 minutes on 8 cores, most of it in 41 whole-IP wake-up transients of 4 to 8 CPU minutes each, so CI stays near its aim of 30 minutes while a wake-up transient is well above the 3 CPU minutes planned for it.
 
 ## Pins
 
@@ -38,7 +60,7 @@ RESULTS_TABLE
 
 With pd high the bias is off, every node that could float is clamped, vout is high impedance and the controller is reset to code 100000. With pd low the part trims after each rising edge of en and otherwise runs in closed loop with the held code. The controller has no power-on reset of its own, so pd must be held high while the supply rises; every unused controller state returns to idle at the next clock edge.
 
-A trim takes 16 clock cycles after the two synchroniser edges: two for the bias and trim current to settle, then two for each of the six bits. The equalising pulse eq shorts v1 to d1 for the first half cycle of every bit, so each decision starts from balance. The loop closes after bit 0, and rdy rises two cycles later, 18 to 19 us after en depending on the clock phase.
+en passes two synchroniser flops, and the search starts on the next clock edge. trim is then high for 14 cycles: two in which the bias and the trim current settle, and two for each of the six bits, from bit 5 down. The equalising pulse eq shorts v1 to d1 for the first half cycle of every bit, so each decision starts from balance. The loop closes after bit 0, and rdy rises two cycles later, 18 to 19 us after en depending on the clock phase.
 
 ## Sources
 
