@@ -36,6 +36,8 @@ unit:
 
 signoff: netlists
 	@test -n "$(CONFIGS)"
+	@echo "open items (signoff/pending):"
+	@cat signoff/pending
 	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
 test: netlists unit signoff

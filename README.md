@@ -42,7 +42,7 @@ Every figure below comes from the schematic (SPICE netlists with estimated wire 
 
 The project adds its own rows: bias_wake (the bias settles within 3 us of pd falling, 0.38 us at tt and 0.47 us at ss_cold), wake_early_edge (offset after a wake-up with en 20 ns before a clock edge, at tt and ff_hot) and decision_overdrive (no wrong decision for 20 uV either side of the trip point, from the opposite rail with 150 pF at ss_cold; met).
 
-The stretch row input_noise gates nothing, so signoff reports it as a note and it cannot stand on the pending list; it is listed here as missed. The spec check of that run took 26 minutes on 8 cores, most of it in 41 whole-IP wake-up transients of 4 to 8 CPU minutes each, so CI stays near its aim of 30 minutes while a wake-up transient is well above the 3 CPU minutes planned for it.
+The stretch row input_noise gates nothing, so signoff reports it as a note and it cannot stand on the pending list; it is listed here as missed. CI (.ci/run on a clean clone) took 1756 s, 29 minutes, on 8 cores, most of it in 41 whole-IP wake-up transients of 4 to 8 CPU minutes each: CI meets its aim of 30 minutes, but a wake-up transient is well above the 3 CPU minutes planned for it.
 
 ## Pins
 
