@@ -13,8 +13,8 @@ vpd pdi 0 pwl(0 {vdd} {t_en} {vdd} {t_en+2n} 0)
 rpd pdi pd 100
 ven eni 0 pwl(0 0 {t_en} 0 {t_en+2n} {vdd})
 ren eni en 100
-* the clock is a 1 MHz sine squared up by two inverters, as behind a crystal oscillator;
-* a sine has no breakpoints, at which the step control failed with the flops' chgtol
+* the clock is a 1 MHz sine squared up by two inverters, as behind a crystal oscillator,
+* so the source sets no breakpoints at the clock edges
 .param first_edge={t_en+clk_phase}
 .param clk_deg={360*(1 - first_edge*1e6 + floor(first_edge*1e6))}
 vclk clksine 0 sin({vdd/2} {vdd/2} 1meg 0 0 {clk_deg})

@@ -51,6 +51,16 @@ charge tolerance, so the step control did not follow them and a flop resolved on
 Fix: the wake and power-down benches run with chgtol=1e-16 and reltol=1e-4, with steps of at most
 5 ns.
 
+Runt pulse on rdy at a re-trim
+------------------------------
+
+Seen in the controller's gate-level run at every corner: a 37 to 49 mV runt on rdy at the edge
+that raises the second synchroniser flop, when en rises again with rdy high.
+
+Cause: the stored flag cleared and the mask that uses that flop released on the same edge.
+
+Fix: rdy is masked until the third flop (s3) rises, one edge after the flag has cleared.
+
 Whole-IP transient stops at ss_cold
 -----------------------------------
 
