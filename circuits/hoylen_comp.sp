@@ -1,7 +1,7 @@
 .subckt hoylen_comp vdd vss pd v1 vout vf trim vbp
 
 * miller capacitors
-xcc1 vout c1 cap_cmim w=52u l=52u   $ 4 pF sets the unity-gain frequency with gm1
+xcc1 vout c1 cap_cmim w=49u l=49u   $ 3.6 pF sets the unity-gain frequency with gm1
 xcc2 vf c2 cap_cmim w=26u l=26u   $ 1 pF puts the second pole near 14 MHz at 150 pF
 
 * t-switches, closed while trim = 0

@@ -1,6 +1,6 @@
 .subckt hoylen_stage2 vdd vss pd v1 v2 vbp
 
-xin v2 v1 vss vss sg13_lv_nmos w=12u l=2u ng=6   $ six times the stage1 mirror device, 21 uA at balance
+xin v2 v1 vss vss sg13_lv_nmos w=12u l=2u ng=6   $ W/L of the stage1 mirror, 21 uA at balance, short to keep v1 light
 xload v2 vbp vdd vdd sg13_lv_pmos w=21u l=2u ng=21   $ three times the stage1 tail
 
 * power-down
