@@ -1,6 +1,5 @@
 hoylen decision: one trim decision from the opposite rail, 20 uV past the trip point
 .include $ROOT/circuits/hoylen_core.sp
-.include $ROOT/circuits/hoylen_analog.sp
 .param cload=150p vref=0.3 preset=0 hold=1
 .param start5={hold ? vdd : preset*vdd} start_low={hold ? 0 : preset*vdd}
 
@@ -26,7 +25,14 @@ rb2 lowi b2 100
 rb1 lowi b1 100
 rb0 lowi b0 100
 
-xdut vdd 0 pd trim eq b5 b4 b3 b2 b1 b0 vref vload vout cmp hoylen_analog
+* the blocks of hoylen_analog, with an input offset source in series with inp, outside
+* the drawn core so that the bench also runs on its extraction
+xbias vdd 0 pd vbn vbp hoylen_bias
+xinswitch vdd 0 vref vload inn trim hoylen_inswitch
+voffset inp vref 0
+xcore vdd 0 pd eq trim inp inn vout v1 d1 vbn vbp hoylen_core
+xtrimdac vdd 0 pd trim vbp b5 b4 b3 b2 b1 b0 v1 d1 hoylen_trimdac
+xdecide vdd 0 vout vref trim vbn cmp hoylen_decide
 rwire vout vload 0.5
 cload vload 0 {cload}
 .csparam supply={vdd}
@@ -34,20 +40,18 @@ cload vload 0 {cload}
 .control
 set num_threads=1
 
-* trip point of the code under test: threshold shift of the inp devices, by bisection.
+* trip point of the code under test: input offset, by bisection.
 * results are kept in variables because each op opens a new plot
 set low = -20m
 set high = 20m
-alter @n.xdut.xcore.xstage1.xinp1.nsg13_lv_pmos[delvto] = $low
-alter @n.xdut.xcore.xstage1.xinp2.nsg13_lv_pmos[delvto] = $low
+alter voffset dc = $low
 op
 let above = v(vout) gt v(vref)
 set above_at_low = "$&above"
 repeat 24
   let middle = ($low + $high)/2
   set middle = "$&middle"
-  alter @n.xdut.xcore.xstage1.xinp1.nsg13_lv_pmos[delvto] = $middle
-  alter @n.xdut.xcore.xstage1.xinp2.nsg13_lv_pmos[delvto] = $middle
+  alter voffset dc = $middle
   op
   let above = v(vout) gt v(vref)
   if above eq $above_at_low
@@ -74,8 +78,7 @@ foreach preset 0 1
   let shifted = $trip - side*20u
   set shifted = "$&shifted"
   set wanted_high = "$&wanted_high"
-  alter @n.xdut.xcore.xstage1.xinp1.nsg13_lv_pmos[delvto] = $shifted
-  alter @n.xdut.xcore.xstage1.xinp2.nsg13_lv_pmos[delvto] = $shifted
+  alter voffset dc = $shifted
   tran 2n 4u
   let half = supply/2
   meas tran cmp_one find v(cmp) at=2.99u
