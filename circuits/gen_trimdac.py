@@ -8,7 +8,7 @@ UNIT = "w=0.7u l=40u"
 SWITCH = "w=1u l=0.13u"
 INVERTER_N = "w=0.3u l=0.13u"
 INVERTER_P = "w=0.6u l=0.13u"
-DIODE_UNITS = 74
+DIODE_UNITS = 65
 BITS = 6
 
 
@@ -34,23 +34,26 @@ def netlist():
         ".subckt hoylen_trimdac vdd vss pd trim vbp b5 b4 b3 b2 b1 b0 ia ib",
         "",
         "* unit bias",
-        "* The unit gates put about 17 pF on this line, which is still 2 to 3 % low 5 us",
-        "* after pd falls. Bit 5 is decided at balance, so no decision that the line moves",
-        "* comes before 7 us.",
+        "* The unit gates put about 16 pF on this line. 5 us after pd falls the unit current",
+        "* is still 2 % low at tt and 6 % low at ss_cold, and within 0.6 % at 7 us. Bit 5 is",
+        "* decided at balance, so no decision that the line moves comes before 7 us.",
         pmos("ref", "unit", "vbp", "vdd", "w=1u l=2u", "copy of one tail unit, 1 uA at tt"),
         nmos("clamp", "unit", "pd", "vss", "w=0.5u l=0.5u", "long to keep its leakage off the bias line"),
+        "* The kit's mismatch model divides delvto and factuo by sqrt(m w l) but draws w and l",
+        "* once for all m copies, so one device with m = 32 spreads more than twice as wide as",
+        "* 32 separate units. The bits are therefore separate units. The diode may be one device,",
+        "* because its error scales every bit alike and is well under that of xref.",
+        nmos("diode", "unit", "unit", "vss", f"{UNIT} m={DIODE_UNITS}",
+             f"1:{DIODE_UNITS} to xref, 0.384 mV a step and 12.3 mV of range at tt"),
     ]
-    for index in range(DIODE_UNITS):
-        lines.append(nmos(f"diode{index}", "unit", "unit", "vss", UNIT, "1:74 to xref, 1.5 % sigma at tt"))
-
 
     for bit in reversed(range(BITS)):
         node = f"sink{bit}"
         lines += ["", f"* bit {bit}"]
         for index in range(2 ** bit):
-            lines.append(nmos(f"unit{bit}_{index}", node, "unit", "vss", UNIT, "same as the diode units"))
-        lines.append(nmos(f"steera{bit}", "ia", f"b{bit}", node, SWITCH, "3 mV drop at 0.45 uA, ss_cold"))
-        lines.append(nmos(f"steerb{bit}", "ib", f"b{bit}_n", node, SWITCH, "3 mV drop at 0.45 uA, ss_cold"))
+            lines.append(nmos(f"unit{bit}_{index}", node, "unit", "vss", UNIT, "same as the diode, 1.5 % sigma at tt"))
+        lines.append(nmos(f"steera{bit}", "ia", f"b{bit}", node, SWITCH, "3 mV drop at 0.36 uA, ss_cold"))
+        lines.append(nmos(f"steerb{bit}", "ib", f"b{bit}_n", node, SWITCH, "3 mV drop at 0.36 uA, ss_cold"))
         lines += inverter(f"inv{bit}", f"b{bit}_n", f"b{bit}")
 
     lines += [
@@ -58,7 +61,7 @@ def netlist():
         "* half step during the search",
         "* The unit runs all the time and is dumped into vdd while trim is low, so",
         "* the bias line sees no load step when trim changes.",
-        nmos("half", "halfsink", "unit", "vss", UNIT, "same as the diode units"),
+        nmos("half", "halfsink", "unit", "vss", UNIT, "same as the diode, 1.5 % sigma at tt"),
         nmos("halfb", "ib", "trim", "halfsink", SWITCH, "same as the bit switches"),
         nmos("halfdump", "vdd", "trim_n", "halfsink", SWITCH, "same as the bit switches"),
         *inverter("invtrim", "trim_n", "trim"),
