@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists wake test unit signoff clean
+.PHONY: all netlists wake trim-spread test unit signoff clean
 
 all: netlists wake
 
@@ -30,6 +30,14 @@ build/trimdac.checked: circuits/gen_trimdac.py circuits/hoylen_trimdac.sp
 
 wake: netlists
 	$(SIGNOFF) sim signoff/hoylen.toml wake --corner tt
+
+# untrimmed offset and trim range over mismatch at ss_cold, too long for CI
+SPREAD_SAMPLES ?= 100
+SPREAD_CORES ?= 2
+
+trim-spread: netlists
+	$(SIGNOFF) sim signoff/hoylen.toml trim --samples $(SPREAD_SAMPLES) -j $(SPREAD_CORES) --out build/trim-spread
+	$(PYTHON) benches/spread.py build/trim-spread/spec/trim ss_cold $(SPREAD_SAMPLES)
 
 unit:
 	$(PYTHON) -m unittest discover -s tests -t . -v
