@@ -4,8 +4,9 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all netlists wake test unit signoff clean
+.PHONY: all netlists wake layout layout-rules layout-png test unit signoff clean
 
 all: netlists wake
 
@@ -28,19 +29,30 @@ build/trimdac.checked: circuits/gen_trimdac.py circuits/hoylen_trimdac.sp
 	cmp build/hoylen_trimdac.sp circuits/hoylen_trimdac.sp
 	touch $@
 
+# drawn core: redrawn every time, since it takes seconds and a fault patches its script
+layout:
+	mkdir -p build
+	$(KLAYOUT) -r layout/hoylen_core.py -rd output=build/hoylen_core.gds
+
+layout-rules: layout
+	$(PYTHON) layout/rules.py build/hoylen_core.gds hoylen_core
+
+layout-png: layout
+	$(KLAYOUT) -r layout/picture.py -rd gds=build/hoylen_core.gds -rd png=doc/hoylen_core_layout.png
+
 wake: netlists
 	$(SIGNOFF) sim signoff/hoylen.toml wake --corner tt
 
 unit:
 	$(PYTHON) -m unittest discover -s tests -t . -v
 
-signoff: netlists
+signoff: netlists layout
 	@test -n "$(CONFIGS)"
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
-test: netlists unit signoff
+test: netlists unit layout-rules signoff
 
 clean:
 	rm -rf build

@@ -26,8 +26,4 @@ xrd rep rep vss vss sg13_lv_nmos w=0.6u l=2u   $ stage1 mirror density at 1 uA
 * trim inverter
 xinn trimb trim vss vss sg13_lv_nmos w=1u l=0.13u
 xinp trimb trim vdd vdd sg13_lv_pmos w=2u l=0.13u
-
-* wire estimate
-cw_c1 c1 vss 20f
-cw_c2 c2 vss 10f
 .ends

@@ -17,8 +17,13 @@ xmo v1 d1 vss vss sg13_lv_nmos w=2u l=2u
 xeq v1 eq d1 vss sg13_lv_nmos w=0.5u l=0.13u   $ small, to keep its charge off v1
 xpd v1 pd vss vss sg13_lv_nmos w=0.3u l=0.5u   $ holds v1 low so stage2 stays off
 
-* wire estimate
-cw_v1 v1 vss 10f
-cw_d1 d1 vss 10f
-cw_tail tail vss 10f
+* dummies at the row ends of the drawn pair and mirror, every terminal on the rail
+xdp1 vdd vdd vdd vdd sg13_lv_pmos w=10u l=1u   $ one finger of the pair
+xdp2 vdd vdd vdd vdd sg13_lv_pmos w=10u l=1u
+xdp3 vdd vdd vdd vdd sg13_lv_pmos w=10u l=1u
+xdp4 vdd vdd vdd vdd sg13_lv_pmos w=10u l=1u
+xdn1 vss vss vss vss sg13_lv_nmos w=1u l=2u   $ one finger of a mirror half
+xdn2 vss vss vss vss sg13_lv_nmos w=1u l=2u
+xdn3 vss vss vss vss sg13_lv_nmos w=1u l=2u
+xdn4 vss vss vss vss sg13_lv_nmos w=1u l=2u
 .ends

@@ -7,7 +7,4 @@ xload v2 vbp vdd vdd sg13_lv_pmos w=21u l=2u ng=21   $ three times the stage1 ta
 xpdn pdb pd vss vss sg13_lv_nmos w=0.3u l=0.13u
 xpdp pdb pd vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xclamp v2 pdb vdd vdd sg13_lv_pmos w=1u l=0.13u   $ v2 to vdd turns the stage3 pmos off
-
-* wire estimate
-cw_v2 v2 vss 15f
 .ends

@@ -19,9 +19,4 @@ xpdn pdb pd vss vss sg13_lv_nmos w=0.3u l=0.13u
 xpdp pdb pd vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xclm mir pd vss vss sg13_lv_nmos w=1u l=0.13u   $ mirror node low, output device off
 xcll lg pdb vdd vdd sg13_lv_pmos w=1u l=0.13u   $ load gate high, load off
-
-* wire estimate
-cw_mir mir vss 10f
-cw_vf vf vss 10f
-cw_vout vout vss 50f
 .ends

@@ -1,0 +1,342 @@
+import os
+
+import pya
+
+# instance        device  w     l     fingers  drain  gate   source
+DEVICES = """
+stage1.xtail      pmos    7     2     7        tail   vbp    vdd
+stage1.xinp1      pmos    20    1     2        v1     inp    tail
+stage1.xinp2      pmos    20    1     2        v1     inp    tail
+stage1.xinn1      pmos    20    1     2        d1     inn    tail
+stage1.xinn2      pmos    20    1     2        d1     inn    tail
+stage1.xmd        nmos    2     2     1        d1     d1     vss
+stage1.xmo        nmos    2     2     1        v1     d1     vss
+stage1.xeq        nmos    0.5   0.13  1        v1     eq     d1
+stage1.xpd        nmos    0.3   0.5   1        v1     pd     vss
+stage2.xin        nmos    12    2     6        v2     v1     vss
+stage2.xload      pmos    21    2     21       v2     vbp    vdd
+stage2.xpdn       nmos    0.3   0.13  1        pdb2   pd     vss
+stage2.xpdp       pmos    0.3   0.13  1        pdb2   pd     vdd
+stage2.xclamp     pmos    1     0.13  1        v2     pdb2   vdd
+stage3.xcs        pmos    16    0.15  4        mir    v2     vdd
+stage3.xmd        nmos    4     0.3   2        mir    mir    vss
+stage3.xout       nmos    60    0.3   30       vout   mir    vss
+stage3.xref       nmos    10    2     10       lg     vbn    vss
+stage3.xld        pmos    2     0.5   1        lg     lg     vdd
+stage3.xload      pmos    60    0.5   30       vout   lg     vdd
+stage3.xfol       nmos    40    0.3   4        vdd    v2     vf
+stage3.xsink      nmos    24    2     24       vf     vbn    vss
+stage3.xpdn       nmos    0.3   0.13  1        pdb3   pd     vss
+stage3.xpdp       pmos    0.3   0.13  1        pdb3   pd     vdd
+stage3.xclm       nmos    1     0.13  1        mir    pd     vss
+stage3.xcll       pmos    1     0.13  1        lg     pdb3   vdd
+comp.xs1a         nmos    10    0.5   2        c1     trimb  m1
+comp.xs1b         nmos    10    0.5   2        m1     trimb  v1
+comp.xs2a         nmos    10    0.5   2        c2     trimb  m2
+comp.xs2b         nmos    10    0.5   2        m2     trimb  v1
+comp.xh1          nmos    1     0.13  1        m1     trim   rep
+comp.xh2          nmos    1     0.13  1        m2     trim   rep
+comp.xg1          nmos    4     0.13  1        c1     trim   vss
+comp.xg2          nmos    2     0.13  1        c2     trim   vss
+comp.xrs          pmos    1     2     1        rep    vbp    vdd
+comp.xrd          nmos    0.6   2     1        rep    rep    vss
+comp.xinn         nmos    1     0.13  1        trimb  trim   vss
+comp.xinp         pmos    2     0.13  1        trimb  trim   vdd
+comp.xcc1         cmim    52    52    1        vout   c1     -
+comp.xcc2         cmim    26    26    1        vf     c2     -
+"""
+
+# rows from the bottom up; NAME/k is one of k equal parts of a device, and a dummy is
+# one finger of its neighbour with every terminal on the row's rail
+ROWS = [
+    ("nmos", ["stage3.xout", "stage3.xmd", "stage3.xclm", "stage3.xpdn", "stage2.xpdn"]),
+    ("nmos", ["stage3.xref", "comp.xg2", "comp.xh1", "comp.xh2"]),
+    ("nmos", ["dummy", "stage1.xmd/2", "stage1.xmo/2", "dummy", "stage3.xsink/3"]),
+    ("nmos", ["dummy", "stage1.xmo/2", "stage1.xmd/2", "dummy", "stage3.xsink/3"]),
+    ("nmos", ["stage3.xsink/3", "comp.xrd", "comp.xinn", "stage1.xeq", "stage1.xpd"]),
+    ("nmos", ["comp.xs1a", "comp.xs1b", "comp.xs2b", "comp.xs2a", "comp.xg1", "stage3.xfol", "stage2.xin"]),
+    ("pmos", ["dummy", "stage1.xinp1", "stage1.xinn1", "dummy", "stage1.xtail", "comp.xrs"]),
+    ("pmos", ["dummy", "stage1.xinn2", "stage1.xinp2", "dummy", "stage2.xload/3", "comp.xinp"]),
+    ("pmos", ["stage2.xload/3", "stage2.xload/3"]),
+    ("pmos", ["stage3.xload/2", "stage3.xload/2", "stage3.xcs", "stage3.xld"]),
+    ("pmos", ["stage3.xcll", "stage3.xpdp", "stage2.xpdp", "stage2.xclamp"]),
+]
+
+PORTS = "vdd vss pd eq trim inp inn vout v1 d1 vbn vbp".split()
+WIDTH = {"vdd": 0.6, "vss": 0.6, "vout": 0.6}   # the supplies and the 300 uA output
+TRACK = 0.2   # metal3, 0.25 apart
+
+ACTIV, POLY, CONT, PSD, NWELL = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0)
+METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}
+VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0)}
+TOPVIA1 = (125, 0)
+
+WIRE = 0.3    # metal2 to metal4
+STRAP = 0.26  # metal1, kept under the 0.3 um of the wide-metal spacing
+GAP = 0.6     # between device slots
+LANE = 6.0    # one more wire per terminal for every 6 um of a slot
+
+# klayout exits with status 0 after a SystemExit, so a failed build raises this instead
+class LayoutError(Exception):
+    pass
+
+
+layout = pya.Layout()
+layout.dbu = 0.001
+layout.technology_name = "sg13g2"
+top = layout.create_cell("hoylen_core")
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+def box(layer, x1, y1, x2, y2):
+    top.shapes(layout.layer(*layer)).insert(
+        pya.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2))))
+
+
+def via(level, x, y):
+    box(VIA[level], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+
+def label(level, text, x, y):
+    number = METAL[level][0]
+    top.shapes(layout.layer(number, 25)).insert(pya.DText(text, pya.DTrans(pya.DVector(snap(x), snap(y)))))
+
+
+def devices():
+    found = {}
+    for line in DEVICES.strip().splitlines():
+        name, kind, w, l, fingers, *nets = line.split()
+        found[name] = dict(kind=kind, w=float(w), l=float(l), fingers=int(fingers), nets=nets)
+    return found
+
+
+def pcell(kind, **sizes):
+    cell = layout.create_cell(kind, "SG13_dev", {key: f"{value:g}u" if key in "wl" else value for key, value in sizes.items()})
+    if cell is None:
+        raise LayoutError(f"the PDK has no PCell {kind}: set KLAYOUT_PATH to its klayout folder")
+    return cell
+
+
+def boxes(cell, layer):
+    found = {(one.left, one.bottom, one.right, one.top): one
+             for one in (shape.dbox for shape in cell.each_shape(layout.layer(*layer)) if shape.is_box())}
+    return sorted(found.values(), key=lambda one: one.left)
+
+
+def parts(name, device, count):
+    """Whole fingers where the count divides them, else narrower fingers."""
+    w, fingers = device["w"] / count, device["fingers"]
+    if fingers % count == 0:
+        fingers //= count
+    finger = w / fingers
+    if finger < 0.15 or abs(finger * 100 - round(finger * 100)) > 1e-6:
+        raise LayoutError(f"{name}: the PCell cannot draw a finger of {finger:.4f} um")
+    return w, fingers
+
+
+class Mos:
+    """A kit transistor with its source strap below, drain strap above and gate strap on top."""
+
+    def __init__(self, kind, w, l, fingers, nets):
+        self.kind, self.l, self.nets = kind, l, dict(zip("dgs", nets))
+        self.cell = pcell(kind, w=w, l=l, ng=fingers)
+        self.columns = boxes(self.cell, METAL[1])
+        self.gates = boxes(self.cell, POLY)
+        self.active = pya.DBox()
+        for one in boxes(self.cell, ACTIV):
+            self.active += one
+        self.finger = w / fingers
+
+    def place(self, x, y, left, right):
+        """Activ's lower left corner at (x, y), straps from left to right."""
+        shift = pya.DVector(x - self.active.left, y - self.active.bottom)
+        top.insert(pya.DCellInstArray(self.cell.cell_index(), pya.DTrans(shift)))
+        columns = [one.moved(shift) for one in self.columns]
+        bottom = min(one.bottom for one in columns)
+        high = max(one.top for one in columns)
+        self.straps = {"s": bottom - 0.18 - STRAP / 2, "d": high + 0.18 + STRAP / 2, "g": high + 0.62 + STRAP / 2}
+
+        # sources down, drains up
+        for index, column in enumerate(columns):
+            if index % 2 == 0:
+                box(METAL[1], column.left, bottom - 0.18 - STRAP, column.right, column.bottom)
+            else:
+                box(METAL[1], column.left, column.top, column.right, high + 0.18 + STRAP)
+        box(METAL[1], left, bottom - 0.18 - STRAP, right, bottom - 0.18)
+        box(METAL[1], left, high + 0.18, right, high + 0.18 + STRAP)
+
+        # gate fingers up to a contacted poly bar
+        for gate in self.gates:
+            gate = gate.moved(shift)
+            box(POLY, gate.left, gate.top, gate.right, high + 0.62)
+        box(POLY, left, high + 0.60, right, high + 0.90)
+        box(METAL[1], left, high + 0.62, right, high + 0.88)
+        count = int((right - left - 0.14 + 0.18) / 0.34)
+        start = (left + right) / 2 - (count * 0.34 - 0.18) / 2
+        for k in range(count):
+            box(CONT, start + k * 0.34, high + 0.67, start + k * 0.34 + 0.16, high + 0.83)
+        return high + 0.90
+
+
+def rail(kind):
+    return "vdd" if kind == "pmos" else "vss"
+
+
+def slots(kind, entries, table, drawn):
+    """(name, Mos, slot width) along a row."""
+    found = []
+    for entry in entries:
+        if entry == "dummy":
+            found.append(["dummy", None, 0])
+            continue
+        name, _, count = entry.partition("/")
+        device = table[name]
+        w, fingers = parts(name, device, int(count or 1))
+        drawn[name] = drawn.get(name, 0) + w
+        found.append([name, Mos(device["kind"], w, device["l"], fingers, device["nets"]), 0])
+    for index, one in enumerate(found):
+        if one[1] is None:
+            beside = next(found[k][1] for k in (index + 1, index - 1) if 0 <= k < len(found) and found[k][1])
+            one[1] = Mos(kind, beside.finger, beside.l, 1, [rail(kind)] * 3)
+    for one in found:
+        one[2] = max(one[1].active.width() + 0.2, 1.8)
+    return found
+
+
+def tap(kind, left, right, y):
+    """Substrate or well tie along a row: activ, contacts and metal1."""
+    box(ACTIV, left, y, right, y + 0.36)
+    box(METAL[1], left, y + 0.05, right, y + 0.31)
+    count = int((right - left - 0.2 + 0.2) / 0.36)
+    start = (left + right) / 2 - (count * 0.36 - 0.2) / 2
+    for k in range(count):
+        box(CONT, start + k * 0.36, y + 0.10, start + k * 0.36 + 0.16, y + 0.26)
+    if kind == "nmos":
+        box(PSD, left - 0.1, y - 0.1, right + 0.1, y + 0.46)
+
+
+def pack(spans):
+    """Nets of a row on as few tracks as their spans allow: ({net: track}, [track width])."""
+    ends, found = [], {}
+    for net, (left, right) in sorted(spans.items(), key=lambda item: item[1][0]):
+        width = WIDTH.get(net, TRACK)
+        track = next((k for k, (end, wide) in enumerate(ends) if wide == width and end + 0.8 < left), len(ends))
+        if track == len(ends):
+            ends.append(None)
+        ends[track] = (right, width)
+        found[net] = track
+    return found, [width for _, width in ends]
+
+
+def main():
+    table = devices()
+    drawn, tracks = {}, {}
+    rows = [(kind, slots(kind, entries, table, drawn)) for kind, entries in ROWS]
+    for name, device in table.items():
+        if device["kind"] != "cmim" and abs(drawn.get(name, 0) - device["w"]) > 1e-6:
+            raise LayoutError(f"{name}: the rows draw {drawn.get(name, 0):g} um of its {device['w']:g} um")
+    right = max(1.0 + sum(width + GAP for _, _, width in row) for _, row in rows)
+
+    # metal4 spines at the right for nets of more than one row and the capacitor plates
+    counts = {}
+    for kind, row in rows:
+        for net in {rail(kind)} | {net for _, mos, _ in row for net in mos.nets.values()}:
+            counts[net] = counts.get(net, 0) + 1
+    spines = [net for net in counts if counts[net] > 1] + [net for name in ("comp.xcc1", "comp.xcc2") for net in table[name]["nets"][:2]]
+    centres, x = {}, right
+    for net in dict.fromkeys(spines):
+        width = WIDTH.get(net, WIRE)
+        centres[net] = snap(x - width / 2)
+        x -= width + 0.3
+
+    # rows from the bottom up, each with its metal3 tracks over its devices
+    y, previous = 0.0, None
+    for kind, row in rows:
+        if previous and previous != kind:
+            y += 1.0
+        previous = kind
+        tap(kind, 0.0, right, y)
+        base, x, high = y + 0.95, 1.0 + GAP, y + 1.0
+        wires = [(rail(kind), 0.5, y + 0.18)]
+        for name, mos, width in row:
+            high = max(high, mos.place(x + 0.1, base, x, x + width))
+            lanes = max(1, int(width / LANE))
+            for lane in range(lanes):
+                for order, terminal in enumerate("sdg"):
+                    at = x + width * (lane + (order + 0.5) / 3) / lanes
+                    wires.append((mos.nets[terminal], snap(at), mos.straps[terminal]))
+            x += width + GAP
+
+        # nets whose spans do not overlap share a track
+        spans = {}
+        for net, at, _ in wires:
+            left, end = spans.get(net, (at, at))
+            left, end = min(left, at, centres.get(net, at)), max(end, at, centres.get(net, at))
+            spans[net] = (left, max(end, left + 0.6))
+        lanes, widths = pack(spans)
+        levels, level = [], y + 0.2
+        for width in widths:
+            levels.append(snap(level + width / 2))
+            level += width + 0.25
+        for net, (left, end) in spans.items():
+            centre, width = levels[lanes[net]], WIDTH.get(net, TRACK)
+            box(METAL[3], left - 0.15, centre - width / 2, end + 0.15, centre + width / 2)
+            tracks.setdefault(net, []).append(dict(y=centre, left=left))
+        for net, at, strap in wires:
+            centre = levels[lanes[net]]
+            low = min(strap, centre) - 0.15
+            box(METAL[2], at - WIRE / 2, low, at + WIRE / 2, max(strap, centre, low + 0.35) + 0.15)
+            via(1, at, strap)
+            via(2, at, centre)
+        if kind == "pmos":
+            box(NWELL, -0.4, y - 0.4, right + 0.4, high + 0.4)
+        y = max(high, level) + 0.6
+
+    # miller capacitors to the right, their plates brought out on metal5
+    plates = {}
+    cap_left, bottom = right + 4.0, 0.0
+    for name in ("comp.xcc1", "comp.xcc2"):
+        device = table[name]
+        cell = pcell("cmim", w=device["w"], l=device["l"])
+        top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(pya.DVector(cap_left + 0.6, bottom + 0.6))))
+        upper, lower = device["nets"][:2]
+
+        # bottom plate: metal5 straight out of the plate
+        plates[lower] = middle = bottom + 0.6 + device["l"] * 0.3
+        box(METAL[5], centres[lower] - 0.5, middle - 0.5, cap_left, middle + 0.5)
+
+        # top plate: topmetal1 out past the bottom plate, then down to metal5
+        plates[upper] = middle = bottom + 0.6 + device["l"] * 0.7
+        box(METAL[6], cap_left - 2.0, middle - 1.0, cap_left + 1.6, middle + 1.0)
+        box(TOPVIA1, cap_left - 1.21, middle - 0.21, cap_left - 0.79, middle + 0.21)
+        box(METAL[5], centres[upper] - 0.5, middle - 0.5, cap_left - 0.6, middle + 0.5)
+        bottom += device["l"] + 4.2
+
+    # spines
+    for net, centre in centres.items():
+        width = WIDTH.get(net, WIRE)
+        heights = [track["y"] for track in tracks.get(net, [])] + ([plates[net]] if net in plates else [])
+        box(METAL[4], centre - width / 2, min(heights) - 0.5, centre + width / 2, max(heights) + 0.5)
+        for track in tracks.get(net, []):
+            via(3, centre, track["y"])
+        if net in plates:
+            via(4, centre, plates[net])
+
+    # port labels
+    for port in PORTS:
+        if port in centres:
+            label(4, port, centres[port], tracks[port][0]["y"])
+        else:
+            label(3, port, tracks[port][0]["left"], tracks[port][0]["y"])
+
+    # klayout -rd output=PATH
+    output = globals().get("output", "build/hoylen_core.gds")
+    os.makedirs(os.path.dirname(output) or ".", exist_ok=True)
+    layout.write(output)
+    print(f"wrote {output}: {top.dbbox().width():.1f} x {top.dbbox().height():.1f} um, {len(centres)} spines")
+
+
+main()
