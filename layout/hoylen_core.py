@@ -2,48 +2,92 @@ import os
 
 import pya
 
-# instance        device  w     l     fingers  drain  gate   source
-DEVICES = """
-stage1.xtail      pmos    7     2     7        tail   vbp    vdd
-stage1.xinp1      pmos    20    1     2        v1     inp    tail
-stage1.xinp2      pmos    20    1     2        v1     inp    tail
-stage1.xinn1      pmos    20    1     2        d1     inn    tail
-stage1.xinn2      pmos    20    1     2        d1     inn    tail
-stage1.xmd        nmos    2     2     1        d1     d1     vss
-stage1.xmo        nmos    2     2     1        v1     d1     vss
-stage1.xeq        nmos    0.5   0.13  1        v1     eq     d1
-stage1.xpd        nmos    0.3   0.5   1        v1     pd     vss
-stage2.xin        nmos    12    2     6        v2     v1     vss
-stage2.xload      pmos    21    2     21       v2     vbp    vdd
-stage2.xpdn       nmos    0.3   0.13  1        pdb2   pd     vss
-stage2.xpdp       pmos    0.3   0.13  1        pdb2   pd     vdd
-stage2.xclamp     pmos    1     0.13  1        v2     pdb2   vdd
-stage3.xcs        pmos    16    0.15  4        mir    v2     vdd
-stage3.xmd        nmos    4     0.3   2        mir    mir    vss
-stage3.xout       nmos    60    0.3   30       vout   mir    vss
-stage3.xref       nmos    10    2     10       lg     vbn    vss
-stage3.xld        pmos    2     0.5   1        lg     lg     vdd
-stage3.xload      pmos    60    0.5   30       vout   lg     vdd
-stage3.xfol       nmos    40    0.3   4        vdd    v2     vf
-stage3.xsink      nmos    24    2     24       vf     vbn    vss
-stage3.xpdn       nmos    0.3   0.13  1        pdb3   pd     vss
-stage3.xpdp       pmos    0.3   0.13  1        pdb3   pd     vdd
-stage3.xclm       nmos    1     0.13  1        mir    pd     vss
-stage3.xcll       pmos    1     0.13  1        lg     pdb3   vdd
-comp.xs1a         nmos    10    0.5   2        c1     trimb  m1
-comp.xs1b         nmos    10    0.5   2        m1     trimb  v1
-comp.xs2a         nmos    10    0.5   2        c2     trimb  m2
-comp.xs2b         nmos    10    0.5   2        m2     trimb  v1
-comp.xh1          nmos    1     0.13  1        m1     trim   rep
-comp.xh2          nmos    1     0.13  1        m2     trim   rep
-comp.xg1          nmos    4     0.13  1        c1     trim   vss
-comp.xg2          nmos    2     0.13  1        c2     trim   vss
-comp.xrs          pmos    1     2     1        rep    vbp    vdd
-comp.xrd          nmos    0.6   2     1        rep    rep    vss
-comp.xinn         nmos    1     0.13  1        trimb  trim   vss
-comp.xinp         pmos    2     0.13  1        trimb  trim   vdd
-comp.xcc1         cmim    52    52    1        vout   c1     -
-comp.xcc2         cmim    26    26    1        vf     c2     -
+# instance        w     l     fingers
+SIZES = """
+stage1.xtail      7     2     7
+stage1.xinp1      20    1     2
+stage1.xinp2      20    1     2
+stage1.xinn1      20    1     2
+stage1.xinn2      20    1     2
+stage1.xmd        2     2     1
+stage1.xmo        2     2     1
+stage1.xeq        0.5   0.13  1
+stage1.xpd        0.3   0.5   1
+stage2.xin        12    2     6
+stage2.xload      21    2     21
+stage2.xpdn       0.3   0.13  1
+stage2.xpdp       0.3   0.13  1
+stage2.xclamp     1     0.13  1
+stage3.xcs        16    0.15  4
+stage3.xmd        4     0.3   2
+stage3.xout       60    0.3   30
+stage3.xref       10    2     10
+stage3.xld        2     0.5   1
+stage3.xload      60    0.5   30
+stage3.xfol       40    0.3   4
+stage3.xsink      24    2     24
+stage3.xpdn       0.3   0.13  1
+stage3.xpdp       0.3   0.13  1
+stage3.xclm       1     0.13  1
+stage3.xcll       1     0.13  1
+comp.xs1a         10    0.5   2
+comp.xs1b         10    0.5   2
+comp.xs2a         10    0.5   2
+comp.xs2b         10    0.5   2
+comp.xh1          1     0.13  1
+comp.xh2          1     0.13  1
+comp.xg1          4     0.13  1
+comp.xg2          2     0.13  1
+comp.xrs          1     2     1
+comp.xrd          0.6   2     1
+comp.xinn         1     0.13  1
+comp.xinp         2     0.13  1
+comp.xcc1         52    52
+comp.xcc2         26    26
+"""
+
+# instance        device  drain  gate   source (a capacitor: top plate, bottom plate)
+NETS = """
+stage1.xtail      pmos    tail   vbp    vdd
+stage1.xinp1      pmos    v1     inp    tail
+stage1.xinp2      pmos    v1     inp    tail
+stage1.xinn1      pmos    d1     inn    tail
+stage1.xinn2      pmos    d1     inn    tail
+stage1.xmd        nmos    d1     d1     vss
+stage1.xmo        nmos    v1     d1     vss
+stage1.xeq        nmos    v1     eq     d1
+stage1.xpd        nmos    v1     pd     vss
+stage2.xin        nmos    v2     v1     vss
+stage2.xload      pmos    v2     vbp    vdd
+stage2.xpdn       nmos    pdb2   pd     vss
+stage2.xpdp       pmos    pdb2   pd     vdd
+stage2.xclamp     pmos    v2     pdb2   vdd
+stage3.xcs        pmos    mir    v2     vdd
+stage3.xmd        nmos    mir    mir    vss
+stage3.xout       nmos    vout   mir    vss
+stage3.xref       nmos    lg     vbn    vss
+stage3.xld        pmos    lg     lg     vdd
+stage3.xload      pmos    vout   lg     vdd
+stage3.xfol       nmos    vdd    v2     vf
+stage3.xsink      nmos    vf     vbn    vss
+stage3.xpdn       nmos    pdb3   pd     vss
+stage3.xpdp       pmos    pdb3   pd     vdd
+stage3.xclm       nmos    mir    pd     vss
+stage3.xcll       pmos    lg     pdb3   vdd
+comp.xs1a         nmos    c1     trimb  m1
+comp.xs1b         nmos    m1     trimb  v1
+comp.xs2a         nmos    c2     trimb  m2
+comp.xs2b         nmos    m2     trimb  v1
+comp.xh1          nmos    m1     trim   rep
+comp.xh2          nmos    m2     trim   rep
+comp.xg1          nmos    c1     trim   vss
+comp.xg2          nmos    c2     trim   vss
+comp.xrs          pmos    rep    vbp    vdd
+comp.xrd          nmos    rep    rep    vss
+comp.xinn         nmos    trimb  trim   vss
+comp.xinp         pmos    trimb  trim   vdd
+comp.xcc1         cmim    vout   c1
+comp.xcc2         cmim    vf     c2
 """
 
 # rows from the bottom up; NAME/k is one of k equal parts of a device, and a dummy is
@@ -107,9 +151,16 @@ def label(level, text, x, y):
 
 def devices():
     found = {}
-    for line in DEVICES.strip().splitlines():
-        name, kind, w, l, fingers, *nets = line.split()
-        found[name] = dict(kind=kind, w=float(w), l=float(l), fingers=int(fingers), nets=nets)
+    for line in SIZES.strip().splitlines():
+        name, w, l, *fingers = line.split()
+        found[name] = dict(w=float(w), l=float(l), fingers=int(fingers[0]) if fingers else 1)
+    for line in NETS.strip().splitlines():
+        name, kind, *nets = line.split()
+        if name not in found:
+            raise LayoutError(f"{name} has no size")
+        found[name].update(kind=kind, nets=nets)
+    if missing := [name for name, device in found.items() if "kind" not in device]:
+        raise LayoutError(f"{', '.join(missing)} not wired")
     return found
 
 
@@ -245,7 +296,7 @@ def main():
     for kind, row in rows:
         for net in {rail(kind)} | {net for _, mos, _ in row for net in mos.nets.values()}:
             counts[net] = counts.get(net, 0) + 1
-    spines = [net for net in counts if counts[net] > 1] + [net for name in ("comp.xcc1", "comp.xcc2") for net in table[name]["nets"][:2]]
+    spines = [net for net in counts if counts[net] > 1] + [net for name in ("comp.xcc1", "comp.xcc2") for net in table[name]["nets"]]
     centres, x = {}, right
     for net in dict.fromkeys(spines):
         width = WIDTH.get(net, WIRE)
@@ -302,7 +353,7 @@ def main():
         device = table[name]
         cell = pcell("cmim", w=device["w"], l=device["l"])
         top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(pya.DVector(cap_left + 0.6, bottom + 0.6))))
-        upper, lower = device["nets"][:2]
+        upper, lower = device["nets"]
 
         # bottom plate: metal5 straight out of the plate
         plates[lower] = middle = bottom + 0.6 + device["l"] * 0.3
