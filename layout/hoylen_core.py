@@ -183,6 +183,9 @@ def parts(name, device, count):
     if fingers % count == 0:
         fingers //= count
     finger = w / fingers
+
+    # the PCell silently draws a finger under 0.3 um off the 10 nm grid without contacts,
+    # so every finger is held to that grid
     if finger < 0.15 or abs(finger * 100 - round(finger * 100)) > 1e-6:
         raise LayoutError(f"{name}: the PCell cannot draw a finger of {finger:.4f} um")
     return w, fingers
@@ -192,7 +195,7 @@ class Mos:
     """A kit transistor with its source strap below, drain strap above and gate strap on top."""
 
     def __init__(self, kind, w, l, fingers, nets):
-        self.kind, self.l, self.nets = kind, l, dict(zip("dgs", nets))
+        self.l, self.nets = l, dict(zip("dgs", nets))
         self.cell = pcell(kind, w=w, l=l, ng=fingers)
         self.columns = boxes(self.cell, METAL[1])
         self.gates = boxes(self.cell, POLY)
