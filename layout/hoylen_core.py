@@ -297,7 +297,7 @@ def main():
     # metal4 spines at the right for nets of more than one row and the capacitor plates
     counts = {}
     for kind, row in rows:
-        for net in {rail(kind)} | {net for _, mos, _ in row for net in mos.nets.values()}:
+        for net in dict.fromkeys([rail(kind)] + [net for _, mos, _ in row for net in mos.nets.values()]):
             counts[net] = counts.get(net, 0) + 1
     spines = [net for net in counts if counts[net] > 1] + [net for name in ("comp.xcc1", "comp.xcc2") for net in table[name]["nets"]]
     centres, x = {}, right
