@@ -21,13 +21,9 @@ xg2 c2 trim vss vss sg13_lv_nmos w=2u l=0.13u
 
 * replica of v1 at balance
 xrs rep vbp vdd vdd sg13_lv_pmos w=1u l=2u   $ 1 uA
-xrd rep rep vss vss sg13_lv_nmos w=0.6u l=2u   $ stage1 mirror density at 1 uA
+xrd rep rep vss vss sg13_lv_nmos w=0.6u l=2u   $ stage2 input density at 1 uA, the v1 trip level
 
 * trim inverter
 xinn trimb trim vss vss sg13_lv_nmos w=1u l=0.13u
 xinp trimb trim vdd vdd sg13_lv_pmos w=2u l=0.13u
-
-* wire estimate
-cw_c1 c1 vss 20f
-cw_c2 c2 vss 10f
 .ends
