@@ -33,26 +33,21 @@ op
 let vds_sink = v(xdut.xcore.vf)*1e3
 set sink_vds = "$&vds_sink"
 
-* a small closed-loop step must decay
+* a small closed-loop step must decay; a ringing loop still gets its loop gain, so
+* that its phase margin is read, and fails the ringing row
 tran 2n 4u
 meas tran vhigh max v(vout) from=3.5u to=4u
 meas tran vlow min v(vout) from=3.5u to=4u
-let ripple = vhigh - vlow
-set ripple = "$&ripple"
-let decays = ripple lt 5e-5
-set decays = "$&decays"
+let ripple_uv = (vhigh - vlow)*1e6
+echo "ripple_uv = $&ripple_uv"
+echo "sink_vds_mv = $sink_vds"
 
-if $decays
-  ac dec 50 1 1g
-  let loop = -v(vout)/v(vfb)
-  let mag = db(loop)
-  let phase = 180/pi*cph(loop)
-  set wr_singlescale
-  set wr_vecnames
-  wrdata ac.txt mag phase
-  echo "sink_vds_mv = $sink_vds"
-else
-  echo "no figures: $ripple V of ripple left after a 1 mV step"
-end
+ac dec 50 1 1g
+let loop = -v(vout)/v(vfb)
+let mag = db(loop)
+let phase = 180/pi*cph(loop)
+set wr_singlescale
+set wr_vecnames
+wrdata ac.txt mag phase
 .endc
 .end
