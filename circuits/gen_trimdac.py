@@ -8,7 +8,7 @@ UNIT = "w=0.7u l=40u"
 SWITCH = "w=1u l=0.13u"
 INVERTER_N = "w=0.3u l=0.13u"
 INVERTER_P = "w=0.6u l=0.13u"
-DIODE_UNITS = 53
+DIODE_UNITS = 38
 BITS = 6
 
 
@@ -44,7 +44,7 @@ def netlist():
         "* 32 separate units. The bits are therefore separate units. The diode may be one device,",
         "* because its error scales every bit alike and is well under that of xref.",
         nmos("diode", "unit", "unit", "vss", f"{UNIT} m={DIODE_UNITS}",
-             f"1:{DIODE_UNITS} to xref, 0.385 mV a step and 12.3 mV of range at tt"),
+             f"1:{DIODE_UNITS} to xref, 0.386 mV a step and 12.4 mV of range at tt"),
     ]
 
     for bit in reversed(range(BITS)):

@@ -1,7 +1,7 @@
 .subckt hoylen_comp vdd vss pd v1 vout vf trim vbp
 
 * miller capacitors
-xcc1 vout c1 cap_cmim w=49u l=49u   $ 3.6 pF sets the unity-gain frequency with gm1
+xcc1 vout c1 cap_cmim w=52u l=52u   $ 4 pF sets the unity-gain frequency with gm1
 xcc2 vf c2 cap_cmim w=26u l=26u   $ 1 pF puts the second pole near 14 MHz at 150 pF
 
 * t-switches, closed while trim = 0
@@ -21,7 +21,7 @@ xg2 c2 trim vss vss sg13_lv_nmos w=2u l=0.13u
 
 * replica of v1 at balance
 xrs rep vbp vdd vdd sg13_lv_pmos w=1u l=2u   $ 1 uA
-xrd rep rep vss vss sg13_lv_nmos w=0.6u l=2u   $ stage2 input density at 1 uA, the v1 trip level
+xrd rep rep vss vss sg13_lv_nmos w=0.4u l=2u   $ stage2 finger density at 1 uA, near the v1 trip level
 
 * trim inverter
 xinn trimb trim vss vss sg13_lv_nmos w=1u l=0.13u

@@ -1,7 +1,7 @@
 .subckt hoylen_stage2 vdd vss pd v1 v2 vbp
 
-xin v2 v1 vss vss sg13_lv_nmos w=12u l=2u ng=6   $ W/L of the stage1 mirror, 21 uA at balance, short to keep v1 light
-xload v2 vbp vdd vdd sg13_lv_pmos w=21u l=2u ng=21   $ three times the stage1 tail
+xin v2 v1 vss vss sg13_lv_nmos w=12u l=2u ng=6   $ six stage1 mirror devices, short to keep v1 light
+xload v2 vbp vdd vdd sg13_lv_pmos w=30u l=2u ng=30   $ 30 uA, a mirror current in each input finger
 
 * power-down
 xpdn pdb pd vss vss sg13_lv_nmos w=0.3u l=0.13u

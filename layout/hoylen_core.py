@@ -4,17 +4,18 @@ import pya
 
 # instance        w     l     fingers
 SIZES = """
-stage1.xtail      9     2     9
-stage1.xinp1      40    2     4
-stage1.xinp2      40    2     4
-stage1.xinn1      40    2     4
-stage1.xinn2      40    2     4
-stage1.xmd        4     4     1
-stage1.xmo        4     4     1
+stage1.xtail      10    2     10
+stage1.xinp1      80    1     8
+stage1.xinp2      80    1     8
+stage1.xinn1      80    1     8
+stage1.xinn2      80    1     8
+stage1.xmd        2     2     1
+stage1.xmo        2     2     1
 stage1.xeq        0.5   0.13  1
+stage1.xsh        0.15  30    1
 stage1.xpd        0.3   0.5   1
 stage2.xin        12    2     6
-stage2.xload      21    2     21
+stage2.xload      30    2     30
 stage2.xpdn       0.3   0.13  1
 stage2.xpdp       0.3   0.13  1
 stage2.xclamp     1     0.13  1
@@ -39,10 +40,10 @@ comp.xh2          1     0.13  1
 comp.xg1          4     0.13  1
 comp.xg2          2     0.13  1
 comp.xrs          1     2     1
-comp.xrd          0.6   2     1
+comp.xrd          0.4   2     1
 comp.xinn         1     0.13  1
 comp.xinp         2     0.13  1
-comp.xcc1         49    49
+comp.xcc1         52    52
 comp.xcc2         26    26
 """
 
@@ -56,6 +57,7 @@ stage1.xinn2      pmos    d1     inn    tail
 stage1.xmd        nmos    d1     d1     vss
 stage1.xmo        nmos    v1     d1     vss
 stage1.xeq        nmos    v1     eq     d1
+stage1.xsh        nmos    v1     vdd    d1
 stage1.xpd        nmos    v1     pd     vss
 stage2.xin        nmos    v2     v1     vss
 stage2.xload      pmos    v2     vbp    vdd
@@ -97,7 +99,7 @@ ROWS = [
     ("nmos", ["stage3.xref", "comp.xg2", "comp.xh1", "comp.xh2"]),
     ("nmos", ["dummy", "stage1.xmd/2", "stage1.xmo/2", "dummy", "stage3.xsink/3"]),
     ("nmos", ["dummy", "stage1.xmo/2", "stage1.xmd/2", "dummy", "stage3.xsink/3"]),
-    ("nmos", ["stage3.xsink/3", "comp.xrd", "comp.xinn", "stage1.xeq", "stage1.xpd"]),
+    ("nmos", ["stage3.xsink/3", "comp.xrd", "comp.xinn", "stage1.xeq", "stage1.xpd", "stage1.xsh"]),
     ("nmos", ["comp.xs1a", "comp.xs1b", "comp.xs2b", "comp.xs2a", "comp.xg1", "stage3.xfol", "stage2.xin"]),
     ("pmos", ["dummy", "stage1.xinp1", "stage1.xinn1", "dummy", "stage1.xtail", "comp.xrs"]),
     ("pmos", ["dummy", "stage1.xinn2", "stage1.xinp2", "dummy", "stage2.xload/3", "comp.xinp"]),
