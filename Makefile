@@ -6,7 +6,7 @@ LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all netlists wake trim-spread layout layout-rules layout-png test unit signoff clean
+.PHONY: all netlists wake trim-spread crossings layout layout-rules layout-png test unit signoff clean
 
 all: netlists wake
 
@@ -50,6 +50,14 @@ SPREAD_CORES ?= 2
 trim-spread: netlists
 	$(SIGNOFF) sim signoff/hoylen.toml trim --samples $(SPREAD_SAMPLES) -j $(SPREAD_CORES) --out build/trim-spread
 	$(PYTHON) benches/spread.py build/trim-spread/spec/trim ss_cold $(SPREAD_SAMPLES)
+
+# each block's shortest bench at the crossings of the specification's ranges, too long for CI
+CROSSINGS := ss_cold,ff_hot_low,ss_cold_bcs,ff_hot_wcs
+CROSSINGS_CORES ?= 4
+
+crossings: netlists layout
+	$(SIGNOFF) sim signoff/crossings/hoylen_crossings.toml startup ac trim decision --corner $(CROSSINGS) --samples 0 -j $(CROSSINGS_CORES) --out build/crossings/blocks
+	$(SIGNOFF) sim signoff/crossings/hoylen_crossings.toml wake --corner $(CROSSINGS) --samples 0 --at cload=150p --at vref=0.3 --at clk_phase=0.98u -j $(CROSSINGS_CORES) --out build/crossings/wake
 
 unit:
 	$(PYTHON) -m unittest discover -s tests -t . -v
