@@ -10,8 +10,8 @@ xinn1 d1 inn tail vdd sg13_lv_pmos w=80u l=1u ng=8
 xinn2 d1 inn tail vdd sg13_lv_pmos w=80u l=1u ng=8
 
 * mirror load
-xmd d1 d1 vss vss sg13_lv_nmos w=2u l=2u   $ a stage2 finger at its current, so d1 sits at the v1 trip level
-xmo v1 d1 vss vss sg13_lv_nmos w=2u l=2u
+xmd d1 d1 vss vss sg13_lv_nmos w=2u l=2u ng=2   $ a stage2 finger at its current, so d1 sits near the v1 trip level, in the two halves that the layout draws
+xmo v1 d1 vss vss sg13_lv_nmos w=2u l=2u ng=2
 
 * gain limit
 * A long channel across the mirror holds the stage1 gain near 150, so that v1 leaves the

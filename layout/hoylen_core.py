@@ -9,8 +9,8 @@ stage1.xinp1      80    1     8
 stage1.xinp2      80    1     8
 stage1.xinn1      80    1     8
 stage1.xinn2      80    1     8
-stage1.xmd        2     2     1
-stage1.xmo        2     2     1
+stage1.xmd        2     2     2
+stage1.xmo        2     2     2
 stage1.xeq        0.5   0.13  1
 stage1.xsh        0.15  30    1
 stage1.xpd        0.3   0.5   1
