@@ -12,11 +12,9 @@ vpd pdi 0 pwl(0 {vdd} {t_en} {vdd} {t_en+2n} 0 {t_pd} 0 {t_pd+2n} {vdd})
 rpd pdi pd 100
 ven eni 0 pwl(0 0 {t_en} 0 {t_en+2n} {vdd})
 ren eni en 100
-* clock squared from a sine, as in the wake bench
-vclk clksine 0 sin({vdd/2} {vdd/2} 1meg 0 0 180)
-vclksupply clkvdd 0 {vdd}
-xclk1 clkb clksine clkvdd 0 sg13g2_inv_1
-xclk2 clk clkb clkvdd 0 sg13g2_inv_1
+* clock as in the wake bench, rising at 0.5 us
+vclk clki 0 pulse(0 {vdd} 499n 2n 2n 498n 1u)
+rclk clki clk 100
 .csparam t_pd={t_pd} supply={vdd}
 
 xdut vdd 0 vref vload vout clk en pd rdy code5 code4 code3 code2 code1 code0 hoylen
@@ -31,12 +29,13 @@ cc1 code1 0 10f
 cc0 code0 0 10f
 
 * solver settings as in the wake bench
-.options method=trap reltol=1e-4 chgtol=1e-16
+.options method=gear klu reltol=1e-4 chgtol=1e-16
 
 .control
 set num_threads=1
 save rdy vsupply#branch
-tran 5n 32u
+tran 5n 32u 0 20n
+rusage time traniter accept rejected
 
 let vdd_level = time*0 + supply
 let pd_time = time*0 + t_pd

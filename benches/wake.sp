@@ -13,14 +13,13 @@ vpd pdi 0 pwl(0 {vdd} {t_en} {vdd} {t_en+2n} 0)
 rpd pdi pd 100
 ven eni 0 pwl(0 0 {t_en} 0 {t_en+2n} {vdd})
 ren eni en 100
-* the clock is a 1 MHz sine squared up by two inverters, as behind a crystal oscillator,
-* so the source sets no breakpoints at the clock edges
+* 1 MHz clock with 2 ns edges through the same source resistance as pd and en.
+* The pulse puts a breakpoint at each end of every edge, so the step control
+* meets the edge with a short step instead of rejecting long ones.
 .param first_edge={t_en+clk_phase}
-.param clk_deg={360*(1 - first_edge*1e6 + floor(first_edge*1e6))}
-vclk clksine 0 sin({vdd/2} {vdd/2} 1meg 0 0 {clk_deg})
-vclksupply clkvdd 0 {vdd}
-xclk1 clkb clksine clkvdd 0 sg13g2_inv_1
-xclk2 clk clkb clkvdd 0 sg13g2_inv_1
+.param clk_start={first_edge - 1u*floor(first_edge*1e6 - 1e-6) - 1n}
+vclk clki 0 pulse(0 {vdd} {clk_start} 2n 2n 498n 1u)
+rclk clki clk 100
 .csparam t_en={t_en} supply={vdd}
 
 xdut vdd 0 vref vload vout clk en pd rdy code5 code4 code3 code2 code1 code0 hoylen
@@ -34,14 +33,17 @@ cc2 code2 0 10f
 cc1 code1 0 10f
 cc0 code0 0 10f
 
-* the flops' inner nodes hold under 1e-14 C, so chgtol must be small for them to switch
-* right; larger steps stalled the step control at clock edges more often
-.options method=trap reltol=1e-4 chgtol=1e-16
+* The flops' inner nodes hold under 1e-14 C, so chgtol must be small for them to
+* switch right. At ss_cold, trap stopped with timestep too small in 7 of 8 samples,
+* and the default solver failed the powered-down operating point of one.
+.options method=gear klu reltol=1e-4 chgtol=1e-16
 
 .control
 set num_threads=1
 save vout vref rdy code5 code4 code3 code2 code1 code0 xdut.trim vsupply#branch
-tran 5n 22u
+* steps of up to 20 ns between clock edges, where the truncation error sets them anyway
+tran 5n 22u 0 20n
+rusage time traniter accept rejected
 
 let vdd_level = time*0 + supply
 let en_time = time*0 + t_en
