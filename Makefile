@@ -28,8 +28,16 @@ build/trimdac.checked: circuits/gen_trimdac.py circuits/hoylen_trimdac.sp
 	cmp build/hoylen_trimdac.sp circuits/hoylen_trimdac.sp
 	touch $@
 
+# one wake-up at tt with the deck's own load, reference and clock phase
+WAKE_RUN := --corner tt --samples 0 --at vref=0.3 --at cload=100p --at clk_phase=0.98u
+
 wake: netlists
-	$(SIGNOFF) sim signoff/hoylen.toml wake --corner tt
+	$(SIGNOFF) sim signoff/hoylen.toml wake $(WAKE_RUN) --out build/wake > build/wake.log
+	@awk -F ' = ' '$$1 == "code" { code = $$2 } $$1 == "offset_mv" { offset = $$2 } \
+		$$1 == "settle_us" { settle = $$2 } $$1 == "idd_ua" { idd = $$2 } \
+		END { if (code == "" || offset == "" || settle == "" || idd == "") exit 1; \
+		printf "wake-up at tt, schematic (build/wake.log)\n  code %d\n  offset %.3f mV\n  wake time %.2f us\n  supply current %.1f uA\n", \
+		code, offset, settle, idd }' build/wake/spec/wake/*/post.log
 
 unit:
 	$(PYTHON) -m unittest discover -s tests -t . -v
