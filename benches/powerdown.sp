@@ -13,8 +13,10 @@ rpd pdi pd 100
 ven eni 0 pwl(0 0 {t_en} 0 {t_en+2n} {vdd})
 ren eni en 100
 * clock as in the wake bench, rising at 0.5 us
-vclk clki 0 pulse(0 {vdd} 499n 2n 2n 498n 1u)
-rclk clki clk 100
+vclk clkpulse 0 pulse(0 {vdd} 499n 2n 2n 498n 1u)
+vclksupply clkvdd 0 {vdd}
+xclk1 clkb clkpulse clkvdd 0 sg13g2_inv_1
+xclk2 clk clkb clkvdd 0 sg13g2_inv_1
 .csparam t_pd={t_pd} supply={vdd}
 
 xdut vdd 0 vref vload vout clk en pd rdy code5 code4 code3 code2 code1 code0 hoylen

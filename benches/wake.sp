@@ -13,13 +13,16 @@ vpd pdi 0 pwl(0 {vdd} {t_en} {vdd} {t_en+2n} 0)
 rpd pdi pd 100
 ven eni 0 pwl(0 0 {t_en} 0 {t_en+2n} {vdd})
 ren eni en 100
-* 1 MHz clock with 2 ns edges through the same source resistance as pd and en.
-* The pulse puts a breakpoint at each end of every edge, so the step control
-* meets the edge with a short step instead of rejecting long ones.
+* 1 MHz clock with 2 ns edges, buffered by two inverters. The pulse puts a breakpoint
+* at each end of every edge, so the step control meets the edge with a short step
+* instead of rejecting long ones. The inverters come before the IP in the deck and
+* take their own mismatch draws, so removing them would change every sample.
 .param first_edge={t_en+clk_phase}
 .param clk_start={first_edge - 1u*floor(first_edge*1e6 - 1e-6) - 1n}
-vclk clki 0 pulse(0 {vdd} {clk_start} 2n 2n 498n 1u)
-rclk clki clk 100
+vclk clkpulse 0 pulse(0 {vdd} {clk_start} 2n 2n 498n 1u)
+vclksupply clkvdd 0 {vdd}
+xclk1 clkb clkpulse clkvdd 0 sg13g2_inv_1
+xclk2 clk clkb clkvdd 0 sg13g2_inv_1
 .csparam t_en={t_en} supply={vdd}
 
 xdut vdd 0 vref vload vout clk en pd rdy code5 code4 code3 code2 code1 code0 hoylen
