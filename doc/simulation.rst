@@ -1,0 +1,121 @@
+Whole-IP transient
+==================
+
+The wake and power-down benches simulate the whole IP, with the controller as
+sg13g2_stdcell transistors, for 22 us and 32 us. They are the longest runs of the
+sign-off, and about 41 of them run in CI. Every figure here is from the schematic,
+from runs of 2026-12-25.
+
+Settings
+--------
+
+=================  ==========  ==============================================================
+setting            value       reason
+=================  ==========  ==============================================================
+method             gear        trap stopped with "timestep too small" in 7 of the 8 ss_cold
+                               samples, and again at ss_cold with KLU
+solver             klu         the default solver failed the powered-down operating point of
+                               one ss_cold sample in 8 with the old deck (see below)
+reltol             1e-4        as before
+chgtol             1e-16       the flops' inner nodes hold under 1e-14 C
+maximum step       20 ns       between clock edges the truncation error limits the step
+clock              pulse       1 MHz, 2 ns edges, through two sg13g2_inv_1
+=================  ==========  ==============================================================
+
+The noise deck keeps the default solver, because KLU breaks .noise.
+
+The clock inverters stand ahead of the IP in each deck. ngspice draws the mismatch of
+each device in netlist order, so removing them would give every sample a different
+draw. With them kept, the ss_cold samples give the same codes and offsets as before.
+
+The power-down current includes the flops' clock buffers, which conduct through on
+every clock edge, so it follows the edge at the clock pin. At ff_hot it is 1.2 uA
+between edges. Averaged over whole cycles it was 3.43 uA with the sine clock and is
+1.66 uA now: 1.04 uA of the drop came from the 2 ns pulse in place of the squared sine,
+0.61 uA from the inverters' sharper edge and 0.12 uA from the smaller controller.
+
+Where the time goes
+-------------------
+
+Device evaluation takes 88 % of the analysis time (333 of 380 s at tt, before the
+changes below). The controller holds about three quarters of the devices and is
+evaluated at every step. Most steps fall in the first 2 ns after a clock edge, where
+the flops and the logic switch: about 270 steps at an edge during the search and 90 at
+an idle one, at 2 to 10 ps each. Between edges the truncation error, not the maximum
+step, sets the step.
+
+===================================================================  =========  ================
+22 us run, nominal, vref 0.3 V, 100 pF                               tt         ss_cold
+===================================================================  =========  ================
+analog blocks alone, code held at 100000, trap                       11.6 s     11.9 s
+analog blocks alone, code held at 100000, gear, klu                  13.6 s     13.6 s
+whole IP before: trap, sine clock, 5 ns steps, 98-cell controller    380 s      stops at 8.1 us
+gear, klu                                                            473 s      483 s
+and a pulse clock into the two inverters                             448 s
+and 20 ns steps                                                      392 s
+and the 84-cell controller (present)                                 297 s      317 s
+===================================================================  =========  ================
+
+CPU times are ngspice's own analysis times, with two to four runs at a time on the
+shared machine. Every whole-IP run that finished gave code 31 and the same offset
+and supply current to the digits printed (0.1735 mV and 398.5 uA at tt before,
+0.1735 mV and 398.1 uA now); the settle time moved by 4 ns with the clock edge.
+
+In the sign-off runs of the present decks, four at a time, a wake run took 294 to
+362 s at tt (15 runs), 292 to 342 s at ss_cold (15 runs) and 271 to 318 s at ff_hot
+(15 runs), and the power-down run at ff_hot 403 s. About 41 wake runs in CI then
+take some 27 minutes on 8 cores.
+
+The controller is synthesised for least area with ABC's deepsyn, from a fixed seed and
+a fixed number of steps, and mapped to the cells that the sign-off configuration
+lists: 84 cells and 874 transistors in place of 98 cells and 1008. The flops are 576
+of them. Yosys then proves the written netlist equal to the RTL.
+
+Levers tried that did not pay: a maximum step of 50 or 100 ns (no fewer steps than
+with 20 ns), and itl4 = 30 (no step was rejected for its iteration count). Trap with
+KLU ran 27 % faster at tt but stopped at ss_cold. A pulse with 0.5 ns edges straight
+into the clock pin stopped once at tt at the first clock edge after en, and ran
+through when its start was moved by 1.2 ps, so that stop does not follow the circuit.
+
+Power-down operating point
+--------------------------
+
+Each run starts with pd high. Every flop of the controller then sits in reset, which
+leaves two inner nodes of each sg13g2_dfrbpq_1 between two NMOS that are both off,
+and two more while the clock and D are low. At ss_cold about 57 of these nodes are
+held by leakage alone, below 1e-13 S and down to 1e-14 S (found from the shift of each
+node under a 1 fS shunt to every node). The weakest analog node, the decide block's
+enable node, has 7e-13 S.
+
+The default solver (gear with the sparse solver) does not always find this operating
+point at ss_cold. Each row below is a 40-seed sweep or the failed seeds of one.
+
+======================================================================  ============
+ss_cold, operating point only                                           passed
+======================================================================  ============
+old deck (sine clock, 98-cell controller)                               34 of 40
+old deck, klu                                                           40 of 40
+old deck, analog blocks only, controller outputs tied to the rails      6 of 6
+old deck, controller only, analog outputs tied to the rails             33 of 40
+old deck, controller only, klu                                          40 of 40
+old deck, failed seeds, 10 pS from each flop's four inner nodes to vss  6 of 6
+old controller, pulse clock                                             37 of 40
+present deck (pulse clock, 84-cell controller)                          40 of 40
+present deck, klu                                                       40 of 40
+======================================================================  ============
+
+The failures follow the controller and the exact numbers of the deck, not the analog
+blocks. A .nodeset on the flops' inner nodes, pivtol = 1e-22 or a smaller gmin did not
+cure every failed seed. The rppd "voltage is greater than specified by vmax" warnings
+of a failed run come after the failure: vmax is 9.9e9 V, and the bias chain reaches it
+only once a Newton step has diverged. The weak nodes are inside the kit's cells and
+remain with the new controller, so the benches keep KLU although the present deck
+passes with either solver.
+
+The bias block alone, powered down at tt, also fails its operating point with the
+default solver and with the transient fallback, because the six-device start-up stack
+rests at vdd with no current; a bare stack of five or six such devices fails the same
+way, while a stack with the pd switch at its top converges at once. With the switch
+moved to the top in the bias block, the whole IP still failed 4 of 40 seeds, and the
+bias took 0.75 us in place of 0.47 us to start at ss_cold, so the block was left as
+it is.
