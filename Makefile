@@ -40,14 +40,22 @@ layout-rules: layout
 layout-png: layout
 	$(KLAYOUT) -r layout/picture.py -rd gds=build/hoylen_core.gds -rd png=doc/hoylen_core_layout.png
 
-wake: netlists
-	$(SIGNOFF) sim signoff/hoylen.toml wake --corner tt
+# one wake-up at tt with the deck's own load, reference and clock phase
+WAKE_RUN := --corner tt --samples 0 --at vref=0.3 --at cload=100p --at clk_phase=0.98u
+
+wake: netlists layout
+	$(SIGNOFF) sim signoff/hoylen.toml wake $(WAKE_RUN) --out build/wake > build/wake.log
+	@awk -F ' = ' '$$1 == "code" { code = $$2 } $$1 == "offset_mv" { offset = $$2 } \
+		$$1 == "settle_us" { settle = $$2 } $$1 == "idd_ua" { idd = $$2 } \
+		END { if (code == "" || offset == "" || settle == "" || idd == "") exit 1; \
+		printf "wake-up at tt, extracted core (build/wake.log)\n  code %d\n  offset %.3f mV\n  wake time %.2f us\n  supply current %.1f uA\n", \
+		code, offset, settle, idd }' build/wake/spec/wake/*/post.log
 
 # untrimmed offset and trim range over mismatch at ss_cold, too long for CI
 SPREAD_SAMPLES ?= 100
 SPREAD_CORES ?= 2
 
-trim-spread: netlists
+trim-spread: netlists layout
 	$(SIGNOFF) sim signoff/hoylen.toml trim --samples $(SPREAD_SAMPLES) -j $(SPREAD_CORES) --out build/trim-spread
 	$(PYTHON) benches/spread.py build/trim-spread/spec/trim ss_cold $(SPREAD_SAMPLES)
 
