@@ -121,3 +121,86 @@ a case whose cover is not built yet is on the pending list.
      - pd must be high until vdd is valid; every unused controller state returns to idle at the
        next edge.
      - reset test (not built yet)
+   * - 16
+     - CI cloned the project into a folder of its own, where no shared lock sits beside it, so
+       the lock was never compared and a changed limits file would pass.
+     - risk of a false pass
+     - CI runs the test command in the checkout that it was given, with an empty home.
+     - the lock check of every signoff run in CI
+   * - 17
+     - SOLVER_CASE
+     - SOLVER_SEVERITY
+     - SOLVER_FIX
+     - offset_after_trim, wake_time and function_corners at ss_cold
+   * - 18
+     - CI_CASE
+     - risk of a gate that pushes towards looser solver settings
+     - CI_FIX
+     - CI time in the README, the CPU time of one wake run in the design failure notes
+   * - 19
+     - The trim DAC gave 0.338 mV a step and 10.8 mV of range at tt, 10 % short of the
+       specification's 0.375 mV and 12 mV.
+     - blocks the trim range
+     - The diode ratio is set from a closed-loop bench with the code held at 0, 32 and 63.
+     - trim_step and trim_range at tt (trim bench); trim_range_cold and trim_range_hot print the
+       range where it follows temperature
+   * - 20
+     - The input noise was 75.9 nV/rtHz at 10 kHz, from the flicker noise of the stage1 mirror
+       and pair, and the loop carried 79 to 88 degrees of margin with only 25 % over the
+       unity-gain row at ss_cold, before extraction.
+     - misses a stretch row, thin margin
+     - Wider and shorter pair (80/1 um a device), 10 uA tail, a stage2 of 30 uA matched to the
+       mirror; Cc1 stays 4 pF. A long mirror was tried first and slowed the search decisions.
+     - input_noise (stretch), unity_gain_frequency and phase_margin at every corner on the
+       extracted core; loop_settles for the ringing case
+   * - 21
+     - The decision bench bisected the input pair's threshold through the core's instance
+       path, which a flat, renumbered extraction does not have, so the met decision_overdrive row
+       would error once the core was drawn.
+     - breaks a met row
+     - The offset is a source in series with inp, outside the drawn core.
+     - decision_overdrive on the extracted core at ss_cold
+   * - 22
+     - Planted faults in the drawn core that patch only its schematic move no simulated figure
+       and only break LVS, which is no catch.
+     - two faults uncatchable as written
+     - The Cc2 fault patches the schematic and the layout script alike and rebuilds the layout;
+       the layout fault opens one half of the input pair in the layout script alone.
+     - cc2_to_v2 caught by phase_margin, pair_half_open caught by lvs; the fault that must move a
+       figure of the model is not built yet
+   * - 23
+     - Eight wake samples cannot show the spread of the untrimmed offset, so the trim range's
+       coverage of it was not shown.
+     - coverage looked met without being shown
+     - An operating-point bench with the code held, run over 100 mismatch samples at ss_cold by
+       make trim-spread.
+     - the trim-spread record in the README; trim_step and trim_range at tt
+   * - 24
+     - rdy could read high for up to a cycle when en falls after one and a half cycles, while a
+       search starts.
+     - risk of a false ready
+     - Not fixed yet. The controller's behaviour for a short en is still to be stated and made
+       so.
+     - the logic bench, which is not built yet (pending)
+   * - 25
+     - After the corners close, the wake bench runs over forty times at 4 to 10 CPU minutes
+       each, which a 30 minute CI cannot hold.
+     - a gate that pushes towards looser solver settings
+     - CI is held to 60 minutes and aimed at 30, and the CPU time of one wake run is recorded.
+     - CI time in the README
+   * - 26
+     - The loop gain through the vfb probe can read a good margin at 50 pF while the output
+       rings rail to rail from an inner loop, and a ringing run gave no figures at all, so the
+       phase margin row erred rather than failed.
+     - a fault that errs instead of failing
+     - The ac bench always reads the loop gain, and a project row holds the ripple left 3 us
+       after a 1 mV step.
+     - loop_settles at 50, 100 and 150 pF; the cc2_to_v2 fault
+   * - 27
+     - On the extracted core, the search decision from the opposite rail at 20 uV missed at tt
+       and ss_cold, because v1 had to cross a few millivolts from d1 to the stage2 trip level
+       with a stage1 gain near 400.
+     - blocks decision_overdrive on the extracted core
+     - Mirror matched to the stage2 input, and a long NMOS across the mirror that holds the
+       stage1 gain near 150 in both modes, so the trim removes its offset.
+     - decision_overdrive at tt, ss_cold and ff_hot (crossings) on the extracted core
