@@ -2,9 +2,11 @@ Design review
 =============
 
 The plan was reviewed before any circuit was drawn, by working concrete cases through it at the
-worst corner, and again after the first plan was fixed. Each finding below changed the plan or
-the circuit. No limit was eased. The last column names the row or bench that now covers the case;
-a case whose cover is not built yet is on the pending list.
+worst corner, and again after the first plan was fixed (rows 1 to 15). The first circuit as
+built and the plans for the corners and the drawn core were then reviewed the same way (rows 16
+to 25), and two cases were met while the core was drawn and extracted (rows 26 and 27). Each
+finding below changed the plan or the circuit. No limit was eased. The last column names the row
+or bench that now covers the case; a case whose cover is not built yet is on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -128,15 +130,21 @@ a case whose cover is not built yet is on the pending list.
      - CI runs the test command in the checkout that it was given, with an empty home.
      - the lock check of every signoff run in CI
    * - 17
-     - SOLVER_CASE
-     - SOLVER_SEVERITY
-     - SOLVER_FIX
+     - The whole-IP wake transient stopped with timestep too small in 7 of its 8 ss_cold
+       samples and in the other ss_cold runs, and with the default solver the powered-down
+       operating point of one sample failed.
+     - blocks the ss_cold rows
+     - Gear with KLU in every whole-IP transient deck, and a pulse clock with 2 ns edges
+       through two inverters. The operating point fails because inner nodes of the flops in
+       reset are held by leakage alone. They lie in the kit's cells, so that item stays open.
      - offset_after_trim, wake_time and function_corners at ss_cold
    * - 18
-     - CI_CASE
+     - A whole-IP wake run took 4 to 10 CPU minutes, and about 41 of them run in CI.
      - risk of a gate that pushes towards looser solver settings
-     - CI_FIX
-     - CI time in the README, the CPU time of one wake run in the design failure notes
+     - The controller is synthesised for least area and proved equal to the RTL (84 cells,
+       874 transistors), steps may reach 20 ns between clock edges, and make runs one wake-up.
+       A run now takes about 300 CPU s at tt and 320 s at ss_cold.
+     - CI time in the README; the CPU time of one wake run in the whole-IP transient notes
    * - 19
      - The trim DAC gave 0.338 mV a step and 10.8 mV of range at tt, 10 % short of the
        specification's 0.375 mV and 12 mV.

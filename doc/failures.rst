@@ -49,8 +49,8 @@ together, or trim never rose, while the same netlist worked alone.
 Cause: the inner nodes of the sg13g2 flops hold less than 1e-14 C, which is ngspice's default
 charge tolerance, so the step control did not follow them and a flop resolved on the wrong edge.
 
-Fix: the wake and power-down benches run with chgtol=1e-16 and reltol=1e-4, with steps of at most
-5 ns.
+Fix: the wake and power-down benches run with chgtol=1e-16 and reltol=1e-4. Steps were first held
+to 5 ns; with the pulse clock of the entry below, 20 ns between edges gives the same figures.
 
 Runt pulse on rdy at a re-trim
 ------------------------------
@@ -62,20 +62,60 @@ Cause: the stored flag cleared and the mask that uses that flop released on the 
 
 Fix: rdy is masked until the third flop (s3) rises, one edge after the flag has cleared.
 
-Whole-IP transient stops at ss_cold
------------------------------------
+Whole-IP transient stopped at ss_cold
+-------------------------------------
 
-Still open. At ss_cold the wake transient stops with "timestep too small" at a clock edge, at a
-time that moves with every change of circuit or solver setting. The node that ngspice names is
-vref or pd, the first free nodes of the deck, so it says nothing about the cause. Tried without
-success: gear and trap, KLU, itl4=100, rshunt=1e9 and 1e12, gmin=1e-10, trtol up to 1000,
-abstol=1e-10 with vntol=1e-5, chgtol from 1e-15 to 1e-17, maximum steps of 20, 10, 5 and 2 ns,
-a clock with 5 ns and 2 ns edges and a clock squared from a sine, an ideal bias in place of the
-bias block, and longer input switches. Two changes made on the way stay in the design because
-they are sound on their own: the tail of the decision comparator is pulled to vss while trim is
-low instead of floating, and the start-up boost of the trim DAC's 17 pF unit line was taken out,
-since bit 5, the first decision, is taken at balance, where the line level does not matter. The same circuits pass at tt and ff_hot, and each block
-passes alone at ss_cold. The rows that need this run at ss_cold are on the pending list.
+Seen in the wake bench at ss_cold with trap (reltol 1e-4, chgtol 1e-16): 7 of the 8 mismatch
+samples and the other ss_cold runs stopped with "timestep too small" at a clock edge, at a time
+that moved with every change of circuit or setting. Tried without success before the cause was
+found: itl4 = 100, rshunt of 1e9 and 1e12, gmin = 1e-10, trtol up to 1000, abstol = 1e-10 with
+vntol = 1e-5, chgtol from 1e-15 to 1e-17, maximum steps of 20, 10, 5 and 2 ns, clocks with 5 ns
+and 2 ns edges and a clock squared from a sine, an ideal bias in place of the bias block, and
+longer input switches. Trap with KLU ran 27 % faster at tt but stopped at ss_cold at 8.1 us.
+Two changes made on the way stay in the design, because they are sound on their own: the tail of
+the decision comparator is pulled to vss while trim is low instead of floating, and the start-up
+boost of the trim DAC's unit line was taken out, since bit 5 is decided at balance.
+
+Cause: trap itself. With gear the same runs finish.
+
+Fix: every whole-IP transient deck runs gear with KLU (reltol 1e-4, chgtol 1e-16), from a pulse
+clock with 2 ns edges through two sg13g2_inv_1. All 15 ss_cold wake runs then finished and met
+their rows. A 0.5 ns edge straight into the clock pin stopped once at tt and ran when the edge
+moved by 1.2 ps, so that stop is numerical, and the 2 ns edges are kept.
+
+Powered-down operating point fails with the default solver
+----------------------------------------------------------
+
+Seen at ss_cold with gear and the default solver: the operating point with pd high failed in 6
+of 40 mismatch seeds (sample 5 among them), with rppd "voltage is greater than specified by vmax"
+warnings that follow from a diverged Newton step, not from the resistors.
+
+Cause: with pd high every sg13g2_dfrbpq_1 sits in reset, which leaves inner nodes between two
+NMOS that are both off. At ss_cold about 57 of them are held by leakage alone, at 1e-14 to
+1e-13 S. The analog blocks alone pass in every failed seed, and the controller alone fails 7 of
+40 seeds, so the nodes of the controller decide it.
+
+Fix: KLU, with which all 40 seeds pass, whole IP and controller alone. A nodeset on the nodes,
+pivtol = 1e-22 and a smaller gmin each left at least one seed failing, and the nodes lie inside
+the kit's cells, so the operating point still depends on the solver and the item is open on the
+pending list.
+
+The bias block alone, powered down at tt, also fails its operating point, because the start-up
+stack rests at vdd with no current. Moving its pd switch to the top of the stack cures the block
+alone, but the whole IP still failed 4 of 40 seeds and the bias took 0.75 us in place of 0.47 us
+to start at ss_cold, so the switch stays at the bottom.
+
+Mismatch samples moved with the bench's clock
+---------------------------------------------
+
+Seen when the two clock inverters of the wake bench were removed: every mismatch sample changed
+(ss_cold sample 2 from 0.055 to 0.113 mV).
+
+Cause: ngspice draws the mismatch of each device in netlist order, so devices removed ahead of
+the IP give every later device another draw.
+
+Fix: the inverters stay ahead of the IP. Note that any change to a block's device count moves
+the draws of every block after it, so sample figures move for that reason alone.
 
 Trim step 10 % short
 --------------------
@@ -146,3 +186,47 @@ trip level.
 Fix: the schematic gives the mirror the two 1 um fingers that the layout draws, so both views
 have one operating point (84.26 dB at ff_hot in both), and d1 is set against the stage2 trip
 level in that view: 2 to 5 mV apart over the corners in closed loop.
+
+Probe margin passed a ringing buffer
+------------------------------------
+
+Seen with Cc2 returned to v2 on the extracted core at 50 pF: the loop gain through the vfb probe
+read 77 to 87 degrees while the output swung rail to rail, and at 100 pF the ringing run printed
+no figures, so phase_margin erred instead of failing.
+
+Cause: the ringing comes from the inner loop above the probe's unity crossing, and the ac bench
+gave no loop gain once its step check had failed.
+
+Fix: the ac bench always reads the loop gain, and the project row loop_settles holds the ripple
+left 3 us after a 1 mV step. With the fault, phase_margin reads 7.8 degrees at 100 pF and
+loop_settles 0.47 V at 50 pF (extracted core, tt).
+
+Layout differed from one build to the next
+------------------------------------------
+
+Seen as two unity-gain frequencies from two builds of the same script (3.2758 and 3.2796 MHz).
+
+Cause: the layout script took the order of its metal4 spines from a set of net names, whose
+order changes with Python's hash seed.
+
+Fix: the spines are placed in a fixed order, and three hash seeds give the same geometry.
+
+Failed layout builds passed
+---------------------------
+
+Seen when the layout script stopped on an error and make went on.
+
+Cause: KLayout exits with status 0 after a SystemExit raised inside its script.
+
+Fix: the script raises an ordinary exception, which exits with status 1.
+
+Own wide-metal check missed wide neighbours
+-------------------------------------------
+
+Seen on a test layout of two wide lines 0.3 um apart, which the first version of the rule script
+passed.
+
+Cause: with shielding on, a wide line's own edges hide its wide neighbour from the spacing check.
+
+Fix: the script checks without shielding.
+
