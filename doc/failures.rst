@@ -223,8 +223,8 @@ Fix: the script raises an ordinary exception, which exits with status 1.
 Own wide-metal check missed wide neighbours
 -------------------------------------------
 
-Seen on a test layout of two wide lines 0.3 um apart, which the first version of the rule script
-passed.
+Seen while the rule script was written: a wide line beside another wide line passed where the
+same space beside a narrow line was flagged.
 
 Cause: with shielding on, a wide line's own edges hide its wide neighbour from the spacing check.
 
