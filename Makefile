@@ -63,9 +63,12 @@ trim-spread: netlists layout
 CROSSINGS := ss_cold,ff_hot_low,ss_cold_bcs,ff_hot_wcs
 CROSSINGS_CORES ?= 4
 
+# both runs go ahead when a row misses, and the target then fails
 crossings: netlists layout
-	$(SIGNOFF) sim signoff/crossings/hoylen_crossings.toml startup ac trim decision --corner $(CROSSINGS) --samples 0 -j $(CROSSINGS_CORES) --out build/crossings/blocks
-	$(SIGNOFF) sim signoff/crossings/hoylen_crossings.toml wake --corner $(CROSSINGS) --samples 0 --at cload=150p --at vref=0.3 --at clk_phase=0.98u -j $(CROSSINGS_CORES) --out build/crossings/wake
+	status=0; \
+	$(SIGNOFF) sim signoff/crossings/hoylen_crossings.toml startup ac trim decision --corner $(CROSSINGS) --samples 0 -j $(CROSSINGS_CORES) --out build/crossings/blocks || status=1; \
+	$(SIGNOFF) sim signoff/crossings/hoylen_crossings.toml wake --corner $(CROSSINGS) --samples 0 --at cload=150p --at vref=0.3 --at clk_phase=0.98u -j $(CROSSINGS_CORES) --out build/crossings/wake || status=1; \
+	exit $$status
 
 unit:
 	$(PYTHON) -m unittest discover -s tests -t . -v

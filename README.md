@@ -18,31 +18,53 @@ trim ────►│ + half step│     bias: weak-inversion beta multiplier,
                              sar: clk, en, pd, cmp in; trim, eq, code, rdy out
 ```
 
-## Results at the typical corner
+The core (stage1, stage2, stage3 with the follower, Cc1 and Cc2 with their switches) is drawn in KLayout from the kit's PCells, with a common-centroid input pair, and every bench of the whole buffer simulates its extracted netlist. The bias, the input switch, the trim DAC, the comparator and the controller are simulated from their SPICE netlists.
 
-Every figure below comes from the schematic (SPICE netlists with estimated wire loads, no layout), from the run `signoff run signoff/hoylen.toml` of 2026-12-25, whose report is build/signoff/hoylen/report.json; the CI run repeats it. Where a row names no typical corner, its own corner is given.
+![layout of the core](doc/hoylen_core_layout.png)
 
-| row | limit | value | met or pending |
-|---|---|---|---|
-| dc_gain | 75 dB or more | 90.5 dB | met |
-| unity_gain_frequency | 2 MHz or more | 3.26 MHz | met |
-| phase_margin | 55 deg or more, 50 to 150 pF | 81.0 deg (worst of 50, 100 and 150 pF) | met |
-| offset_after_trim | 0.5 mV or less, 8 samples | 0.19 mV (worst sample) | pending: 7 ss_cold runs stop in ngspice |
-| wake_time | 20 us or less at ss_cold | 18.99 us at 150 pF (18.98 us at tt) | pending: the ss_cold run at 50 pF stops in ngspice |
-| supply_current | 1200 uA or less | 398.5 uA | met |
-| powerdown_current | 5 uA or less at ff_hot | 3.43 uA at ff_hot | met |
-| input_noise (stretch) | 50 nV/rtHz or less | 75.9 nV/rtHz | missed, flicker noise of the stage1 mirror and pair |
-| step_settling (stretch) | 1000 ns or less | 311 ns | met |
-| function_typical | 0.5 mV or less at vref 0.25, 0.3 and 0.35 V | 0.176, 0.174 and 0.170 mV | met |
-| function_corners | 0.5 mV or less at every corner | 0.176 mV (tt), 0.034 mV (ff_hot) | pending: the ss_cold runs stop in ngspice |
-| bias_startup | 20 us or less | 1.47 us | met |
-| model_agreement | 15 % or less | none | pending: the model is not built yet |
-| logic_bench, logic_reset | no failure, no unknown output | none | pending: not built yet |
-| flow_routed, slack_slow, slack_fast | no violation, no negative slack | none | pending: not built yet |
+## Results
 
-The project adds its own rows: bias_wake (the bias settles within 3 us of pd falling, 0.38 us at tt and 0.47 us at ss_cold), wake_early_edge (offset after a wake-up with en 20 ns before a clock edge, at tt and ff_hot) and decision_overdrive (no wrong decision for 20 uV either side of the trip point, from the opposite rail with 150 pF at ss_cold; met).
+Every figure below comes from the run `signoff run signoff/hoylen.toml` of 2026-12-25 (started 17:37 UTC, 1777 s on 8 cores), whose report is build/signoff/hoylen/report.json, with the core extracted from the layout and every other block from its schematic. The CI run repeats it. Where a row has several runs at a corner, the worst is given.
 
-The stretch row input_noise gates nothing, so signoff reports it as a note and it cannot stand on the pending list; it is listed here as missed. CI (.ci/run on a clean clone) took 1756 s, 29 minutes, on 8 cores, most of it in 41 whole-IP wake-up transients of 4 to 8 CPU minutes each: CI meets its aim of 30 minutes, but a wake-up transient is well above the 3 CPU minutes planned for it.
+| row | limit | tt | ss_cold | ff_hot | status |
+|---|---|---|---|---|---|
+| dc_gain | 75 dB or more | 87.2 dB | 88.4 dB | 84.3 dB | met |
+| unity_gain_frequency | 2 MHz or more | 5.42 MHz | 4.12 MHz | 6.91 MHz | met |
+| phase_margin, 50 to 150 pF | 55 deg or more | 68.5 deg | 73.7 deg | 63.2 deg | met, worst at 150 pF |
+| offset_after_trim, 8 samples | 0.5 mV or less | 0.177 mV | 0.178 mV | 0.324 mV | met |
+| wake_time, 50 and 150 pF | 20 us or less | | 18.98 us | | met |
+| supply_current | 1200 uA or less | 410.4 uA | | | met |
+| powerdown_current | 5 uA or less | | | 1.70 uA | met |
+| input_noise at 10 kHz (stretch) | 50 nV/rtHz or less | 47.8 | 46.8 | 48.8 | met |
+| step_settling (stretch) | 1000 ns or less | 189 ns | 255 ns | 156 ns | met |
+| function_typical, vref 0.25, 0.3, 0.35 V | 0.5 mV or less | 0.112 mV | | | met |
+| function_corners, vref 0.25, 0.3, 0.35 V | 0.5 mV or less | 0.112 mV | 0.107 mV | 0.112 mV | met |
+| bias_startup | 20 us or less | 1.47 us | 1.64 us | 1.23 us | met |
+| model_agreement | 15 % or less | | | | pending, the model is not built yet |
+| logic_bench, logic_reset | no failure, no unknown output | | | | pending, not built yet |
+| flow_routed, slack_slow, slack_fast | no violation, no negative slack | | | | pending, not built yet |
+
+The project adds its own rows, judged in the same run:
+
+| row | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| bias_wake: bias settled after pd falls | 3 us or less | 0.38 us | 0.47 us | 0.38 us |
+| wake_early_edge: offset with en 20 ns before a clock edge, 150 pF | 0.5 mV or less | 0.110 mV | 0.102 mV | 0.111 mV |
+| decision_overdrive: wrong decisions 20 uV from the trip point, from the opposite rail, 150 pF | none | | 0 | |
+| loop_settles: ripple 3 us after a 1 mV step, 50 to 150 pF | 50 uV or less | 0 | 0 | 0 |
+| trim_step, code held, closed loop | 0.356 to 0.394 mV | 0.386 mV | | |
+| trim_range, code held, closed loop | 12 mV or more | 12.36 mV | | |
+| trim_range_cold and trim_range_hot (stretch) | 12 mV or more | | 10.08 mV, missed | 14.94 mV |
+
+The trim step is a share of the bias current over gm1, so it follows absolute temperature. The same run gives 0.386 mV a step and 12.36 mV of range at tt, 0.315 to 0.335 mV and 10.08 to 10.72 mV over the 8 ss_cold samples, and 0.467 mV and 14.94 mV at ff_hot. The cold range therefore misses the specification's 12 mV by design, and the stretch row says so without gating. It still covers the untrimmed offset with room to spare: `make trim-spread` (2026-12-25, 15:37 UTC, extracted core) gave, over 100 mismatch samples at ss_cold, a starting offset of -0.017 mV mean and 0.98 mV sigma, and a smallest range of 9.77 mV, against 4.44 mV for the mean plus 4.5 sigma.
+
+signoff's table reads "met on the schematic" for every row of this configuration, and its values.csv names the netlist "schematic". The decks do simulate the extracted core: the run's notes list every block taken from a SPICE netlist, and hoylen_core is not among them, and its deck folders hold the extraction. The core's own configuration, signoff/hoylen_core.toml, passes DRC, LVS and its dc_gain row on the extraction (88.8 dB worst, at ff_hot) and ends SIGNOFF PASS.
+
+The wake time is set by the clock. rdy rises 18 clock periods after the first clock edge that sees en, and that edge comes at most one period after en, so the wake_time row holds for any clock of 950 kHz or faster (19 periods within 20 us). The output has settled to 0.1 % before rdy rises in every run. The search decisions are shown at 1 MHz only.
+
+Before the corners count as closed, each block's shortest bench was run once at the crossings of the specification's ranges, outside CI, by `make crossings`: CROSSINGS_RESULT
+
+A whole-IP wake run now costs about 300 CPU s at tt and 320 s at ss_cold, against 380 s at tt before, when the same deck stopped at ss_cold; the notes on the whole-IP transient in doc/ give its solver settings and where the time goes. The powered-down operating point of the whole IP converges at ss_cold only with KLU, because inner nodes of the controller's flops in reset are held by leakage alone, so the wake and power-down decks run with KLU and the item stays open on the pending list. CI (.ci/run on a clean clone) took CI_TIME on 8 cores.
 
 ## Pins
 
@@ -67,25 +89,28 @@ en passes two synchroniser flops, and the search starts on the next clock edge. 
 | path | contents |
 |---|---|
 | circuits/ | one hand-written SPICE subcircuit a block (hoylen_bias, hoylen_inswitch, hoylen_stage1, hoylen_stage2, hoylen_stage3, hoylen_comp, hoylen_decide), the levels hoylen_core, hoylen_analog and hoylen, and hoylen_trimdac.sp, generated by gen_trimdac.py |
-| rtl/ | hoylen_sar.sv, the Yosys script and the converter that writes the synthesised netlist as SPICE |
-| benches/ | ngspice decks (ac, noise, step, wake, powerdown, startup, decision) and measure.py, which takes the figures from the tables that the decks write |
-| signoff/ | hoylen.toml, the copy of the locked limits, and the pending list |
-| tests/ | unit tests of the measurements |
-| doc/ | design review table and design failures |
+| layout/ | hoylen_core.py, which draws the core from the kit's PCells; rules.py, the project's own check of LU.b and the wide-metal spacing; picture.py, which draws doc/hoylen_core_layout.png |
+| rtl/ | hoylen_sar.sv, the Yosys script (synthesis and a proof of the netlist against the RTL) and the converter that writes the synthesised netlist as SPICE |
+| benches/ | ngspice decks (ac, noise, step, wake, powerdown, startup, decision, trim, core_ac), measure.py, which takes the figures from the tables that the decks write, and spread.py, which sums up the trim spread |
+| signoff/ | hoylen.toml (the whole buffer) and hoylen_core.toml (the drawn core), the copies of the locked limits, the pending list, and crossings/hoylen_crossings.toml with the extra corners of `make crossings` |
+| tests/ | unit tests of the measurements and of the layout rule script, and in faults/ the planted faults |
+| doc/ | design review table, design failures, whole-IP transient notes and the layout picture |
+
+Two faults are planted, each a patch applied to a copy by signoff: Cc2 returned to v2 in the schematic and the layout (caught by phase_margin, 7.8 degrees at 100 pF at tt on the extracted core), and one half of the input pair with its drain open in the layout (caught by LVS).
 
 ## Building and testing
 
-Set-up, with the kit in /opt/pdk:
+The tools needed are ngspice, Yosys with read_slang, KLayout, Magic and netgen, and `signoff`, the sign-off command of the design machines, which is not part of the repository. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list in signoff/pending.
 
 ```
 export PDK_ROOT=/opt/pdk
 make
 ```
 
-`make` synthesises the controller to build/hoylen_sar.spice, checks the generated trim DAC netlist against its script and runs the wake-up bench at tt. The test command, which CI runs from a clean clone, is:
+`make` synthesises the controller to build/hoylen_sar.spice, checks the generated trim DAC netlist against its script, draws the core, and runs one wake-up at tt, printing its code, offset, wake time and supply current. The test command, which CI runs in its own checkout, is:
 
 ```
 make test
 ```
 
-It runs the unit tests and `signoff run` on each configuration in signoff/. signoff is a tool that this project needs: it is installed on the design machines and is not part of the repository. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list in signoff/pending.
+It runs the unit tests, the layout rule script on the core and `signoff run` on each configuration in signoff/. Two longer records are make targets outside CI: `make trim-spread` (the trim bench over 100 mismatch samples at ss_cold) and `make crossings`.
