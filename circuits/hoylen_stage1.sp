@@ -10,14 +10,14 @@ xinn1 d1 inn tail vdd sg13_lv_pmos w=80u l=1u ng=8
 xinn2 d1 inn tail vdd sg13_lv_pmos w=80u l=1u ng=8
 
 * mirror load
-xmd d1 d1 vss vss sg13_lv_nmos w=2u l=2u ng=2   $ a stage2 finger at its current, so d1 sits near the v1 trip level, in the two halves that the layout draws
+xmd d1 d1 vss vss sg13_lv_nmos w=2u l=2u ng=2   $ a stage2 finger at its current, in the two halves that the layout draws
 xmo v1 d1 vss vss sg13_lv_nmos w=2u l=2u ng=2
 
 * gain limit
-* A long channel across the mirror holds the stage1 gain near 150, so that v1 leaves the
+* A long channel across the mirror holds the stage1 gain near 200, so that v1 leaves the
 * equalised level within a decision. It carries the same current in the search and in
 * closed loop, so the trim takes its small offset out.
-xsh v1 vdd d1 vss sg13_lv_nmos w=0.15u l=30u   $ about 2 Mohm at tt, 5 dB of loop gain
+xsh v1 vdd d1 vss sg13_lv_nmos w=0.15u l=45u   $ about 3 Mohm at tt, 4 dB of loop gain; 30 um failed the fast crossings
 
 * equalise and power-down
 xeq v1 eq d1 vss sg13_lv_nmos w=0.5u l=0.13u   $ small, to keep its charge off v1

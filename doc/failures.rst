@@ -169,9 +169,9 @@ Cause: the layout's wiring added about 0.1 pF on v1, and with a stage1 gain near
 constant of v1 was over a microsecond, so the few millivolts between d1 and the trip level
 were not crossed in time.
 
-Fix: a long NMOS (0.15/30 um, gate at vdd) across the mirror, v1 to d1, holds the stage1 gain
-near 150. It carries the same current in the search and in closed loop, so the trim removes its
-offset. The loop gain falls by about 5 dB (84.3 dB at ff_hot, extracted core).
+Fix: a long NMOS (0.15/45 um, gate at vdd) across the mirror, v1 to d1, holds the stage1 gain
+near 200. It carries the same current in the search and in closed loop, so the trim removes its
+offset. The loop gain falls by about 4 dB (85.7 dB at ff_hot, extracted core).
 
 Layout halves moved the mirror's threshold
 ------------------------------------------
@@ -185,7 +185,24 @@ trip level.
 
 Fix: the schematic gives the mirror the two 1 um fingers that the layout draws, so both views
 have one operating point (84.26 dB at ff_hot in both), and d1 is set against the stage2 trip
-level in that view: 2 to 5 mV apart over the corners in closed loop.
+level in that view.
+
+Fast crossings missed the 20 uV decision
+----------------------------------------
+
+Seen in make crossings on the extracted core: decision_overdrive missed at ff, 1.08 V, 85 C and
+at ff, 1.32 V, 85 C with the passives at their worst case, while the three signoff corners and
+the slow crossings passed, and the wake-up itself met its rows at every crossing.
+
+Cause: two at once. At ff and 1.08 V, d1 sat 10.7 mV below the v1 trip level, because stage2's
+drain stands near 0.74 V against the mirror diode's 0.35 V. At ff and 1.32 V the gate-limit
+NMOS, then 30 um long, had so much overdrive that the stage1 gain fell to a few tens, and the
+output swung from the upper rail too slowly. A weaker shunt alone failed the first case, and no
+shunt failed it too.
+
+Fix: the stage2 input is 5 % wider than six mirror fingers, which puts d1 within 5 mV of the trip
+level at every corner and crossing (closed loop, schematic and extraction alike), and the shunt is
+45 um long. All six corners and crossings then decide both cases.
 
 Probe margin passed a ringing buffer
 ------------------------------------

@@ -12,9 +12,9 @@ stage1.xinn2      80    1     8
 stage1.xmd        2     2     2
 stage1.xmo        2     2     2
 stage1.xeq        0.5   0.13  1
-stage1.xsh        0.15  30    1
+stage1.xsh        0.15  45    1
 stage1.xpd        0.3   0.5   1
-stage2.xin        12    2     6
+stage2.xin        12.6  2     6
 stage2.xload      30    2     30
 stage2.xpdn       0.3   0.13  1
 stage2.xpdp       0.3   0.13  1
@@ -99,7 +99,8 @@ ROWS = [
     ("nmos", ["stage3.xref", "comp.xg2", "comp.xh1", "comp.xh2"]),
     ("nmos", ["dummy", "stage1.xmd/2", "stage1.xmo/2", "dummy", "stage3.xsink/3"]),
     ("nmos", ["dummy", "stage1.xmo/2", "stage1.xmd/2", "dummy", "stage3.xsink/3"]),
-    ("nmos", ["stage3.xsink/3", "comp.xrd", "comp.xinn", "stage1.xeq", "stage1.xpd", "stage1.xsh"]),
+    ("nmos", ["stage3.xsink/3", "comp.xrd", "comp.xinn", "stage1.xeq", "stage1.xpd"]),
+    ("nmos", ["stage1.xsh"]),
     ("nmos", ["comp.xs1a", "comp.xs1b", "comp.xs2b", "comp.xs2a", "comp.xg1", "stage3.xfol", "stage2.xin"]),
     ("pmos", ["dummy", "stage1.xinp1", "stage1.xinn1", "dummy", "stage1.xtail", "comp.xrs"]),
     ("pmos", ["dummy", "stage1.xinn2", "stage1.xinp2", "dummy", "stage2.xload/3", "comp.xinp"]),
