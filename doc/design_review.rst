@@ -209,6 +209,7 @@ or bench that now covers the case; a case whose cover is not built yet is on the
        and ss_cold, because v1 had to cross a few millivolts from d1 to the stage2 trip level
        with a stage1 gain near 400.
      - blocks decision_overdrive on the extracted core
-     - Mirror matched to the stage2 input, and a long NMOS across the mirror that holds the
-       stage1 gain near 150 in both modes, so the trim removes its offset.
-     - decision_overdrive at tt, ss_cold and ff_hot (crossings) on the extracted core
+     - Mirror matched to the stage2 input, with the input 5 % wider for its drain voltage, and
+       a long NMOS across the mirror that holds the stage1 gain near 200 in both modes, so the
+       trim removes its offset.
+     - decision_overdrive at ss_cold on the extracted core; make crossings at the other corners
