@@ -247,3 +247,17 @@ Cause: with shielding on, a wide line's own edges hide its wide neighbour from t
 
 Fix: the script checks without shielding.
 
+
+Stretch noise over at the hot crossing with resistors at worst case
+-------------------------------------------------------------------
+
+Seen in make crossings of 2026-12-25, 20:20 UTC, on the extracted core: input_noise (a stretch
+row) read 50.5 nV/rtHz at 10 kHz at ff devices, 1.32 V, 85 C with resistors and capacitors at
+their worst case, against 50; the three signoff corners give 48.8 at worst.
+
+Cause: the bias resistor at its worst case sets 3.57 uA in the bias core against 4.31 uA at
+ff_hot, so the stage 1 tail, and with it the pair's gm, is about 17 % lower at the hottest
+point.
+
+Fix: none yet. The row is a stretch, the binding rows hold at that crossing, and the miss stands
+on the pending list with its figure; a bias current that tracks the resistor less is the lever.
