@@ -143,7 +143,8 @@ or bench that now covers the case; a case whose cover is not built yet is on the
      - risk of a gate that pushes towards looser solver settings
      - The controller is synthesised for least area and proved equal to the RTL (84 cells,
        874 transistors), steps may reach 20 ns between clock edges, and make runs one wake-up.
-       A run now takes about 300 CPU s at tt and 320 s at ss_cold.
+       A run took 314 to 354 s of analysis time at tt and 320 to 374 s at ss_cold in the
+       signoff run of 2026-12-25, 19:46 UTC, eight runs at a time.
      - CI time in the README; the CPU time of one wake run in the whole-IP transient notes
    * - 19
      - The trim DAC gave 0.338 mV a step and 10.8 mV of range at tt, 10 % short of the
@@ -182,7 +183,8 @@ or bench that now covers the case; a case whose cover is not built yet is on the
      - coverage looked met without being shown
      - An operating-point bench with the code held, run over 100 mismatch samples at ss_cold by
        make trim-spread.
-     - the trim-spread record in the README; trim_step and trim_range at tt
+     - the trim-spread record (Records outside CI, "Trim range against the untrimmed offset");
+       trim_step and trim_range at tt
    * - 24
      - rdy could read high for up to a cycle when en falls after one and a half cycles, while a
        search starts.

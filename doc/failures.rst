@@ -215,8 +215,8 @@ Cause: the ringing comes from the inner loop above the probe's unity crossing, a
 gave no loop gain once its step check had failed.
 
 Fix: the ac bench always reads the loop gain, and the project row loop_settles holds the ripple
-left 3 us after a 1 mV step. With the fault, phase_margin reads 7.8 degrees at 100 pF and
-loop_settles 0.47 V at 50 pF (extracted core, tt).
+left 3 us after a 1 mV step. With the fault, on the design of 2026-12-25, 14:52 UTC,
+phase_margin read 7.8 degrees at 100 pF and loop_settles 0.47 V at 50 pF (extracted core, tt).
 
 Layout differed from one build to the next
 ------------------------------------------

@@ -96,7 +96,7 @@ en passes two synchroniser flops, and the search starts on the next clock edge. 
 | tests/ | unit tests of the measurements and of the layout rule script, and in faults/ the planted faults |
 | doc/ | design review table, design failures, whole-IP transient notes, the records of the make targets outside CI, and the layout picture |
 
-Two faults are planted, each a patch applied to a copy by signoff: Cc2 returned to v2 in the schematic and the layout (caught by phase_margin, 7.8 degrees at 100 pF at tt on the extracted core), and one half of the input pair with its drain open in the layout (caught by LVS).
+Two faults are planted, each a patch applied to a copy by signoff: Cc2 returned to v2 in the schematic and the layout (caught by phase_margin: 8.3 degrees at 100 pF at tt on the extracted core, in the fault run of the signoff run of 2026-12-25, 19:46 UTC), and one half of the input pair with its drain open in the layout (caught by LVS).
 
 ## Building and testing
 
