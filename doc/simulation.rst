@@ -61,10 +61,12 @@ shared machine. Every whole-IP run that finished gave code 31 and the same offse
 and supply current to the digits printed (0.1735 mV and 398.5 uA at tt before,
 0.1735 mV and 398.1 uA now); the settle time moved by 4 ns with the clock edge.
 
-In the sign-off runs of the present decks, four at a time, a wake run took 294 to
-362 s at tt (15 runs), 292 to 342 s at ss_cold (15 runs) and 271 to 318 s at ff_hot
-(15 runs), and the power-down run at ff_hot 403 s. About 41 wake runs in CI then
-take some 27 minutes on 8 cores.
+In an earlier sign-off run of these decks (2026-12-25, before the last stage 1 and
+stage 2 sizes), four at a time, a wake run took 294 to 362 s at tt (15 runs), 292 to
+342 s at ss_cold (15 runs) and 271 to 318 s at ff_hot (15 runs), and the power-down
+run at ff_hot 403 s. In the signoff run of 2026-12-25, 19:46 UTC, on the final sizes
+and eight runs at a time, a wake run took 314 to 354 s at tt (13 runs), 320 to 374 s
+at ss_cold (14 runs) and 288 to 340 s at ff_hot (12 runs), and the whole run 1780 s.
 
 The controller is synthesised for least area with ABC's deepsyn, from a fixed seed and
 a fixed number of steps, and mapped to the cells that the sign-off configuration
