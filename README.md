@@ -56,7 +56,7 @@ The project adds its own rows, judged in the same run:
 | trim_range, code held, closed loop | 12 mV or more | 12.35 mV | | |
 | trim_range_cold and trim_range_hot (stretch) | 12 mV or more | | 10.11 mV, missed | 14.93 mV |
 
-The trim step is a share of the bias current over gm1, so it follows absolute temperature. The same run gives 0.386 mV a step and 12.35 mV of range at tt, 0.316 to 0.334 mV and 10.11 to 10.68 mV over the 8 ss_cold samples, and 0.467 mV and 14.93 mV at ff_hot. The cold range therefore misses the specification's 12 mV by design, and the stretch row says so without gating. It still covers the untrimmed offset with room to spare: `make trim-spread` (2026-12-25, 20:17 UTC, extracted core), over 100 mismatch samples at ss_cold, gave a starting offset of 0.058 mV mean and 0.955 mV sigma, and a smallest range of 9.79 mV, against 4.36 mV for the mean plus 4.5 sigma; the smallest range would cover a sigma of 2.16 mV. doc/ keeps this record under "Records outside CI", section "Trim range against the untrimmed offset".
+The trim step is a share of the bias current over gm1, so it follows absolute temperature. The same run gives 0.386 mV a step and 12.35 mV of range at tt, 0.316 to 0.334 mV and 10.11 to 10.68 mV over the 8 ss_cold samples, and 0.467 mV and 14.93 mV at ff_hot. The cold range therefore misses the specification's 12 mV by design; the stretch row says so without gating, and the pending list carries it. It still covers the untrimmed offset with room to spare: `make trim-spread` (2026-12-25, 20:17 UTC, extracted core), over 100 mismatch samples at ss_cold, gave a starting offset of 0.058 mV mean and 0.955 mV sigma, and a smallest range of 9.79 mV, against 4.36 mV for the mean plus 4.5 sigma; the smallest range would cover a sigma of 2.16 mV. doc/ keeps this record under "Records outside CI", section "Trim range against the untrimmed offset".
 
 signoff's table reads "met on the schematic" for every row of this configuration, and its values.csv names the netlist "schematic". The decks do simulate the extracted core: the run's notes list every block taken from a SPICE netlist, and hoylen_core is not among them, and its deck folders hold the extraction. The core's own configuration, signoff/hoylen_core.toml, passes DRC, LVS and its dc_gain row on the extraction (85.71 dB worst, at ff_hot, in its run of 2026-12-25, 20:19 UTC) and ends SIGNOFF PASS.
 
