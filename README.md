@@ -64,7 +64,7 @@ The wake time is set by the clock. rdy rises 18 clock periods after the first cl
 
 Before the corners count as closed, each block's shortest bench was run once at the crossings of the specification's ranges, outside CI, by `make crossings`: ss devices at 1.08 V and -20 C with passives at their best case, ff devices at 1.08 V and 85 C, ff devices at 1.32 V and 85 C with passives at their worst case, and ss_cold for reference, the core extracted. Its run of 2026-12-25 (20:20 UTC, 415 s) met every binding row that those benches give: loop gain 85.3 to 90.6 dB, unity-gain frequency 4.09 to 6.39 MHz, phase margin 64.0 deg at worst (ff at 1.08 V, 150 pF) with one unity crossing at every load, bias settled 1.65 us after the supply ramp and 0.47 us after pd at worst, no wrong decision 20 uV from the trip point, and one wake-up at each crossing trimmed to 0.080 to 0.139 mV with rdy at 18.98 us and 278 to 527 uA in closed loop. The trim step there is 0.321 to 0.466 mV and the range 10.27 to 14.91 mV, following temperature as above. The stretch row input_noise reads 50.5 nV/rtHz at ff, 1.32 V, 85 C with the passives at their worst case, 1 % over, and stays on the pending list. doc/ keeps the full record under "Records outside CI", section "Crossings of the specification's ranges".
 
-In the signoff run above, one whole-IP wake run took 314 to 354 s of ngspice analysis time at tt and 320 to 374 s at ss_cold, eight runs sharing the 8 cores, against about 380 s at tt before, when the same deck stopped at ss_cold; the notes on the whole-IP transient in doc/ give its solver settings and where the time goes. The powered-down operating point of the whole IP converges at ss_cold only with KLU, because inner nodes of the controller's flops in reset are held by leakage alone, so the wake and power-down decks run with KLU and the item stays open on the pending list. CI (.ci/run on a clean clone of main beside the shared folder, 2026-12-25, 20:31 UTC) took 1865 s on 8 cores, compared the lock, and gave the same figures as the signoff run above to every digit of its values.csv.
+In the signoff run above, one whole-IP wake run took 314 to 354 s of ngspice analysis time at tt and 320 to 374 s at ss_cold, eight runs sharing the 8 cores, against about 380 s at tt before, when the same deck stopped at ss_cold; the notes on the whole-IP transient in doc/ give its solver settings and where the time goes. The powered-down operating point of the whole IP converges at ss_cold only with KLU, because inner nodes of the controller's flops in reset are held by leakage alone, so the wake and power-down decks run with KLU and the item stays open on the pending list. CI (.ci/run on a clean clone of main beside the shared folder, 2026-12-25, 21:08 UTC) took 1867 s on 8 cores, compared the lock, and gave the same figures as the signoff run above to every digit of its values.csv.
 
 ## Pins
 
