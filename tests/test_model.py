@@ -1,0 +1,149 @@
+import cmath
+import math
+import os
+import tempfile
+import unittest
+
+from model import blocks, noise, rnmc, spice, trim
+
+
+def stages(**changes):
+    values = dict(gm1=100e-6, go1=1e-6, gm2=300e-6, go2=3e-6, gm3=5e-3, go3=50e-6,
+                  gof=1e3, cc1=4e-12, cc2=1e-18, cload=100e-12)
+    values.update(changes)
+    return rnmc.Stages(**values)
+
+
+class LoopTest(unittest.TestCase):
+    def test_single_pole(self):
+        # cc2 and rv tiny put p2, p3 and both zeros decades away: an integrator at gm1/cc1
+        loop = rnmc.Loop(stages())
+        expected = 100e-6 / 4e-12 / (2 * math.pi)
+        self.assertAlmostEqual(loop.unity_frequency() / expected, 1.0, delta=0.001)
+        self.assertAlmostEqual(loop.phase_margin(), 90.0, delta=0.1)
+        self.assertAlmostEqual(loop.gain_db(), 20 * math.log10(100 * 100 * 100), places=6)
+
+    def test_two_poles_with_known_margin(self):
+        # p2 placed at gm1/cc1: unity at 0.786 of it, 51.8 degrees of margin
+        omega_t = 100e-6 / 4e-12
+        cc2 = 5e-3 * 4e-12 / (omega_t * (100e-12 + 4e-12))
+        loop = rnmc.Loop(stages(cc2=cc2))
+        self.assertAlmostEqual(loop.wp2 / omega_t, 1.0, delta=1e-3)
+        self.assertAlmostEqual(loop.unity_frequency() * 2 * math.pi / omega_t,
+                               math.sqrt((math.sqrt(5) - 1) / 2), delta=2e-3)
+        self.assertAlmostEqual(loop.phase_margin(), 51.83, delta=0.1)
+
+    def test_signs_of_poles_and_zeros(self):
+        # each singularity alone at 1 Mrad/s turns the phase by 45 degrees there, a lead
+        # for the follower zero and a lag for the poles and the right-half-plane zero
+        far = 1e30
+        for name, expected in (("wz1", 45.0), ("wz2", -45.0), ("wp2", -45.0), ("wp3", -45.0), ("wp1", -45.0)):
+            loop = rnmc.Loop(stages())
+            loop.a0 = 1.0
+            loop.wp1 = loop.wp2 = loop.wp3 = loop.wz1 = loop.wz2 = far
+            setattr(loop, name, 1e6)
+            phase = math.degrees(cmath.phase(loop.gain(1e6 / (2 * math.pi))))
+            self.assertAlmostEqual(phase, expected, delta=1e-6, msg=name)
+
+    def test_margin_matches_gain_phase(self):
+        loop = rnmc.Loop(stages(gm1=140.8e-6, go1=3.4e-6, gm2=319.7e-6, go2=8.79e-6, gm3=5.453e-3,
+                                go3=299e-6, gof=701.6e-6, cc1=4.064e-12, cc2=1.018e-12))
+        unity = loop.unity_frequency()
+        self.assertAlmostEqual(abs(loop.gain(unity)), 1.0, delta=1e-6)
+        self.assertAlmostEqual(loop.phase_margin(), 180 + math.degrees(cmath.phase(loop.gain(unity))), delta=1e-6)
+
+    def test_right_half_plane_zero_costs_phase(self):
+        far = rnmc.Loop(stages())
+        near = rnmc.Loop(stages(go2=3e-3))
+        self.assertLess(near.wz2, far.wz2)
+        self.assertLess(near.phase_margin(), far.phase_margin() - 1.0)
+
+    def test_no_unity_crossing_fails(self):
+        loop = rnmc.Loop(stages(gm1=1e-12))
+        with self.assertRaises(ValueError):
+            loop.unity_frequency()
+
+
+class NoiseTest(unittest.TestCase):
+    def test_flicker_interpolation(self):
+        frequencies = [10.0, 1000.0]
+        values = [1e-6, 1e-7]
+        self.assertAlmostEqual(noise.interpolate(frequencies, values, 100.0) / math.sqrt(1e-6 * 1e-7), 1.0, places=9)
+
+    def test_outside_spectrum_fails(self):
+        with self.assertRaises(ValueError):
+            noise.interpolate([10.0, 1000.0], [1e-6, 1e-7], 1e4)
+
+    def test_first_stage_and_source(self):
+        fitted = blocks.Blocks(stages(), 0.0, 0.0, 1e9, {}, {
+            1: ([1.0, 1e6], [30e-9, 30e-9]), 2: ([1.0, 1e6], [0.0 + 1e-30, 1e-30]), 3: ([1.0, 1e6], [1e-30, 1e-30])})
+        density = noise.input_density(1e4, fitted, 1e3, 27.0)
+        source = math.sqrt(4 * noise.BOLTZMANN * 300.15 * 1e3)
+        self.assertAlmostEqual(density, math.sqrt(30e-9 ** 2 + source ** 2), delta=1e-12)
+
+
+class TrimTest(unittest.TestCase):
+    def test_known_codes(self):
+        self.assertEqual(trim.trimmed_error(0.0, 0.375)[0], 32)
+        code, error = trim.trimmed_error(5.0, 0.375)
+        self.assertEqual(code, 19)
+        self.assertAlmostEqual(error, 0.125, places=9)
+
+    def test_sign(self):
+        self.assertEqual(trim.trimmed_error(-5.0, 0.375)[0], 45)
+
+    def test_nearest_code_within_range(self):
+        for start in [x * 0.05 for x in range(-230, 240)]:
+            code, error = trim.trimmed_error(start, 0.375)
+            self.assertLessEqual(abs(error), 0.375 / 2 + 1e-9, f"start {start}")
+
+    def test_beyond_range_saturates(self):
+        self.assertEqual(trim.trimmed_error(20.0, 0.375)[0], 0)
+        self.assertEqual(trim.trimmed_error(-20.0, 0.375)[0], 63)
+
+
+class ReaderTest(unittest.TestCase):
+    def write(self, text):
+        handle = tempfile.NamedTemporaryFile("w", suffix=".txt", delete=False)
+        handle.write(text)
+        handle.close()
+        self.addCleanup(os.unlink, handle.name)
+        return handle.name
+
+    def test_table(self):
+        path = self.write(" frequency mag\n 1 2\n 10 3\n")
+        self.assertEqual(spice.read_table(path), {"frequency": [1.0, 10.0], "mag": [2.0, 3.0]})
+
+    def test_garbled_table_fails(self):
+        for text in (" frequency mag\n 1 2\n 10\n", " frequency mag\n 1 x\n", " frequency mag\n 1 nan\n", ""):
+            with self.assertRaises(spice.SimulationError):
+                spice.read_table(self.write(text))
+
+    def test_missing_table_fails(self):
+        with self.assertRaises(spice.SimulationError):
+            spice.read_table("/nonexistent/forward.txt")
+
+    def test_values(self):
+        log = "v1_v = 0.383\nnoise\nv2_v = 0.76\n"
+        self.assertEqual(spice.read_values(log, ["v1_v", "v2_v"]), {"v1_v": 0.383, "v2_v": 0.76})
+        with self.assertRaises(spice.SimulationError):
+            spice.read_values(log, ["v1_v", "vf_v"])
+        with self.assertRaises(spice.SimulationError):
+            spice.read_values("v1_v = abc\n", ["v1_v"])
+
+    def test_crossing(self):
+        frequencies = [1e6, 1e7, 1e8, 1e9]
+        magnitudes = [1.0, 1.0, 0.1, 0.01]
+        self.assertAlmostEqual(blocks.crossing(frequencies, magnitudes, 0.1 ** 0.5) / 10 ** 7.5, 1.0, places=9)
+        with self.assertRaises(spice.SimulationError):
+            blocks.crossing(frequencies, magnitudes, 0.001)
+
+    def test_load_units(self):
+        self.assertAlmostEqual(blocks.cload_farads("100p"), 100e-12, delta=1e-24)
+        self.assertAlmostEqual(blocks.cload_farads("1.5n"), 1.5e-9, delta=1e-21)
+        with self.assertRaises(ValueError):
+            blocks.cload_farads("big")
+
+
+if __name__ == "__main__":
+    unittest.main()
