@@ -6,7 +6,7 @@ LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all netlists wake trim-spread crossings layout layout-rules layout-png test unit signoff clean
+.PHONY: all netlists wake trim-spread trim-yield dac-linearity noise-spectrum crossings layout layout-rules layout-png test unit signoff clean
 
 all: netlists wake
 
@@ -58,6 +58,25 @@ SPREAD_CORES ?= 2
 trim-spread: netlists layout
 	$(SIGNOFF) sim signoff/hoylen.toml trim --samples $(SPREAD_SAMPLES) -j $(SPREAD_CORES) --out build/trim-spread
 	$(PYTHON) benches/spread.py build/trim-spread/spec/trim ss_cold $(SPREAD_SAMPLES)
+
+# the trim dac over every code at the three corners, nominal and over mismatch samples,
+# referred to the input by the model's gm1
+RECORD_SAMPLES ?= 100
+RECORD_CORES ?= 4
+RECORDS := signoff/records/hoylen_records.toml
+
+dac-linearity: netlists layout
+	$(SIGNOFF) sim $(RECORDS) dac --corner tt,ss_cold,ff_hot --samples 0 -j $(RECORD_CORES) --out build/trim-yield/dac-nominal
+	$(SIGNOFF) sim $(RECORDS) dac --corner tt,ss_cold,ff_hot --samples $(RECORD_SAMPLES) -j $(RECORD_CORES) --out build/trim-yield/dac
+
+# trim yield over 1000 draws a corner, from the trim bench's spread and the dac samples
+trim-yield: dac-linearity
+	$(SIGNOFF) sim signoff/hoylen.toml trim --corner tt,ss_cold,ff_hot --samples $(RECORD_SAMPLES) -j $(RECORD_CORES) --out build/trim-yield/spread
+	$(PYTHON) -m model.trim_yield build/trim-yield $(RECORD_SAMPLES) 1000
+
+# input noise from 1 Hz to 10 MHz at the three corners, the model beside the transistors
+noise-spectrum: netlists layout
+	$(SIGNOFF) sim $(RECORDS) spectrum --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/noise-spectrum
 
 # each block's shortest bench at the crossings of the specification's ranges, too long for CI
 CROSSINGS := ss_cold,ff_hot_low,ss_cold_bcs,ff_hot_wcs

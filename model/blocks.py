@@ -77,6 +77,8 @@ let level = v(vf)
 set vf_level = "$&level"
 let level = v(vout)
 set vout_level = "$&level"
+let level = v(d1)
+set d1_level = "$&level"
 alter vhold1 dc = $v1_level
 alter vin2 dc = $v1_level
 alter vhold2 dc = $v2_level
@@ -91,6 +93,7 @@ echo "v1_v = $v1_level"
 echo "v2_v = $v2_level"
 echo "vf_v = $vf_level"
 echo "vout_v = $vout_level"
+echo "d1_v = $d1_level"
 let stage1_ua = i(vhold1)*1e6
 let stage2_ua = i(vhold2)*1e6
 let stage3_ua = i(vhold3)*1e6
@@ -160,7 +163,7 @@ wrdata noise3.txt inoise_spectrum
 .end
 """
 
-BIAS_NAMES = ["v1_v", "v2_v", "vf_v", "vout_v", "held1_ua", "held2_ua", "held3_ua"]
+BIAS_NAMES = ["v1_v", "d1_v", "v2_v", "vf_v", "vout_v", "held1_ua", "held2_ua", "held3_ua"]
 
 
 @dataclass

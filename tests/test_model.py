@@ -4,7 +4,8 @@ import os
 import tempfile
 import unittest
 
-from model import blocks, noise, rnmc, spice, trim
+from benches.spread import SpreadError
+from model import blocks, dac, noise, rnmc, spectrum, spice, trim, trim_yield
 
 
 def stages(**changes):
@@ -147,3 +148,58 @@ class ReaderTest(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class DacTest(unittest.TestCase):
+    def test_linear_dac(self):
+        errors = [0.4 * (code - 32) for code in range(64)]
+        figures = dac.linearity(errors)
+        self.assertAlmostEqual(figures["step_mv"], 0.4, places=9)
+        self.assertAlmostEqual(figures["range_mv"], 0.4 * 63 / 2 + 0.2, places=9)
+        self.assertAlmostEqual(figures["dnl_max_lsb"], 0.0, places=9)
+
+    def test_one_code_off(self):
+        errors = [0.4 * (code - 32) for code in range(64)]
+        errors[40] += 0.2
+        figures = dac.linearity(errors)
+        self.assertAlmostEqual(figures["dnl_max_lsb"], 0.5, places=9)
+        self.assertAlmostEqual(figures["inl_max_lsb"], 0.5, places=9)
+
+    def test_falling_dac_fails(self):
+        with self.assertRaises(ValueError):
+            dac.linearity([-0.4 * code for code in range(64)])
+
+
+class YieldTest(unittest.TestCase):
+    def test_uniform_levels_match_the_search(self):
+        levels = [0.375 * (code - 32) for code in range(64)]
+        for start in (-11.0, -3.3, 0.0, 0.2, 4.9, 11.7):
+            self.assertAlmostEqual(trim_yield.trimmed(start, levels), trim.trimmed_error(start, 0.375)[1], places=9)
+
+    def test_levels_file(self):
+        path = os.path.join(os.path.dirname(__file__), "cases", "dac_codes_uniform.txt")
+        levels = trim_yield.read_levels(path)
+        self.assertEqual(len(levels), 64)
+        self.assertAlmostEqual(levels[63] - levels[0], 63 * 0.375, places=6)
+
+    def test_garbled_levels_fail(self):
+        good = "code error_mv\n" + "".join(f"{code} {0.375 * (code - 32):.6f}\n" for code in range(64))
+        for text in (good.replace("error_mv", "error"), good.replace("\n5 ", "\n6 ", 1),
+                     good.replace("-11.625000", "x"), "code error_mv\n0 1.0\n"):
+            handle = tempfile.NamedTemporaryFile("w", suffix=".txt", delete=False)
+            handle.write(text)
+            handle.close()
+            self.addCleanup(os.unlink, handle.name)
+            with self.assertRaises(SpreadError):
+                trim_yield.read_levels(handle.name)
+
+    def test_missing_levels_fail(self):
+        with self.assertRaises(SpreadError):
+            trim_yield.read_levels("/nonexistent/dac_codes.txt")
+
+
+class SearchNoiseTest(unittest.TestCase):
+    def test_white_noise(self):
+        frequencies = [10 ** (k / 10) for k in range(0, 61)]
+        fitted = blocks.Blocks(stages(), 0.0, 0.0, 1e9, {}, {1: (frequencies, [10e-9] * len(frequencies))})
+        self.assertAlmostEqual(spectrum.search_noise(fitted, 1e4) / (10e-9 * math.sqrt(1e4 - 1)), 1.0, places=6)

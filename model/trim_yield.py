@@ -1,0 +1,97 @@
+"""Trim yield over mismatch draws, from the trim bench's spread and the DAC's own samples.
+
+python3 -m model.trim_yield FOLDER SAMPLES DRAWS reads FOLDER/spread/spec/trim/CORNER_sample_N/run.log
+and FOLDER/dac/spec/dac/CORNER_sample_N/dac_codes.txt for N = 1 to SAMPLES at each corner,
+and prints name = value lines for each corner.
+
+Each draw takes an untrimmed error at code 32 from the normal spread of the trim bench's
+samples and the DAC levels of one DAC sample, runs the search with the half-step unit, and
+keeps the closed-loop error at the code it ends on. The switch charge, leakage and decision
+errors of a real wake-up are not in the draw.
+"""
+
+import os
+import random
+import statistics
+import sys
+
+from benches.spread import SpreadError, read_figures
+from model import trim
+
+CORNERS = ("tt", "ss_cold", "ff_hot")
+LIMIT_MV = 0.5
+SEED = 1
+
+
+def read_levels(path):
+    if not os.path.exists(path):
+        raise SpreadError(f"{path}: no such table")
+    with open(path) as table:
+        rows = [line.split() for line in table if line.strip()]
+    if not rows or rows[0] != ["code", "error_mv"]:
+        raise SpreadError(f"{path}: no code and error_mv header")
+    levels = []
+    for number, fields in enumerate(rows[1:], start=2):
+        if len(fields) != 2 or fields[0] != str(len(levels)):
+            raise SpreadError(f"{path} line {number}: expected code {len(levels)} and a value")
+        try:
+            levels.append(float(fields[1]))
+        except ValueError:
+            raise SpreadError(f"{path} line {number}: not a number")
+    if len(levels) != trim.CODES:
+        raise SpreadError(f"{path}: {len(levels)} codes, expected {trim.CODES}")
+    return levels
+
+
+def trimmed(start_mv, levels):
+    """Closed-loop error after the search, with the DAC's own levels relative to code 32."""
+    step = (levels[-1] - levels[0]) / (trim.CODES - 1)
+    error = lambda code: start_mv + levels[code] - levels[trim.MID]
+    code = trim.search(lambda trial: error(trial) - step / 2)
+    return error(code)
+
+
+def corner_yield(starts, tables, draws, generator):
+    mean, sigma = statistics.fmean(starts), statistics.stdev(starts)
+    errors = []
+    for _ in range(draws):
+        start = generator.gauss(mean, sigma)
+        levels = tables[generator.randrange(len(tables))]
+        errors.append(abs(trimmed(start, levels)))
+    errors.sort()
+    return {
+        "start_mean_mv": mean,
+        "start_sigma_mv": sigma,
+        "draws": draws,
+        "yield_pct": 100 * sum(error <= LIMIT_MV for error in errors) / draws,
+        "median_mv": errors[draws // 2],
+        "p999_mv": errors[min(draws - 1, int(0.999 * draws))],
+        "worst_mv": errors[-1],
+    }
+
+
+def main(arguments):
+    if len(arguments) != 3 or not arguments[1].isdigit() or not arguments[2].isdigit():
+        print("usage: python3 -m model.trim_yield FOLDER SAMPLES DRAWS", file=sys.stderr)
+        return 2
+    folder, samples, draws = arguments[0], int(arguments[1]), int(arguments[2])
+    generator = random.Random(SEED)
+    results = {}
+    try:
+        for corner in CORNERS:
+            starts, tables = [], []
+            for number in range(1, samples + 1):
+                run = read_figures(os.path.join(folder, "spread", "spec", "trim", f"{corner}_sample_{number}", "run.log"))
+                starts.append(run["offset32_mv"])
+                tables.append(read_levels(os.path.join(folder, "dac", "spec", "dac", f"{corner}_sample_{number}", "dac_codes.txt")))
+            results[corner] = corner_yield(starts, tables, draws, generator)
+    except SpreadError as error:
+        print(f"trim_yield: {error}", file=sys.stderr)
+        return 1
+    for corner, figures in results.items():
+        print(f"{corner}: " + ", ".join(f"{name} = {value:.4g}" for name, value in figures.items()))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
