@@ -178,6 +178,13 @@ def measure_wake(folder, tail=1e-6):
     current = average(time, column(table, "i(vsupply)"), end - tail, end)
     entry = last_entry(time, column(table, "v(vout)"), vout_final, 1e-3 * vout_final, trim_down, end)
 
+    # supply during the search: its mean, and its peak over any 100 ns
+    search = column(table, "i(vsupply)")
+    search_mean = average(time, search, trim_up, trim_down)
+    window = 100e-9
+    peak = max(-average(time, search, trim_up + k * 10e-9, trim_up + k * 10e-9 + window)
+               for k in range(int((trim_down - trim_up - window) / 10e-9) + 1))
+
     code = 0
     for bit in range(6):
         if column(table, f"v(code{bit})")[-1] > half:
@@ -188,6 +195,8 @@ def measure_wake(folder, tail=1e-6):
         "idd_ua": -current * 1e6,
         "code": code,
         "rdy_us": (rdy_up - start) * 1e6,
+        "search_idd_ua": -search_mean * 1e6,
+        "search_peak_ua": peak * 1e6,
     }
 
 

@@ -4,6 +4,8 @@ Run by signoff as a command bench at each corner. It prints the model's loop fig
 those of the transistors, and ugf_error_pct, the model's unity-gain frequency against theirs.
 """
 
+import dataclasses
+import json
 import math
 import os
 import sys
@@ -86,6 +88,7 @@ def figures(folder, header, netlist, temperature):
         "cc1_pf": stages.cc1 * 1e12,
         "cc2_pf": stages.cc2 * 1e12,
         "model_noise_10k_nv": density * 1e9,
+        "stages": stages,
     }
 
 
@@ -103,6 +106,8 @@ def main():
     except (spice.SimulationError, MeasureError, ValueError, ZeroDivisionError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
+    with open(os.path.join(folder, "stages.json"), "w") as output:
+        json.dump(dataclasses.asdict(results.pop("stages")), output, indent=1)
     for name, value in results.items():
         print(f"{name} = {value:.6g}")
     return 0

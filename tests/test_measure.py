@@ -170,7 +170,11 @@ def wake_columns(trim_high_us=14.0, rdy_us=19.0, offset=0.2e-3, tau=300e-9, supp
         columns["v(vref)"].append(0.3)
         columns["v(rdy)"].append(supply if t > rdy_at else 0.0)
         columns["v(xdut.trim)"].append(supply if trim_up < t < trim_down else 0.0)
-        columns["i(vsupply)"].append(-450e-6)
+        if trim_up < t < trim_down:
+            # 1 mA through the search, with a 100 ns pulse of 3 mA at 5 us
+            columns["i(vsupply)"].append(-3e-3 if 5e-6 <= t <= 5.1e-6 else -1e-3)
+        else:
+            columns["i(vsupply)"].append(-450e-6)
         for bit, level in zip((5, 4, 3, 2, 1, 0), (1, 0, 1, 1, 0, 1)):
             columns[f"v(code{bit})"].append(supply * level)
         columns["vdd_level"].append(supply)
@@ -190,6 +194,8 @@ class Wake(unittest.TestCase):
         self.assertEqual(figures["code"], 0b101101)
         self.assertAlmostEqual(figures["idd_ua"], 450.0, delta=0.1)
         self.assertAlmostEqual(figures["settle_us"], 19.0, delta=0.01)
+        self.assertAlmostEqual(figures["search_idd_ua"], 1000 + 2000 * 0.1 / 14, delta=2)
+        self.assertAlmostEqual(figures["search_peak_ua"], 3000, delta=150)
 
     def test_slow_output_sets_the_time(self):
         # band entry at 15.1 us + tau ln(0.5 / 0.3e-3), after rdy at 17.1 us

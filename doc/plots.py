@@ -1,0 +1,257 @@
+"""Datasheet plots, drawn from the runs that make plots leaves under build/.
+
+PYTHONPATH=. python3 doc/plots.py draws every plot into doc/. Each plot names its bench,
+corner, netlist and the time of its run at its foot.
+"""
+
+import datetime
+import json
+import math
+import os
+import sys
+
+from benches.measure import MeasureError, loop_margin, read_table
+from model import rnmc
+
+LOADS = ("50p", "100p", "150p")
+CORNERS = ("tt", "ss_cold", "ff_hot")
+OUTPUT = "doc"
+
+
+class PlotError(Exception):
+    pass
+
+
+def run_time(path):
+    """Time of the run that wrote path, in UTC."""
+    if not os.path.exists(path):
+        raise PlotError(f"{path}: no such file")
+    stamp = datetime.datetime.fromtimestamp(os.path.getmtime(path), datetime.timezone.utc)
+    return stamp.strftime("%Y-%m-%d %H:%M UTC")
+
+
+def footnote(figure, text, path):
+    figure.text(0.01, 0.01, f"{text}; run of {run_time(path)}; drawn by doc/plots.py", fontsize=7, color="0.35")
+
+
+def table(path):
+    try:
+        return read_table(path)
+    except MeasureError as error:
+        raise PlotError(str(error))
+
+
+def loop_gain(pyplot):
+    figure, (magnitude_axis, phase_axis) = pyplot.subplots(2, 1, sharex=True, figsize=(6.4, 5.2))
+    for load in LOADS:
+        path = f"build/plots/ac/spec/ac/tt_cload_{load}/ac.txt"
+        data = table(path)
+        _, unity, margin, _ = loop_margin(data["frequency"], data["mag"], data["phase"])
+        label = f"{load}F: {unity / 1e6:.2f} MHz, {margin:.1f} deg"
+        magnitude_axis.semilogx(data["frequency"], data["mag"], label=label)
+        phase_axis.semilogx(data["frequency"], data["phase"], label=label)
+
+    # the model fitted at the same corner, 100 pF
+    stages_path = "build/plots/model/spec/model/tt/stages.json"
+    if not os.path.exists(stages_path):
+        raise PlotError(f"{stages_path}: no such file")
+    with open(stages_path) as file:
+        loop = rnmc.Loop(rnmc.Stages(**json.load(file)))
+    frequencies = [10 ** (k / 20) for k in range(0, 181)]
+    gains = [loop.gain(frequency) for frequency in frequencies]
+    phases = unwrap([math.degrees(math.atan2(gain.imag, gain.real)) for gain in gains])
+    label = f"model, 100pF: {loop.unity_frequency() / 1e6:.2f} MHz, {loop.phase_margin():.1f} deg"
+    magnitude_axis.semilogx(frequencies, [20 * math.log10(abs(gain)) for gain in gains], "k--", label=label)
+    phase_axis.semilogx(frequencies, phases, "k--", label=label)
+
+    magnitude_axis.axhline(0, color="0.6", linewidth=0.8)
+    phase_axis.axhline(-180, color="0.6", linewidth=0.8)
+    magnitude_axis.set_ylabel("loop gain (dB)")
+    phase_axis.set_ylabel("phase (deg)")
+    phase_axis.set_xlabel("frequency (Hz)")
+    magnitude_axis.set_ylim(-60, 100)
+    phase_axis.set_ylim(-270, 10)
+    magnitude_axis.legend(fontsize=7)
+    magnitude_axis.set_title("Loop gain of the follower, tt, extracted core")
+    for axis in (magnitude_axis, phase_axis):
+        axis.grid(True, which="both", linewidth=0.3)
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    footnote(figure, "ac bench at 50, 100 and 150 pF, model bench at 100 pF", path)
+    return figure
+
+
+def unwrap(phases):
+    result = [phases[0]]
+    for phase in phases[1:]:
+        step = phase - result[-1]
+        step -= 360 * round(step / 360)
+        result.append(result[-1] + step)
+    return result
+
+
+def step(pyplot):
+    path = "build/plots/step/spec/step/tt/step.txt"
+    data = table(path)
+    time = [value * 1e6 for value in data["time"]]
+    vout = data["v(vout)"]
+    figure, (whole, zoom) = pyplot.subplots(1, 2, figsize=(6.4, 3.4))
+    whole.plot(time, vout)
+    whole.set_xlabel("time (us)")
+    whole.set_ylabel("vout (V)")
+    whole.set_title("100 mV steps on vref", fontsize=9)
+
+    # rising edge at 2 us, within 0.1 % of its final value
+    final = vout[min(range(len(time)), key=lambda k: abs(time[k] - 6.9))]
+    window = [k for k in range(len(time)) if 1.9 <= time[k] <= 3.0]
+    zoom.plot([(time[k] - 2.0) * 1e3 for k in window], [(vout[k] - final) * 1e3 for k in window])
+    for level in (-0.35, 0.35):
+        zoom.axhline(level, color="0.6", linewidth=0.8, linestyle="--")
+    zoom.set_ylim(-3, 3)
+    zoom.set_xlabel("time after the rising edge (ns)")
+    zoom.set_ylabel("vout - final (mV)")
+    zoom.set_title("rising edge, 0.1 % band dashed", fontsize=9)
+    for axis in (whole, zoom):
+        axis.grid(True, linewidth=0.3)
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    footnote(figure, "step bench, tt, 100 pF, extracted core", path)
+    return figure
+
+
+def wake(pyplot):
+    path = "build/plots/wake/spec/wake/tt_vref_0.3_cload_100p_clk_phase_0.98u/wake.txt"
+    data = table(path)
+    time = [value * 1e6 for value in data["time"]]
+    supply = data["vdd_level"][0]
+    figure, (analog, detail, digital) = pyplot.subplots(3, 1, sharex=True, figsize=(6.4, 6.4),
+                                                       gridspec_kw={"height_ratios": [2, 1.4, 2]})
+    analog.plot(time, data["v(vout)"], label="vout")
+    analog.plot(time, data["v(vref)"], label="vref")
+    analog.set_ylabel("V")
+    analog.legend(fontsize=7, loc="upper right")
+    analog.set_title("Wake-up and trim, tt, 100 pF, extracted core")
+
+    difference = [(out - ref) * 1e3 for out, ref in zip(data["v(vout)"], data["v(vref)"])]
+    detail.plot(time, difference)
+    detail.set_ylim(-2, 2)
+    detail.set_ylabel("vout - vref (mV)")
+
+    names = ["v(xdut.trim)", "v(rdy)"] + [f"v(code{bit})" for bit in range(5, -1, -1)]
+    labels = ["trim", "rdy"] + [f"code{bit}" for bit in range(5, -1, -1)]
+    for row, (name, label) in enumerate(zip(names, labels)):
+        offset = (len(names) - 1 - row) * 1.5
+        digital.plot(time, [offset + value / supply for value in data[name]], linewidth=1)
+        digital.text(time[-1] + 0.2, offset + 0.3, label, fontsize=7)
+    digital.set_yticks([])
+    digital.set_xlabel("time (us)")
+    for axis in (analog, detail, digital):
+        axis.grid(True, linewidth=0.3)
+    figure.tight_layout(rect=(0, 0.03, 0.95, 1))
+    footnote(figure, "wake bench, tt, vref 0.3 V, first clock edge 0.98 us after en", path)
+    return figure
+
+
+def noise(pyplot):
+    figure, axis = pyplot.subplots(figsize=(6.4, 4.0))
+    for corner in CORNERS:
+        path = f"build/noise-spectrum/spec/spectrum/{corner}/spectrum.txt"
+        data = table(path)
+        frequency = data["frequency"]
+        line, = axis.loglog(frequency, [value * 1e9 for value in data["transistor"]], label=f"{corner}, transistors")
+        axis.loglog(frequency, [value * 1e9 for value in data["model"]], "--", color=line.get_color(),
+                    label=f"{corner}, model")
+    axis.axvline(10e3, color="0.6", linewidth=0.8)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("input noise (nV/rtHz)")
+    axis.set_title("Input noise of the closed-loop follower, .noise, extracted core")
+    axis.grid(True, which="both", linewidth=0.3)
+    axis.legend(fontsize=7)
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    footnote(figure, "spectrum bench of the records configuration, 100 pF, 1 kohm source", path)
+    return figure
+
+
+def dac_steps(pyplot):
+    figure, axis = pyplot.subplots(figsize=(6.4, 3.8))
+    for corner in CORNERS:
+        path = f"build/trim-yield/dac-nominal/spec/dac/{corner}/dac_codes.txt"
+        codes, errors = read_codes(path)
+        steps = [errors[k] - errors[k - 1] for k in range(1, len(errors))]
+        axis.plot(codes[1:], steps, label=f"{corner}, no mismatch")
+
+    # envelope over the mismatch samples at tt
+    samples = []
+    number = 1
+    while os.path.exists(f"build/trim-yield/dac/spec/dac/tt_sample_{number}/dac_codes.txt"):
+        _, errors = read_codes(f"build/trim-yield/dac/spec/dac/tt_sample_{number}/dac_codes.txt")
+        samples.append([errors[k] - errors[k - 1] for k in range(1, len(errors))])
+        number += 1
+    if not samples:
+        raise PlotError("no mismatch samples of the dac under build/trim-yield/dac")
+    low = [min(sample[k] for sample in samples) for k in range(len(samples[0]))]
+    high = [max(sample[k] for sample in samples) for k in range(len(samples[0]))]
+    axis.fill_between(codes[1:], low, high, color="C0", alpha=0.2, label=f"tt, {len(samples)} mismatch samples")
+    axis.set_xlabel("code")
+    axis.set_ylabel("step to the code (mV at the input)")
+    axis.set_title("Trim DAC step over the codes, referred to the input by the model's gm1")
+    axis.grid(True, linewidth=0.3)
+    axis.legend(fontsize=7)
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    footnote(figure, "dac bench of the records configuration, schematic trim DAC", path)
+    return figure
+
+
+def read_codes(path):
+    """Codes and errors in mV from a dac_codes.txt table, in code order."""
+    if not os.path.exists(path):
+        raise PlotError(f"{path}: no such file")
+    with open(path) as file:
+        rows = [line.split() for line in file if line.strip()]
+    if not rows or rows[0] != ["code", "error_mv"]:
+        raise PlotError(f"{path}: no code and error_mv header")
+    codes, errors = [], []
+    for fields in rows[1:]:
+        try:
+            code, error = int(fields[0]), float(fields[1])
+        except (ValueError, IndexError):
+            raise PlotError(f"{path}: unreadable row {' '.join(fields)}")
+        if code != len(codes):
+            raise PlotError(f"{path}: code {code} out of order")
+        codes.append(code)
+        errors.append(error)
+    if len(codes) != 64:
+        raise PlotError(f"{path}: {len(codes)} codes, expected 64")
+    return codes, errors
+
+
+PLOTS = {
+    "loop_gain": loop_gain,
+    "step": step,
+    "wake": wake,
+    "noise": noise,
+    "dac_steps": dac_steps,
+}
+
+
+def main(names):
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    for name in names or PLOTS:
+        if name not in PLOTS:
+            print(f"plots: no plot {name}", file=sys.stderr)
+            return 2
+        try:
+            figure = PLOTS[name](pyplot)
+        except (PlotError, MeasureError, ValueError) as error:
+            print(f"plots: {name}: {error}", file=sys.stderr)
+            return 1
+        path = os.path.join(OUTPUT, f"plot_{name}.png")
+        figure.savefig(path, dpi=100)
+        pyplot.close(figure)
+        print(f"wrote {path}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
