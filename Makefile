@@ -13,14 +13,14 @@ all: netlists wake
 netlists: build/hoylen_sar.spice build/trimdac.checked
 
 # controller: Yosys to sg13g2_stdcell, then SPICE
-build/hoylen_sar.v: rtl/hoylen_sar.sv rtl/synth.ys
+build/hoylen_sar.v build/hoylen_sar.json &: rtl/hoylen_sar.sv rtl/synth.ys
 	mkdir -p build
 	test -f $(LIBERTY)
 	ln -sf $(LIBERTY) build/sg13g2_stdcell_typ_1p20V_25C.lib
 	yosys -q -l build/hoylen_sar.synth.log -s rtl/synth.ys
 
-build/hoylen_sar.spice: build/hoylen_sar.v rtl/netlist_spice.py
-	$(PYTHON) rtl/netlist_spice.py build/hoylen_sar.v $@
+build/hoylen_sar.spice: build/hoylen_sar.json rtl/json_spice.py
+	$(PYTHON) rtl/json_spice.py build/hoylen_sar.json $@
 
 # the committed trim dac netlist must equal its generator's output
 build/trimdac.checked: circuits/gen_trimdac.py circuits/hoylen_trimdac.sp
