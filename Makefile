@@ -1,12 +1,14 @@
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
+FLOW_HOME ?= /opt/orfs/flow
+export FLOW_HOME
 PYTHON ?= python3
 SIGNOFF ?= signoff
 LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all netlists wake trim-spread crossings layout layout-rules layout-png test unit signoff clean
+.PHONY: all netlists wake trim-spread crossings layout layout-rules layout-png flow flow-png test unit signoff clean
 
 all: netlists wake
 
@@ -39,6 +41,13 @@ layout-rules: layout
 
 layout-png: layout
 	$(KLAYOUT) -r layout/picture.py -rd gds=build/hoylen_core.gds -rd png=doc/hoylen_core_layout.png
+
+# controller through the stock OpenROAD flow, then OpenSTA at its slow and fast corners
+flow:
+	sh flow/run.sh
+
+flow-png: flow
+	$(KLAYOUT) -r layout/picture.py -rd gds=build/flow/results/ihp-sg13g2/hoylen_sar/base/6_final.gds -rd png=doc/hoylen_sar_layout.png
 
 # one wake-up at tt with the deck's own load, reference and clock phase
 WAKE_RUN := --corner tt --samples 0 --at vref=0.3 --at cload=100p --at clk_phase=0.98u
