@@ -1,26 +1,28 @@
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
+FLOW_HOME ?= /opt/orfs/flow
+export FLOW_HOME
 PYTHON ?= python3
 SIGNOFF ?= signoff
 LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all netlists wake trim-spread trim-yield dac-linearity noise-spectrum crossings layout layout-rules layout-png test unit signoff clean
+.PHONY: all netlists wake trim-spread trim-yield dac-linearity noise-spectrum crossings layout layout-rules layout-png flow flow-png test unit signoff clean
 
 all: netlists wake
 
 netlists: build/hoylen_sar.spice build/trimdac.checked
 
 # controller: Yosys to sg13g2_stdcell, then SPICE
-build/hoylen_sar.v: rtl/hoylen_sar.sv rtl/synth.ys
+build/hoylen_sar.v build/hoylen_sar.json &: rtl/hoylen_sar.sv rtl/synth.ys
 	mkdir -p build
 	test -f $(LIBERTY)
 	ln -sf $(LIBERTY) build/sg13g2_stdcell_typ_1p20V_25C.lib
 	yosys -q -l build/hoylen_sar.synth.log -s rtl/synth.ys
 
-build/hoylen_sar.spice: build/hoylen_sar.v rtl/netlist_spice.py
-	$(PYTHON) rtl/netlist_spice.py build/hoylen_sar.v $@
+build/hoylen_sar.spice: build/hoylen_sar.json rtl/json_spice.py
+	$(PYTHON) rtl/json_spice.py build/hoylen_sar.json $@
 
 # the committed trim dac netlist must equal its generator's output
 build/trimdac.checked: circuits/gen_trimdac.py circuits/hoylen_trimdac.sp
@@ -39,6 +41,13 @@ layout-rules: layout
 
 layout-png: layout
 	$(KLAYOUT) -r layout/picture.py -rd gds=build/hoylen_core.gds -rd png=doc/hoylen_core_layout.png
+
+# controller through the stock OpenROAD flow, then OpenSTA at its slow and fast corners
+flow:
+	sh flow/run.sh
+
+flow-png: flow
+	$(KLAYOUT) -r layout/picture.py -rd gds=build/flow/results/ihp-sg13g2/hoylen_sar/base/6_final.gds -rd png=doc/hoylen_sar_layout.png
 
 # one wake-up at tt with the deck's own load, reference and clock phase
 WAKE_RUN := --corner tt --samples 0 --at vref=0.3 --at cload=100p --at clk_phase=0.98u
