@@ -23,14 +23,15 @@ module hoylen_sar (
   logic       eq_p, eq_n;
   logic       rdy_stored;
 
-  // en synchroniser and edge
+  // en synchroniser and edge. s1 holds for at least two edges, so a short en still
+  // covers the edge at which the ready flag clears.
   always_ff @(posedge clk or posedge pd)
     if (pd) begin
       s1 <= 1'b0;
       s2 <= 1'b0;
       s3 <= 1'b0;
     end else begin
-      s1 <= en;
+      s1 <= en | (s1 & ~s2);
       s2 <= s1;
       s3 <= s2;
     end
@@ -120,8 +121,10 @@ module hoylen_sar (
     else if (step == DONE)
       rdy_stored <= 1'b1;
 
-  // rdy drops with the raw en, ahead of the synchroniser. The mask is held until s3
-  // rises, an edge after the flag clears, so the two never race.
-  assign rdy = rdy_stored & ~(en & ~s3);
+  // rdy drops with the raw en, ahead of the synchroniser, and s1 carries the mask on
+  // once a short en has fallen. s1 is read here only while en is low, so it can show
+  // metastability only after an en pulse that rises and falls within its resolution
+  // time. The mask is held until s3 rises, an edge after the flag clears.
+  assign rdy = rdy_stored & ~((en | s1) & ~s3);
 
 endmodule
