@@ -1,0 +1,331 @@
+`timescale 1ns / 1ps
+
+module logic_tb;
+
+  localparam real PERIOD = 1000.0;
+  localparam real SETTLE = 0.001;
+  localparam real SLACK = 0.0005;
+  localparam logic [5:0] MID = 6'b100000;
+  localparam int EVENTS = 64;
+  localparam int MESSAGES = 60;
+
+  logic clk = 1'b0;
+  logic pd;
+  logic en;
+  logic cmp;
+  logic trim, eq, rdy;
+  logic [5:0] code;
+
+  hoylen_sar dut (
+    .clk(clk), .pd(pd), .en(en), .cmp(cmp),
+    .trim(trim), .eq(eq), .code(code), .rdy(rdy)
+  );
+
+  always #(PERIOD / 2) clk = ~clk;
+
+  // comparator, as the model computes it
+  real start_mv = 0.0;
+  real step_mv = 0.0;
+
+  always @(trim, eq, code, start_mv, step_mv)
+    if (trim !== 1'b1 || eq !== 1'b0 || ^code === 1'bx)
+      cmp = 1'bx;
+    else
+      cmp = (start_mv + step_mv * ($itor(code) - 32.0) - step_mv / 2.0) > 0.0;
+
+  // failures
+  int failures = 0;
+  int cases = 0;
+  int case_number = 0;
+  reg [8*24:1] label;
+
+  task automatic fail(input string what);
+    failures++;
+    if (failures <= MESSAGES)
+      $display("case %0d (%0s) at %0.3f ns: %0s", case_number, label, $realtime, what);
+  endtask
+
+  function automatic bit same_time(input real a, input real b);
+    return a - b < SLACK && b - a < SLACK;
+  endfunction
+
+  // event log of the outputs, cleared by each case
+  real trim_up[EVENTS], trim_down[EVENTS], eq_up[EVENTS], eq_down[EVENTS];
+  real rdy_up[EVENTS], rdy_down[EVENTS], code_change[EVENTS];
+  int trim_ups, trim_downs, eq_ups, eq_downs, rdy_ups, rdy_downs, code_changes;
+
+  task automatic clear_log;
+    trim_ups = 0;
+    trim_downs = 0;
+    eq_ups = 0;
+    eq_downs = 0;
+    rdy_ups = 0;
+    rdy_downs = 0;
+    code_changes = 0;
+  endtask
+
+  always @(trim)
+    if (trim === 1'b1) begin
+      if (trim_ups < EVENTS) trim_up[trim_ups] = $realtime;
+      trim_ups++;
+    end else begin
+      if (trim_downs < EVENTS) trim_down[trim_downs] = $realtime;
+      trim_downs++;
+    end
+
+  always @(eq)
+    if (eq === 1'b1) begin
+      if (eq_ups < EVENTS) eq_up[eq_ups] = $realtime;
+      eq_ups++;
+    end else begin
+      if (eq_downs < EVENTS) eq_down[eq_downs] = $realtime;
+      eq_downs++;
+    end
+
+  // every change of rdy is logged, zero-width glitches included
+  always @(rdy)
+    if (rdy === 1'b1) begin
+      if (rdy_ups < EVENTS) rdy_up[rdy_ups] = $realtime;
+      rdy_ups++;
+    end else begin
+      if (rdy_downs < EVENTS) rdy_down[rdy_downs] = $realtime;
+      rdy_downs++;
+    end
+
+  always @(code) begin
+    if (code_changes < EVENTS) code_change[code_changes] = $realtime;
+    code_changes++;
+  end
+
+  // no unknown output once the first reset is applied
+  bit watching = 1'b0;
+
+  always @(trim, eq, rdy, code, watching)
+    if (watching && ^{trim, eq, rdy, code} === 1'bx)
+      fail("an output is unknown");
+
+  // outputs just after pd rises
+  task automatic expect_reset;
+    #(SETTLE);
+    if (trim !== 1'b0 || eq !== 1'b0 || rdy !== 1'b0 || code !== MID)
+      fail($sformatf("pd did not reset the outputs at once (trim %b, eq %b, rdy %b, code %b)",
+                     trim, eq, rdy, code));
+  endtask
+
+  task automatic wait_until(input real time_ns);
+    if (time_ns > $realtime)
+      #(time_ns - $realtime);
+  endtask
+
+  // no event of a signal after a time
+  task automatic expect_quiet(input real after);
+    for (int i = 0; i < trim_ups && i < EVENTS; i++)
+      if (trim_up[i] > after + SLACK) fail($sformatf("trim rose at %0.3f ns", trim_up[i]));
+    for (int i = 0; i < eq_ups && i < EVENTS; i++)
+      if (eq_up[i] > after + SLACK) fail($sformatf("eq rose at %0.3f ns", eq_up[i]));
+    for (int i = 0; i < rdy_ups && i < EVENTS; i++)
+      if (rdy_up[i] > after + SLACK) fail($sformatf("rdy rose at %0.3f ns", rdy_up[i]));
+    for (int i = 0; i < code_changes && i < EVENTS; i++)
+      if (code_change[i] > after + SLACK)
+        fail($sformatf("code changed at %0.3f ns", code_change[i]));
+  endtask
+
+  // a full search whose first edge is e0; rdy may fall only at low_from
+  task automatic check_search(input real e0, input real low_from, input logic [5:0] expected);
+    if (trim_ups != 1 || !same_time(trim_up[0], e0 + 2 * PERIOD))
+      fail($sformatf("trim rose %0d times, first at %0.3f ns, expected once at %0.3f ns",
+                     trim_ups, trim_up[0], e0 + 2 * PERIOD));
+    if (trim_downs != 1 || !same_time(trim_down[0], e0 + 16 * PERIOD))
+      fail($sformatf("trim fell %0d times, first at %0.3f ns, expected once at %0.3f ns",
+                     trim_downs, trim_down[0], e0 + 16 * PERIOD));
+
+    if (eq_ups != 6 || eq_downs != 6)
+      fail($sformatf("eq rose %0d and fell %0d times, expected 6", eq_ups, eq_downs));
+    for (int i = 0; i < 6 && i < eq_ups && i < eq_downs; i++) begin
+      if (!same_time(eq_up[i], e0 + (4 + 2 * i) * PERIOD))
+        fail($sformatf("eq pulse %0d rose at %0.3f ns, expected %0.3f ns",
+                       i, eq_up[i], e0 + (4 + 2 * i) * PERIOD));
+      if (!same_time(eq_down[i], e0 + (4.5 + 2 * i) * PERIOD))
+        fail($sformatf("eq pulse %0d fell at %0.3f ns, expected %0.3f ns",
+                       i, eq_down[i], e0 + (4.5 + 2 * i) * PERIOD));
+    end
+
+    if (rdy_ups != 1 || !same_time(rdy_up[0], e0 + 18 * PERIOD))
+      fail($sformatf("rdy rose %0d times, first at %0.3f ns, expected once at %0.3f ns",
+                     rdy_ups, rdy_up[0], e0 + 18 * PERIOD));
+    for (int i = 0; i < rdy_downs && i < EVENTS; i++)
+      if (!same_time(rdy_down[i], low_from))
+        fail($sformatf("rdy fell at %0.3f ns", rdy_down[i]));
+
+    for (int i = 0; i < code_changes && i < EVENTS; i++)
+      if (code_change[i] < e0 + 2 * PERIOD - SLACK || code_change[i] > e0 + 16 * PERIOD + SLACK)
+        fail($sformatf("code changed at %0.3f ns, outside the search", code_change[i]));
+    if (code !== expected)
+      fail($sformatf("code %0d, the model gives %0d", code, expected));
+  endtask
+
+  // one case: en rises en_delay after a rising edge and stays high en_width (0: until the
+  // search is over); pd rises pd_at after en, if pd_at is above zero, for pd_width
+  task automatic run_case(input reg [8*24:1] kind, input bit reset, input logic [5:0] expected,
+                          input real en_delay, input real en_width, input real pd_at,
+                          input real pd_width);
+    real reference, en_rise, en_fall, e0, pd_rise, pd_fall;
+    logic rdy_before;
+    logic [5:0] code_before;
+
+    if (reset) begin
+      @(negedge clk);
+      pd = 1'b1;
+      expect_reset;
+      #(PERIOD);
+      pd = 1'b0;
+    end
+
+    @(posedge clk);
+    reference = $realtime;
+    clear_log;
+    rdy_before = rdy;
+    code_before = code;
+    en_rise = reference + en_delay;
+    e0 = reference + PERIOD;
+    en_fall = en_width > 0.0 ? en_rise + en_width : e0 + 19.5 * PERIOD;
+    pd_rise = en_rise + pd_at;
+    pd_fall = pd_rise + pd_width;
+
+    wait_until(en_rise);
+    en = 1'b1;
+    #(SETTLE);
+    if (rdy !== 1'b0)
+      fail("rdy still high after en rose");
+
+    if (kind == "pd_abort" || kind == "pd_restart") begin
+      if (en_fall < pd_rise) begin
+        wait_until(en_fall);
+        en = 1'b0;
+      end
+      wait_until(pd_rise);
+      pd = 1'b1;
+      expect_reset;
+      expect_quiet(pd_rise);
+      wait_until(pd_fall);
+      pd = 1'b0;
+      #(SETTLE);
+      expect_quiet(pd_rise);
+
+      if (kind == "pd_abort") begin
+        if (en !== 1'b0)
+          fail("pd_abort needs en low before pd");
+        wait_until(pd_fall + 24 * PERIOD);
+        expect_quiet(pd_rise);
+        if (code !== MID || rdy !== 1'b0 || trim !== 1'b0)
+          fail("outputs left their reset values after pd fell");
+      end else begin
+        // en is still high, so the first edge after pd starts a new search
+        clear_log;
+        e0 = (1.0 + $floor((pd_fall - reference) / PERIOD)) * PERIOD + reference;
+        wait_until(e0 + 19.5 * PERIOD);
+        en = 1'b0;
+        wait_until(e0 + 23 * PERIOD);
+        check_search(e0, -1.0, expected);
+      end
+
+    end else if (kind == "no_edge") begin
+      if (en_fall >= e0)
+        fail("no_edge needs en to fall before the next edge");
+      wait_until(en_fall);
+      en = 1'b0;
+      #(SETTLE);
+      if (rdy !== rdy_before)
+        fail($sformatf("rdy %b after en fell, %b before en rose", rdy, rdy_before));
+      wait_until(e0 + 23 * PERIOD);
+      if (trim_ups != 0 || eq_ups != 0)
+        fail($sformatf("a search started: trim rose %0d and eq %0d times", trim_ups, eq_ups));
+      if (code !== code_before || code_changes != 0)
+        fail($sformatf("code changed from %0d to %0d", code_before, code));
+      if (rdy_before === 1'b1) begin
+        if (rdy_downs != 1 || !same_time(rdy_down[0], en_rise))
+          fail("rdy did not fall once, with en");
+        if (rdy_ups != 1 || !same_time(rdy_up[0], en_fall))
+          fail("rdy did not rise once, with en falling");
+      end else if (rdy_ups != 0) begin
+        fail("rdy rose without a search");
+      end
+
+    end else if (kind == "search") begin
+      if (en_fall < e0)
+        fail("search needs en high across a rising edge");
+      wait_until(en_fall);
+      en = 1'b0;
+      wait_until(e0 + 23 * PERIOD);
+      check_search(e0, rdy_before === 1'b1 ? en_rise : -1.0, expected);
+
+    end else begin
+      fail("unknown kind of case");
+    end
+
+    if (en !== 1'b0)
+      fail("en still high at the end of the case");
+  endtask
+
+  // cases from the file, one a line
+  int file, fields;
+  reg [8*256:1] path;
+  reg [8*24:1] kind;
+  bit reset;
+  reg [63:0] start_bits, step_bits;
+  int expected;
+  real en_delay, en_width, pd_at, pd_width;
+
+  initial begin
+    en = 1'b0;
+    pd = 1'b0;
+    #(PERIOD / 4);
+    pd = 1'b1;
+    #(SETTLE);
+    watching = 1'b1;
+    #(PERIOD);
+    pd = 1'b0;
+
+    if (!$value$plusargs("cases=%s", path)) begin
+      $display("logic_tb: no +cases=FILE");
+      $fatal(1);
+    end
+    file = $fopen(path, "r");
+    if (file == 0) begin
+      $display("logic_tb: cannot open %0s", path);
+      $fatal(1);
+    end
+
+    while (!$feof(file)) begin
+      fields = $fscanf(file, "%s %s %d %h %h %d %f %f %f %f\n", label, kind, reset,
+                       start_bits, step_bits, expected, en_delay, en_width, pd_at, pd_width);
+      if (fields == 10) begin
+        case_number++;
+        start_mv = $bitstoreal(start_bits);
+        step_mv = $bitstoreal(step_bits);
+        run_case(kind, reset, expected[5:0], en_delay, en_width, pd_at, pd_width);
+        cases++;
+      end else if (fields > 0) begin
+        $display("logic_tb: line %0d of %0s has %0d fields", case_number + 1, path, fields);
+        $fatal(1);
+      end
+    end
+    $fclose(file);
+
+    $display("cases = %0d", cases);
+    $display("failures = %0d", failures);
+    $finish;
+  end
+
+  // cycle budget, so that a hung case cannot run on
+  int edges = 0;
+
+  always @(posedge clk) begin
+    edges++;
+    if (edges > 100000) begin
+      $display("logic_tb: more than 100000 clock cycles");
+      $fatal(1);
+    end
+  end
+
+endmodule

@@ -1,0 +1,148 @@
+`timescale 1ns / 1ps
+
+module reset_tb;
+
+  localparam real PERIOD = 1000.0;
+  localparam real SETTLE = 1.0;
+
+  logic clk = 1'b0;
+  logic pd;
+  logic en;
+  logic cmp;
+  wire trim, eq, rdy;
+  wire [5:0] code;
+
+  hoylen_sar dut (
+    .clk(clk), .pd(pd), .en(en), .cmp(cmp),
+    .trim(trim), .eq(eq), .code(code), .rdy(rdy)
+  );
+
+  always #(PERIOD / 2) clk = ~clk;
+
+  bit searching = 1'b0;
+
+  always @(code, trim, searching)
+    if (searching)
+      cmp = trim && code > 6'd41;
+    else if (pd === 1'b0)
+      cmp = 1'b0;
+
+  int trim_rises = 0;
+
+  always @(posedge trim)
+    trim_rises++;
+
+  int unknown_outputs = 0;
+  int stuck_states = 0;
+  int samples = 0;
+
+  // one count for every output bit that is not 0 or 1
+  task automatic sample(input string when);
+    logic [8:0] outputs;
+    outputs = {trim, eq, rdy, code};
+    samples++;
+    for (int i = 0; i < 9; i++)
+      if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) begin
+        unknown_outputs++;
+        $display("unknown output bit %0d of {trim, eq, rdy, code} = %b, %0s", i, outputs, when);
+      end
+  endtask
+
+  task automatic sample_edges(input int count, input string when);
+    repeat (count) begin
+      @(posedge clk);
+      #(SETTLE);
+      sample(when);
+      @(negedge clk);
+      #(SETTLE);
+      sample(when);
+    end
+  endtask
+
+`ifndef GATES
+  // every spare value of the step register, forced between edges
+  localparam logic [4:0] IDLE = 5'd0;
+  localparam logic [4:0] SETTLE_STEP = 5'd3;
+  localparam logic [4:0] DONE = 5'd18;
+
+  logic [4:0] forced_step;
+
+  task automatic force_spare_steps;
+    for (int value = 0; value < 32; value++)
+      if (value != IDLE && (value < SETTLE_STEP || value > DONE)) begin
+        @(negedge clk);
+        forced_step = value[4:0];
+        force dut.step = forced_step;
+        #(SETTLE);
+        release dut.step;
+        #(SETTLE);
+        if (dut.step !== value[4:0]) begin
+          stuck_states++;
+          $display("step %0d could not be forced", value);
+        end
+
+        @(posedge clk);
+        #(SETTLE);
+        sample($sformatf("after step %0d was forced", value));
+        if (dut.step !== IDLE || trim !== 1'b0 || eq !== 1'b0) begin
+          stuck_states++;
+          $display("step %0d went to step %0d with trim %b and eq %b, not to idle",
+                   value, dut.step, trim, eq);
+        end
+
+        @(posedge clk);
+        #(SETTLE);
+        if (dut.step !== IDLE || trim !== 1'b0 || eq !== 1'b0) begin
+          stuck_states++;
+          $display("step %0d left idle an edge later", value);
+        end
+      end
+  endtask
+`endif
+
+  initial begin
+    // power-up: pd high, en and cmp undefined
+    pd = 1'bx;
+    en = 1'bx;
+    cmp = 1'bx;
+    #(SETTLE);
+    pd = 1'b1;
+    #(SETTLE);
+    sample("pd high before the first clock edge");
+    sample_edges(3, "pd high, en and cmp unknown");
+
+    // released mid-cycle with en low, cmp held low by the comparator while trim is low
+    @(negedge clk);
+    #(PERIOD / 4);
+    en = 1'b0;
+    cmp = 1'b0;
+    #(SETTLE);
+    sample("en and cmp low under pd");
+    pd = 1'b0;
+    #(SETTLE);
+    sample("pd just fallen");
+    sample_edges(25, "idle after reset");
+
+    // one search with a fixed comparator, so that the outputs are seen in use
+    searching = 1'b1;
+    en = 1'b1;
+    sample_edges(22, "during a search");
+    searching = 1'b0;
+    en = 1'b0;
+    if (trim_rises != 1) begin
+      $display("reset_tb: trim rose %0d times in the search, expected once", trim_rises);
+      $fatal(1);
+    end
+    sample_edges(4, "after the search");
+
+`ifndef GATES
+    force_spare_steps;
+`endif
+
+    $display("samples = %0d", samples);
+    $display("unknown_outputs = %0d", unknown_outputs);
+    $display("stuck_states = %0d", stuck_states);
+    $finish;
+  end
+
+endmodule
