@@ -79,6 +79,12 @@ crossings: netlists layout
 	done; \
 	exit $$status
 
+# the controller's Icarus benches, as signoff runs them
+.PHONY: logic
+logic: build/hoylen_sar.v
+	$(PYTHON) benches/logic.py
+	$(PYTHON) benches/reset.py
+
 unit:
 	$(PYTHON) -m unittest discover -s tests -t . -v
 
