@@ -36,17 +36,16 @@ module hoylen_sar (
       s3 <= s2;
     end
 
-  // search sequence
+  // search sequence. A new en edge restarts the search from any step, so that every en
+  // seen by a clock edge gets a full search of its own.
   always_comb begin
     step_next = IDLE;
     code_next = code;
 
-    case (step)
-      IDLE:
-        if (s2 && !s3) begin
-          step_next = SETTLE;
-          code_next = MID;
-        end
+    if (s2 && !s3) begin
+      step_next = SETTLE;
+      code_next = MID;
+    end else case (step)
       5'd3, 5'd5, 5'd7, 5'd9, 5'd11, 5'd13, 5'd15, 5'd17:
         step_next = step + 5'd1;
       5'd4: begin
@@ -83,7 +82,7 @@ module hoylen_sar (
         code_next[0] = ~cmp;
       end
 
-      // done and every spare value
+      // idle, done and every spare value
       default:
         step_next = IDLE;
     endcase
@@ -112,13 +111,13 @@ module hoylen_sar (
 
   assign eq = eq_p & ~eq_n;
 
-  // ready flag
+  // ready flag, kept low when a restart falls on the done edge
   always_ff @(posedge clk or posedge pd)
     if (pd)
       rdy_stored <= 1'b0;
     else if (s1 && !s2)
       rdy_stored <= 1'b0;
-    else if (step == DONE)
+    else if (step == DONE && !(s2 && !s3))
       rdy_stored <= 1'b1;
 
   // rdy drops with the raw en, ahead of the synchroniser, and s1 carries the mask on
