@@ -19,11 +19,14 @@ BENCH = os.path.join(ROOT, "benches", "logic_tb.sv")
 PERIOD_NS = 1000.0
 STEPS_MV = (0.32, 0.375, 0.45)
 COARSE_BITS = (5, 4, 3, 2)
+RESTART_EDGES = (4, 10, 14, 15, 16, 17, 18)
 GOLDEN = (math.sqrt(5) - 1) / 2
 
 Case = collections.namedtuple(
     "Case",
-    "label kind reset start_mv step_mv expected en_delay_ns en_width_ns pd_at_ns pd_width_ns",
+    "label kind reset start_mv step_mv expected en_delay_ns en_width_ns pd_at_ns pd_width_ns "
+    "again_ns",
+    defaults=(0.0,),
 )
 
 
@@ -94,6 +97,14 @@ def sequence_cases():
         return Case(label, "search", reset, start_mv, step_mv, expected_code(start_mv, step_mv),
                     delay, width, 0.0, 0.0)
 
+    # en is high for 2.5 periods and rises again 0.4 periods ahead of the given edge of the
+    # running search, edge 0 being the first to see en
+    def restart(edge):
+        start_mv = 4.1 * step_mv
+        return Case(f"restart_at_edge_{edge}", "restart", False, start_mv, step_mv,
+                    expected_code(start_mv, step_mv), 300.0, 2500.0, 0.0, 0.0,
+                    (edge + 0.3) * PERIOD_NS)
+
     def no_edge(label, held, delay, width, reset=False):
         return Case(label, "no_edge", reset, low, step_mv, held, delay, width, 0.0, 0.0)
 
@@ -116,7 +127,7 @@ def sequence_cases():
         Case("pd_restart_en_held", "pd_restart", False, high, step_mv, high_code,
              250.0, 0.0, 9300.0, 400.0),
         search("after_pd_restart", low, 450.0, 0.0),
-    ]
+    ] + [restart(edge) for edge in RESTART_EDGES]
 
 
 def build_cases():
@@ -131,7 +142,7 @@ def case_line(case):
     return (
         f"{case.label} {case.kind} {int(case.reset)} {double_bits(case.start_mv)} "
         f"{double_bits(case.step_mv)} {case.expected} {case.en_delay_ns:.3f} "
-        f"{case.en_width_ns:.3f} {case.pd_at_ns:.3f} {case.pd_width_ns:.3f}\n"
+        f"{case.en_width_ns:.3f} {case.pd_at_ns:.3f} {case.pd_width_ns:.3f} {case.again_ns:.3f}\n"
     )
 
 

@@ -130,25 +130,54 @@ module logic_tb;
         fail($sformatf("code changed at %0.3f ns", code_change[i]));
   endtask
 
-  // a full search whose first edge is e0; rdy may fall only at low_from
-  task automatic check_search(input real e0, input real low_from, input logic [5:0] expected);
-    if (trim_ups != 1 || !same_time(trim_up[0], e0 + 2 * PERIOD))
-      fail($sformatf("trim rose %0d times, first at %0.3f ns, expected once at %0.3f ns",
-                     trim_ups, trim_up[0], e0 + 2 * PERIOD));
-    if (trim_downs != 1 || !same_time(trim_down[0], e0 + 16 * PERIOD))
-      fail($sformatf("trim fell %0d times, first at %0.3f ns, expected once at %0.3f ns",
-                     trim_downs, trim_down[0], e0 + 16 * PERIOD));
+  // expected event times, built by each check
+  real want_up[EVENTS], want_down[EVENTS];
+  int wants;
 
-    if (eq_ups != 6 || eq_downs != 6)
-      fail($sformatf("eq rose %0d and fell %0d times, expected 6", eq_ups, eq_downs));
-    for (int i = 0; i < 6 && i < eq_ups && i < eq_downs; i++) begin
-      if (!same_time(eq_up[i], e0 + (4 + 2 * i) * PERIOD))
-        fail($sformatf("eq pulse %0d rose at %0.3f ns, expected %0.3f ns",
-                       i, eq_up[i], e0 + (4 + 2 * i) * PERIOD));
-      if (!same_time(eq_down[i], e0 + (4.5 + 2 * i) * PERIOD))
-        fail($sformatf("eq pulse %0d fell at %0.3f ns, expected %0.3f ns",
-                       i, eq_down[i], e0 + (4.5 + 2 * i) * PERIOD));
+  task automatic want(input real up, input real down);
+    want_up[wants] = up;
+    want_down[wants] = down;
+    wants++;
+  endtask
+
+  task automatic compare(input string name, input bit of_eq);
+    int ups, downs;
+    real up, down;
+    ups = of_eq ? eq_ups : trim_ups;
+    downs = of_eq ? eq_downs : trim_downs;
+    if (ups != wants || downs != wants)
+      fail($sformatf("%0s rose %0d and fell %0d times, expected %0d", name, ups, downs, wants));
+    for (int i = 0; i < wants && i < ups && i < downs; i++) begin
+      up = of_eq ? eq_up[i] : trim_up[i];
+      down = of_eq ? eq_down[i] : trim_down[i];
+      if (!same_time(up, want_up[i]))
+        fail($sformatf("%0s rose at %0.3f ns, expected %0.3f ns", name, up, want_up[i]));
+      if (!same_time(down, want_down[i]))
+        fail($sformatf("%0s fell at %0.3f ns, expected %0.3f ns", name, down, want_down[i]));
     end
+  endtask
+
+  // A search whose en was first seen at the edge e0. An earlier en seen at first starts a
+  // search that e0 restarts, and rdy may fall only at low_from.
+  task automatic check_search(input real first, input real e0, input real low_from,
+                              input logic [5:0] expected);
+    wants = 0;
+    if (first == e0)
+      want(e0 + 2 * PERIOD, e0 + 16 * PERIOD);
+    else if (e0 + 2 * PERIOD <= first + 16 * PERIOD)
+      want(first + 2 * PERIOD, e0 + 16 * PERIOD);
+    else begin
+      want(first + 2 * PERIOD, first + 16 * PERIOD);
+      want(e0 + 2 * PERIOD, e0 + 16 * PERIOD);
+    end
+    compare("trim", 1'b0);
+
+    wants = 0;
+    for (int i = 0; i < 6 && first + (4 + 2 * i) * PERIOD < e0 + 2 * PERIOD - SLACK; i++)
+      want(first + (4 + 2 * i) * PERIOD, first + (4.5 + 2 * i) * PERIOD);
+    for (int i = 0; i < 6; i++)
+      want(e0 + (4 + 2 * i) * PERIOD, e0 + (4.5 + 2 * i) * PERIOD);
+    compare("eq", 1'b1);
 
     if (rdy_ups != 1 || !same_time(rdy_up[0], e0 + 18 * PERIOD))
       fail($sformatf("rdy rose %0d times, first at %0.3f ns, expected once at %0.3f ns",
@@ -158,18 +187,19 @@ module logic_tb;
         fail($sformatf("rdy fell at %0.3f ns", rdy_down[i]));
 
     for (int i = 0; i < code_changes && i < EVENTS; i++)
-      if (code_change[i] < e0 + 2 * PERIOD - SLACK || code_change[i] > e0 + 16 * PERIOD + SLACK)
+      if (code_change[i] < first + 2 * PERIOD - SLACK || code_change[i] > e0 + 16 * PERIOD + SLACK)
         fail($sformatf("code changed at %0.3f ns, outside the search", code_change[i]));
     if (code !== expected)
       fail($sformatf("code %0d, the model gives %0d", code, expected));
   endtask
 
-  // one case: en rises en_delay after a rising edge and stays high en_width (0: until the
-  // search is over); pd rises pd_at after en, if pd_at is above zero, for pd_width
+  // En rises en_delay after a rising edge and stays high for en_width, or until the search
+  // is over if en_width is 0. pd rises pd_at after en, for pd_width, and a restart raises
+  // en again at again after its first rise.
   task automatic run_case(input reg [8*24:1] kind, input bit reset, input logic [5:0] expected,
                           input real en_delay, input real en_width, input real pd_at,
-                          input real pd_width);
-    real reference, en_rise, en_fall, e0, pd_rise, pd_fall;
+                          input real pd_width, input real again);
+    real reference, en_rise, en_fall, e0, first, pd_rise, pd_fall, offset;
     logic rdy_before;
     logic [5:0] code_before;
 
@@ -226,7 +256,7 @@ module logic_tb;
         wait_until(e0 + 19.5 * PERIOD);
         en = 1'b0;
         wait_until(e0 + 23 * PERIOD);
-        check_search(e0, -1.0, expected);
+        check_search(e0, e0, -1.0, expected);
       end
 
     end else if (kind == "no_edge") begin
@@ -251,13 +281,32 @@ module logic_tb;
         fail("rdy rose without a search");
       end
 
+    end else if (kind == "restart") begin
+      // the first search sees the offset of the other sign, so only a full second search
+      // can end on the expected code
+      offset = start_mv;
+      start_mv = -offset;
+      wait_until(en_fall);
+      en = 1'b0;
+      wait_until(en_rise + again);
+      start_mv = offset;
+      en = 1'b1;
+      first = e0;
+      e0 = (1.0 + $floor(($realtime - reference) / PERIOD)) * PERIOD + reference;
+      if (en_fall > e0 - PERIOD || e0 - PERIOD < first + 2 * PERIOD)
+        fail("restart needs en low at an edge after the first search started");
+      wait_until(e0 + 19.5 * PERIOD);
+      en = 1'b0;
+      wait_until(e0 + 23 * PERIOD);
+      check_search(first, e0, rdy_before === 1'b1 ? en_rise : -1.0, expected);
+
     end else if (kind == "search") begin
       if (en_fall < e0)
         fail("search needs en high across a rising edge");
       wait_until(en_fall);
       en = 1'b0;
       wait_until(e0 + 23 * PERIOD);
-      check_search(e0, rdy_before === 1'b1 ? en_rise : -1.0, expected);
+      check_search(e0, e0, rdy_before === 1'b1 ? en_rise : -1.0, expected);
 
     end else begin
       fail("unknown kind of case");
@@ -274,7 +323,7 @@ module logic_tb;
   bit reset;
   reg [63:0] start_bits, step_bits;
   int expected;
-  real en_delay, en_width, pd_at, pd_width;
+  real en_delay, en_width, pd_at, pd_width, again;
 
   initial begin
     en = 1'b0;
@@ -297,13 +346,14 @@ module logic_tb;
     end
 
     while (!$feof(file)) begin
-      fields = $fscanf(file, "%s %s %d %h %h %d %f %f %f %f\n", label, kind, reset,
-                       start_bits, step_bits, expected, en_delay, en_width, pd_at, pd_width);
-      if (fields == 10) begin
+      fields = $fscanf(file, "%s %s %d %h %h %d %f %f %f %f %f\n", label, kind, reset,
+                       start_bits, step_bits, expected, en_delay, en_width, pd_at, pd_width,
+                       again);
+      if (fields == 11) begin
         case_number++;
         start_mv = $bitstoreal(start_bits);
         step_mv = $bitstoreal(step_bits);
-        run_case(kind, reset, expected[5:0], en_delay, en_width, pd_at, pd_width);
+        run_case(kind, reset, expected[5:0], en_delay, en_width, pd_at, pd_width, again);
         cases++;
       end else if (fields > 0) begin
         $display("logic_tb: line %0d of %0s has %0d fields", case_number + 1, path, fields);

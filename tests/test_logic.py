@@ -82,10 +82,22 @@ class ModelCases(unittest.TestCase):
         self.assertEqual(logic.double_bits(0.375), "3fd8000000000000")
         self.assertEqual(logic.double_bits(-2.0), "c000000000000000")
 
+    def test_restart_cases(self):
+        period = logic.PERIOD_NS
+        cases = [case for case in logic.sequence_cases() if case.kind == "restart"]
+        self.assertEqual([case.label for case in cases][:2], ["restart_at_edge_4", "restart_at_edge_10"])
+        for case, edge in zip(cases, logic.RESTART_EDGES):
+            # the second rise comes in the period before that edge, and en is low at edge 2
+            second = case.en_delay_ns + case.again_ns
+            self.assertTrue((edge + 0.5) * period < second < (edge + 1) * period, case.label)
+            self.assertLess(case.en_delay_ns + case.en_width_ns, 3 * period)
+            other = logic.expected_code(-case.start_mv, case.step_mv)
+            self.assertNotEqual(case.expected, other)
+
     def test_case_line_round_trip(self):
         case = logic.Case("grid_3_step0.32", "search", True, -0.1 * 3, 0.32, 29, 100.0, 0.0, 0.0, 0.0)
         fields = logic.case_line(case).split()
-        self.assertEqual(len(fields), 10)
+        self.assertEqual(len(fields), 11)
         self.assertEqual(fields[2], "1")
         self.assertEqual(struct.unpack(">d", bytes.fromhex(fields[3]))[0], -0.1 * 3)
         self.assertEqual(fields[5], "29")
