@@ -157,8 +157,8 @@ module logic_tb;
     end
   endtask
 
-  // A search whose en was first seen at the edge e0. An earlier en seen at first starts a
-  // search that e0 restarts, and rdy may fall only at low_from.
+  // search whose en was first seen at the edge e0, restarting one begun at first (the same
+  // edge for a plain search); rdy may fall only at low_from
   task automatic check_search(input real first, input real e0, input real low_from,
                               input logic [5:0] expected);
     wants = 0;
@@ -193,7 +193,7 @@ module logic_tb;
       fail($sformatf("code %0d, the model gives %0d", code, expected));
   endtask
 
-  // En rises en_delay after a rising edge and stays high for en_width, or until the search
+  // en rises en_delay after a rising edge and stays high for en_width, or until the search
   // is over if en_width is 0. pd rises pd_at after en, for pd_width, and a restart raises
   // en again at again after its first rise.
   task automatic run_case(input reg [8*24:1] kind, input bit reset, input logic [5:0] expected,

@@ -101,7 +101,7 @@ module reset_tb;
 `endif
 
   initial begin
-    // power-up: pd high, en and cmp undefined
+    // power-up with pd high, en and cmp undefined
     pd = 1'bx;
     en = 1'bx;
     cmp = 1'bx;
