@@ -23,29 +23,29 @@ module hoylen_sar (
   logic       eq_p, eq_n;
   logic       rdy_stored;
 
-  // en synchroniser and edge
+  // en synchroniser and edge. s1 holds for at least two edges, so a short en still
+  // covers the edge at which the ready flag clears.
   always_ff @(posedge clk or posedge pd)
     if (pd) begin
       s1 <= 1'b0;
       s2 <= 1'b0;
       s3 <= 1'b0;
     end else begin
-      s1 <= en;
+      s1 <= en | (s1 & ~s2);
       s2 <= s1;
       s3 <= s2;
     end
 
-  // search sequence
+  // search sequence. A new en edge restarts the search from any step, so that every en
+  // seen by a clock edge gets a full search of its own.
   always_comb begin
     step_next = IDLE;
     code_next = code;
 
-    case (step)
-      IDLE:
-        if (s2 && !s3) begin
-          step_next = SETTLE;
-          code_next = MID;
-        end
+    if (s2 && !s3) begin
+      step_next = SETTLE;
+      code_next = MID;
+    end else case (step)
       5'd3, 5'd5, 5'd7, 5'd9, 5'd11, 5'd13, 5'd15, 5'd17:
         step_next = step + 5'd1;
       5'd4: begin
@@ -82,7 +82,7 @@ module hoylen_sar (
         code_next[0] = ~cmp;
       end
 
-      // done and every spare value
+      // idle, done and every spare value
       default:
         step_next = IDLE;
     endcase
@@ -111,17 +111,19 @@ module hoylen_sar (
 
   assign eq = eq_p & ~eq_n;
 
-  // ready flag
+  // ready flag, kept low when a restart falls on the done edge
   always_ff @(posedge clk or posedge pd)
     if (pd)
       rdy_stored <= 1'b0;
     else if (s1 && !s2)
       rdy_stored <= 1'b0;
-    else if (step == DONE)
+    else if (step == DONE && !(s2 && !s3))
       rdy_stored <= 1'b1;
 
-  // rdy drops with the raw en, ahead of the synchroniser. The mask is held until s3
-  // rises, an edge after the flag clears, so the two never race.
-  assign rdy = rdy_stored & ~(en & ~s3);
+  // rdy drops with the raw en, ahead of the synchroniser, and s1 carries the mask on
+  // once a short en has fallen. s1 is read here only while en is low, so it can show
+  // metastability only after an en pulse that rises and falls within its resolution
+  // time. The mask is held until s3 rises, an edge after the flag clears.
+  assign rdy = rdy_stored & ~((en | s1) & ~s3);
 
 endmodule
