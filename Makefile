@@ -68,8 +68,7 @@ trim-spread: netlists layout
 	$(SIGNOFF) sim signoff/hoylen.toml trim --samples $(SPREAD_SAMPLES) -j $(SPREAD_CORES) --out build/trim-spread
 	$(PYTHON) benches/spread.py build/trim-spread/spec/trim ss_cold $(SPREAD_SAMPLES)
 
-# the trim dac over every code at the three corners, nominal and over mismatch samples,
-# referred to the input by the model's gm1
+# the closed-loop error at every trim code at the three corners, nominal and over mismatch samples
 RECORD_SAMPLES ?= 100
 RECORD_CORES ?= 4
 RECORDS := signoff/records/hoylen_records.toml

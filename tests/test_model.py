@@ -5,7 +5,8 @@ import tempfile
 import unittest
 
 from benches.spread import SpreadError
-from model import blocks, dac, noise, rnmc, spectrum, spice, trim, trim_yield
+from benches import dac
+from model import blocks, noise, rnmc, spectrum, spice, trim, trim_yield
 
 
 def stages(**changes):
@@ -164,6 +165,12 @@ class DacTest(unittest.TestCase):
         figures = dac.linearity(errors)
         self.assertAlmostEqual(figures["dnl_max_lsb"], 0.5, places=9)
         self.assertAlmostEqual(figures["inl_max_lsb"], 0.5, places=9)
+
+    def test_open_loop_fails(self):
+        errors = [0.4 * (code - 32) for code in range(64)]
+        errors[63] = 700.0
+        with self.assertRaises(ValueError):
+            dac.linearity(errors)
 
     def test_falling_dac_fails(self):
         with self.assertRaises(ValueError):

@@ -1,34 +1,42 @@
-"""Trim DAC over all 64 codes, referred to the input by the model's gm1.
+"""Trim DAC over all 64 codes, as the closed-loop error that each code leaves.
 
-Run by signoff as a command bench of the records configuration. The DAC is simulated on
-its own with ia and ib held at the closed-loop levels of v1 and d1, trim low as in closed
-loop, and each code's differential current is divided by gm1 from the block runs.
+Run by signoff as a command bench of the records configuration, at each corner and
+mismatch sample. The buffer is the trim bench's, with the core's extraction from the
+netlist, and one operating point is solved for each held code. It writes dac_codes.txt
+(code, vout - vref in mV) in its run folder and prints the end-point step, the range and
+the largest DNL and INL.
 """
 
 import os
 import sys
 
-from model import blocks, spice, trim
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
 
-DECK = """hoylen model: trim dac over every code
+from model import spice, trim  # noqa: E402
+
+DECK = """hoylen dac: closed-loop error at every held code
 .include {header}
 .include {netlist}
+.include {root}/circuits/hoylen_analog.sp
 
 vsupply vdd 0 {{vdd}}
-xbias vdd 0 0 vbn vbp hoylen_bias
-xdac vdd 0 0 0 vbp b5 b4 b3 b2 b1 b0 ia ib hoylen_trimdac
+vrefsrc vrefs 0 0.3
+rref vrefs vref 1k
 vb5 b5 0 0
 vb4 b4 0 0
 vb3 b3 0 0
 vb2 b2 0 0
 vb1 b1 0 0
 vb0 b0 0 0
-vholda ia 0 {v1}
-vholdb ib 0 {d1}
+xdut vdd 0 0 0 0 b5 b4 b3 b2 b1 b0 vref vload vout cmp hoylen_analog
+rwire vout vload 0.5
+cload vload 0 100p
 
 .control
 set num_threads=1
 set strict_errorhandling
+optran 1 1 1 0 1u 0
 {codes}
 .endc
 .end
@@ -41,21 +49,28 @@ alter vb2 dc = {b2}
 alter vb1 dc = {b1}
 alter vb0 dc = {b0}
 op
-let sunk = i(vholdb) - i(vholda)
-echo "code{code} = $&sunk"
+let error = (v(vout) - v(vref))*1e3
+echo "code{code} = $&error"
 """
 
+RAILED_MV = 50
 
-def deck(header, netlist, v1, d1, supply):
+
+def deck(header, netlist, supply):
     steps = []
     for code in range(trim.CODES):
         bits = {f"b{bit}": supply if code >> bit & 1 else 0 for bit in range(trim.BITS)}
         steps.append(CODE.format(code=code, **bits))
-    return DECK.format(header=header, netlist=netlist, v1=v1, d1=d1, codes="".join(steps))
+    return DECK.format(header=header, netlist=netlist, root=ROOT, codes="".join(steps))
 
 
 def linearity(errors):
     """End-point step, range and the largest DNL and INL in steps, from errors in mV by code."""
+    if len(errors) != trim.CODES:
+        raise ValueError(f"{len(errors)} codes, expected {trim.CODES}")
+    railed = [code for code, error in enumerate(errors) if abs(error) > RAILED_MV]
+    if railed:
+        raise ValueError(f"the loop did not close at code {railed[0]}")
     step = (errors[-1] - errors[0]) / (len(errors) - 1)
     if step <= 0:
         raise ValueError("the error does not rise with the code")
@@ -79,11 +94,9 @@ def main():
         print(f"dac: {missing} is not set or not a number", file=sys.stderr)
         return 2
     try:
-        fitted = blocks.extract(folder, header, netlist, "100p", 0.3)
-        log = spice.run(deck(header, netlist, fitted.bias["v1_v"], fitted.bias["d1_v"], supply), folder, "dac")
-        currents = spice.read_values(log, [f"code{code}" for code in range(trim.CODES)])
-        middle = currents[f"code{trim.MID}"]
-        errors = [(currents[f"code{code}"] - middle) / fitted.stages.gm1 * 1e3 for code in range(trim.CODES)]
+        log = spice.run(deck(header, netlist, supply), folder, "dac")
+        values = spice.read_values(log, [f"code{code}" for code in range(trim.CODES)])
+        errors = [values[f"code{code}"] for code in range(trim.CODES)]
         figures = linearity(errors)
     except (spice.SimulationError, ValueError) as error:
         print(f"dac: {error}", file=sys.stderr)
