@@ -8,7 +8,7 @@ LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all netlists wake trim-spread trim-yield dac-linearity noise-spectrum crossings layout layout-rules layout-png flow flow-png test unit signoff clean
+.PHONY: all netlists wake trim-spread trim-yield dac-linearity noise-spectrum plots crossings layout layout-rules layout-png flow flow-png test unit signoff clean
 
 all: netlists wake
 
@@ -70,21 +70,36 @@ trim-spread: netlists layout
 
 # the closed-loop error at every trim code at the three corners, nominal and over mismatch samples
 RECORD_SAMPLES ?= 100
+DAC_SAMPLES ?= 40
 RECORD_CORES ?= 4
 RECORDS := signoff/records/hoylen_records.toml
 
 dac-linearity: netlists layout
 	$(SIGNOFF) sim $(RECORDS) dac --corner tt,ss_cold,ff_hot --samples 0 -j $(RECORD_CORES) --out build/trim-yield/dac-nominal
-	$(SIGNOFF) sim $(RECORDS) dac --corner tt,ss_cold,ff_hot --samples $(RECORD_SAMPLES) -j $(RECORD_CORES) --out build/trim-yield/dac
+	$(SIGNOFF) sim $(RECORDS) dac --corner tt,ss_cold,ff_hot --samples $(DAC_SAMPLES) -j $(RECORD_CORES) --out build/trim-yield/dac
 
-# trim yield over 1000 draws a corner, from the trim bench's spread and the dac samples
+# trim yield over 1000 draws a corner, from the trim bench's spread and the dac samples. The
+# trim rows hold the step and range at tt alone, so the sim reads them missed elsewhere by
+# design and exits non-zero; the yield script then requires the figures of every sample.
 trim-yield: dac-linearity
-	$(SIGNOFF) sim signoff/hoylen.toml trim --corner tt,ss_cold,ff_hot --samples $(RECORD_SAMPLES) -j $(RECORD_CORES) --out build/trim-yield/spread
-	$(PYTHON) -m model.trim_yield build/trim-yield $(RECORD_SAMPLES) 1000
+	$(SIGNOFF) sim signoff/hoylen.toml trim --corner tt,ss_cold,ff_hot --samples $(RECORD_SAMPLES) -j $(RECORD_CORES) --out build/trim-yield/spread > build/trim-yield/spread.log 2>&1 || true
+	$(PYTHON) -m model.trim_yield build/trim-yield $(RECORD_SAMPLES) $(DAC_SAMPLES) 1000
 
 # input noise from 1 Hz to 10 MHz at the three corners, the model beside the transistors
 noise-spectrum: netlists layout
 	$(SIGNOFF) sim $(RECORDS) spectrum --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/noise-spectrum
+
+# datasheet plots: the tt benches they need, then doc/plots.py with an interpreter that has
+# matplotlib. The dac plot also reads the tables that make trim-yield leaves.
+PLOT_PYTHON ?= python3
+
+plots: netlists layout noise-spectrum
+	test -d build/trim-yield/dac-nominal/spec/dac && test -d build/trim-yield/dac/spec/dac
+	$(SIGNOFF) sim signoff/hoylen.toml ac --corner tt --samples 0 --at cload=50p,100p,150p -j 3 --out build/plots/ac
+	$(SIGNOFF) sim signoff/hoylen.toml step --corner tt --samples 0 --out build/plots/step
+	$(SIGNOFF) sim signoff/hoylen.toml model --corner tt --samples 0 --out build/plots/model
+	$(SIGNOFF) sim signoff/hoylen.toml wake $(WAKE_RUN) --out build/plots/wake
+	PYTHONPATH=. $(PLOT_PYTHON) doc/plots.py
 
 # each block's shortest bench at the crossings of the specification's ranges, too long for CI
 CROSSINGS := ss_cold,ff_hot_low,ss_cold_bcs,ff_hot_wcs

@@ -2,9 +2,9 @@
 
 Run by signoff as a command bench of the records configuration, at each corner and
 mismatch sample. The buffer is the trim bench's, with the core's extraction from the
-netlist, and one operating point is solved for each held code. It writes dac_codes.txt
-(code, vout - vref in mV) in its run folder and prints the end-point step, the range and
-the largest DNL and INL.
+netlist, and a dc sweep of one source steps the code bits through every code. It writes
+dac_codes.txt (code, vout - vref in mV) in its run folder and prints the end-point step,
+the range and the largest DNL and INL.
 """
 
 import os
@@ -23,12 +23,10 @@ DECK = """hoylen dac: closed-loop error at every held code
 vsupply vdd 0 {{vdd}}
 vrefsrc vrefs 0 0.3
 rref vrefs vref 1k
-vb5 b5 0 0
-vb4 b4 0 0
-vb3 b3 0 0
-vb2 b2 0 0
-vb1 b1 0 0
-vb0 b0 0 0
+
+* code bits from one swept source, each through 100 ohm
+vcode code 0 0
+{bits}
 xdut vdd 0 0 0 0 b5 b4 b3 b2 b1 b0 vref vload vout cmp hoylen_analog
 rwire vout vload 0.5
 cload vload 0 100p
@@ -36,32 +34,25 @@ cload vload 0 100p
 .control
 set num_threads=1
 set strict_errorhandling
-optran 1 1 1 0 1u 0
-{codes}
+set wr_singlescale
+set wr_vecnames
+dc vcode 0 63 1
+let error_mv = (v(vout) - v(vref))*1e3
+wrdata dac.txt error_mv
 .endc
 .end
 """
 
-CODE = """alter vb5 dc = {b5}
-alter vb4 dc = {b4}
-alter vb3 dc = {b3}
-alter vb2 dc = {b2}
-alter vb1 dc = {b1}
-alter vb0 dc = {b0}
-op
-let error = (v(vout) - v(vref))*1e3
-echo "code{code} = $&error"
+BIT = """bbit{bit} bit{bit} 0 v = {{vdd}}*(floor(v(code)/{weight} + 1e-3) - 2*floor(v(code)/{double} + 1e-3))
+rbit{bit} bit{bit} b{bit} 100
 """
 
 RAILED_MV = 50
 
 
-def deck(header, netlist, supply):
-    steps = []
-    for code in range(trim.CODES):
-        bits = {f"b{bit}": supply if code >> bit & 1 else 0 for bit in range(trim.BITS)}
-        steps.append(CODE.format(code=code, **bits))
-    return DECK.format(header=header, netlist=netlist, root=ROOT, codes="".join(steps))
+def deck(header, netlist):
+    bits = "".join(BIT.format(bit=bit, weight=1 << bit, double=2 << bit) for bit in range(trim.BITS))
+    return DECK.format(header=header, netlist=netlist, root=ROOT, bits=bits)
 
 
 def linearity(errors):
@@ -89,14 +80,16 @@ def main():
         folder = os.environ["SIGNOFF_DIR"]
         header = os.environ["SIGNOFF_HEADER"]
         netlist = os.environ["SIGNOFF_NETLIST"]
-        supply = float(os.environ["SIGNOFF_VDD"])
     except (KeyError, ValueError) as missing:
         print(f"dac: {missing} is not set or not a number", file=sys.stderr)
         return 2
     try:
-        log = spice.run(deck(header, netlist, supply), folder, "dac")
-        values = spice.read_values(log, [f"code{code}" for code in range(trim.CODES)])
-        errors = [values[f"code{code}"] for code in range(trim.CODES)]
+        spice.run(deck(header, netlist), folder, "dac")
+        table = spice.read_table(os.path.join(folder, "dac.txt"))
+        codes = [round(value) for value in table["v-sweep"]]
+        if codes != list(range(trim.CODES)):
+            raise ValueError("the sweep did not give codes 0 to 63 in order")
+        errors = table["error_mv"]
         figures = linearity(errors)
     except (spice.SimulationError, ValueError) as error:
         print(f"dac: {error}", file=sys.stderr)

@@ -6,7 +6,7 @@ worst corner, and again after the first plan was fixed (rows 1 to 15). The first
 built and the plans for the corners and the drawn core were then reviewed the same way (rows 16
 to 25), and two cases were met while the core was drawn and extracted (rows 26 and 27). Each
 finding below changed the plan or the circuit. No limit was eased. The last column names the row
-or bench that now covers the case; a case whose cover is not built yet is on the pending list.
+or bench that now covers the case.
 
 .. list-table::
    :header-rows: 1
@@ -24,8 +24,8 @@ or bench that now covers the case; a case whose cover is not built yet is on the
      - blocks offset rows
      - One more unit current, half a step, sinks from d1 while trim is high, so the search ends on
        the nearest code.
-     - offset_after_trim, function_typical, function_corners (wake); the code check of the logic
-       bench is not built yet
+     - offset_after_trim, function_typical, function_corners (wake); logic_bench, which checks
+       the final code against the trim model at every code and at the coarse thresholds
    * - 2
      - In power-down vbp goes to vdd, the stage2 load stops and v2 falls, so the stage3 PMOS passes
        hundreds of microamperes. A bench that starts in power-down never shows it.
@@ -45,8 +45,8 @@ or bench that now covers the case; a case whose cover is not built yet is on the
      - risk on offset_after_trim
      - Input pair and mirror sized for a small untrimmed offset (pair 40 um2 a side, mirror on
        the stage2 density).
-     - offset_after_trim at ss_cold (8 samples); the long mismatch record of the model is not
-       built yet
+     - offset_after_trim at ss_cold (8 samples); the trim yield record over 1,000 draws a
+       corner (Records outside CI, "Trim yield")
    * - 5
      - An open Miller switch facing v1 holds about 1 V against a railed vout or vf, and its
        leakage at ff_hot is trimmed in as offset.
@@ -73,7 +73,8 @@ or bench that now covers the case; a case whose cover is not built yet is on the
      - risk of a false pass
      - The wake measurement gives figures only if rdy rose and trim was high for exactly the
        fourteen search cycles; settle_us runs to the later of rdy and the last band entry.
-     - wake (measurement tests); the planted controller fault is not built yet
+     - wake (measurement tests); the trim_never_high fault, whose wake-ups give no offset, so
+       function_typical is not met
    * - 9
      - With both Miller loops open, v1 keeps the last decision's sign for about a microsecond,
        so a decision after a sign change reads the old one.
@@ -115,14 +116,15 @@ or bench that now covers the case; a case whose cover is not built yet is on the
      - risk of a false ready
      - rdy is forced low while en is high and its synchronised copy is low, and the stored flag
        clears on the edge that raises the copy.
-     - logic bench (not built yet)
+     - logic_bench (a re-trim while rdy is high, with every change of rdy checked)
    * - 15
      - A supply that rises with pd low leaves the controller in an arbitrary state, possibly
        with rdy high and a random code, or with trim stuck high.
      - risk of a false ready
      - pd must be high until vdd is valid; every unused controller state returns to idle at the
        next edge.
-     - reset test (not built yet)
+     - logic_reset (every spare step value forced, and every output checked for X and Z on
+       the RTL and on the synthesised netlist)
    * - 16
      - CI cloned the project into a folder of its own, where no shared lock sits beside it, so
        the lock was never compared and a changed limits file would pass.
@@ -175,8 +177,9 @@ or bench that now covers the case; a case whose cover is not built yet is on the
      - two faults uncatchable as written
      - The Cc2 fault patches the schematic and the layout script alike and rebuilds the layout;
        the layout fault opens one half of the input pair in the layout script alone.
-     - cc2_to_v2 caught by phase_margin, pair_half_open caught by lvs; the fault that must move a
-       figure of the model is not built yet
+     - cc2_to_v2 caught by phase_margin, pair_half_open caught by lvs; bias_resistor_long, in the
+       schematic bias, caught by unity_gain_frequency, which moves the model's unity-gain
+       frequency with the transistors'
    * - 23
      - Eight wake samples cannot show the spread of the untrimmed offset, so the trim range's
        coverage of it was not shown.
@@ -189,9 +192,11 @@ or bench that now covers the case; a case whose cover is not built yet is on the
      - rdy could read high for up to a cycle when en falls after one and a half cycles, while a
        search starts.
      - risk of a false ready
-     - Not fixed yet. The controller's behaviour for a short en is still to be stated and made
-       so.
-     - the logic bench, which is not built yet (pending)
+     - An en that is high across a rising clock edge starts a full search and cancels any
+       search still running, with rdy low from the rising edge of en until it ends. The first
+       synchroniser stage holds for two edges, so it masks rdy across the edge at which the
+       ready flag clears. An en that no clock edge sees starts nothing.
+     - logic_bench (en across one edge, en between edges, restarts at edges 4 to 18)
    * - 25
      - After the corners close, the wake bench runs over forty times at 4 to 10 CPU minutes
        each, which a 30 minute CI cannot hold.

@@ -261,3 +261,65 @@ point.
 
 Fix: none yet. The row is a stretch, the binding rows hold at that crossing, and the miss stands
 on the pending list with its figure; a bias current that tracks the resistor less is the lever.
+
+rdy read high while a short en started a search
+-----------------------------------------------
+
+Seen in the controller's self-checking bench (logic), on the RTL before the short-en rule: six
+cases failed, each an en that was high across one clock edge and then fell. rdy rose again
+before the search had even begun and stayed high until the next edge.
+
+Cause: rdy was masked by the raw en and the third synchroniser flop. Once en fell, the mask
+released while the stored ready flag, which clears one edge later, was still set.
+
+Fix: the first synchroniser flop holds for two edges, and rdy is masked by it as well as by en,
+so the mask covers the edge at which the flag clears. A plain first flop would clear on that
+same edge and race the flag, which a zero-delay bench cannot show, so the hold was added on
+analysis.
+
+A new en during a search was ignored
+------------------------------------
+
+Seen in the logic bench: an en that rose again while a search ran, seen at edges 4 to 16, started
+nothing, and rdy rose at the end of the older search, for a request that had had no search of its
+own.
+
+Cause: the controller looked for the synchronised en edge only in its idle step.
+
+Fix: the edge restarts the search from any step, and the ready flag is not set when a restart
+falls on the edge that would set it. Without that guard the restart at edge 16 still failed.
+
+Routed core of the controller under 100 um
+------------------------------------------
+
+Seen in the first run of the OpenROAD flow: the core of 100 by 100 um was snapped to the site and
+row grid and came out 94.5 um tall, under the 100 um that the kit's power ring needs.
+
+Fix: the core area is given on the grid, 109.44 by 105.84 um in a die of 150 um.
+
+Trim DAC spread five times too wide
+-----------------------------------
+
+Seen in the first trim DAC record over mismatch samples: the step at tt ranged from 0.30 to
+0.52 mV (sigma 10 %), where the trim bench over 100 samples at ss_cold gives a sigma of 2 %.
+
+Cause: that record took each code's current from the DAC alone and divided it by gm1 from a
+separate stage1 block run, each with its own bias instance and so its own mismatch draw. In the
+buffer the DAC unit and the stage1 tail share one bias, and their ratio does not carry it.
+
+Fix: the DAC record is the closed-loop error of the whole buffer at every code, as in the trim
+bench, with one bias for both. Its nominal step at tt is 0.386 mV, as the trim bench gives.
+
+Planned model fault passed the loop rows
+----------------------------------------
+
+Seen when the bias resistor was doubled in a copy: in the ac bench at the three corners the
+unity-gain frequency fell to 2.22 MHz at ss_cold and every row of that bench still held, with
+the model following the transistors (0.4 % apart).
+
+Cause: the buffer has margin for half its bias current. gm1 halves with it, but the row's 2 MHz
+sits below half of the 4.13 MHz at ss_cold.
+
+Fix: the planted fault draws each of the four resistor pieces at the length of the whole
+resistor, so the bias runs at a quarter of its current, and the unity-gain frequency falls to
+1.19 MHz at ss_cold and 1.67 MHz at tt. The design is unchanged.

@@ -31,7 +31,7 @@ def run_time(path):
 
 
 def footnote(figure, text, path):
-    figure.text(0.01, 0.01, f"{text}; run of {run_time(path)}; drawn by doc/plots.py", fontsize=7, color="0.35")
+    figure.text(0.01, 0.01, f"{text}; run of {run_time(path)}; drawn by doc/plots.py", fontsize=6.5, color="0.35")
 
 
 def table(path):
@@ -76,7 +76,7 @@ def loop_gain(pyplot):
     for axis in (magnitude_axis, phase_axis):
         axis.grid(True, which="both", linewidth=0.3)
     figure.tight_layout(rect=(0, 0.03, 1, 1))
-    footnote(figure, "ac bench at 50, 100 and 150 pF, model bench at 100 pF", path)
+    footnote(figure, "ac bench; model bench at 100 pF, from schematic block runs", path)
     return figure
 
 
@@ -162,11 +162,11 @@ def noise(pyplot):
     axis.axvline(10e3, color="0.6", linewidth=0.8)
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("input noise (nV/rtHz)")
-    axis.set_title("Input noise of the closed-loop follower, .noise, extracted core")
+    axis.set_title("Input noise of the closed-loop follower, .noise")
     axis.grid(True, which="both", linewidth=0.3)
     axis.legend(fontsize=7)
     figure.tight_layout(rect=(0, 0.03, 1, 1))
-    footnote(figure, "spectrum bench of the records configuration, 100 pF, 1 kohm source", path)
+    footnote(figure, "spectrum bench, 100 pF, 1 kohm source; model from schematic block runs", path)
     return figure
 
 
@@ -191,12 +191,12 @@ def dac_steps(pyplot):
     high = [max(sample[k] for sample in samples) for k in range(len(samples[0]))]
     axis.fill_between(codes[1:], low, high, color="C0", alpha=0.2, label=f"tt, {len(samples)} mismatch samples")
     axis.set_xlabel("code")
-    axis.set_ylabel("step to the code (mV at the input)")
-    axis.set_title("Trim DAC step over the codes, referred to the input by the model's gm1")
+    axis.set_ylabel("step into the code (mV)")
+    axis.set_title("Trim step at each code, closed loop, extracted core")
     axis.grid(True, linewidth=0.3)
     axis.legend(fontsize=7)
     figure.tight_layout(rect=(0, 0.03, 1, 1))
-    footnote(figure, "dac bench of the records configuration, schematic trim DAC", path)
+    footnote(figure, "dac bench (records), 100 pF, vref 0.3 V", path)
     return figure
 
 
@@ -214,8 +214,8 @@ def read_codes(path):
             code, error = int(fields[0]), float(fields[1])
         except (ValueError, IndexError):
             raise PlotError(f"{path}: unreadable row {' '.join(fields)}")
-        if code != len(codes):
-            raise PlotError(f"{path}: code {code} out of order")
+        if code != len(codes) or not math.isfinite(error):
+            raise PlotError(f"{path}: code {code} out of order or not finite")
         codes.append(code)
         errors.append(error)
     if len(codes) != 64:

@@ -102,7 +102,9 @@ old deck, controller only, analog outputs tied to the rails             33 of 40
 old deck, controller only, klu                                          40 of 40
 old deck, failed seeds, 10 pS from each flop's four inner nodes to vss  6 of 6
 old controller, pulse clock                                             37 of 40
-present deck (pulse clock, 84-cell controller)                          40 of 40
+deck with the 84-cell controller (pulse clock)                          40 of 40
+deck with the 84-cell controller, klu                                   40 of 40
+present deck (89-cell controller)                                       39 of 40
 present deck, klu                                                       40 of 40
 ======================================================================  ============
 
@@ -111,8 +113,11 @@ blocks. A .nodeset on the flops' inner nodes, pivtol = 1e-22 or a smaller gmin d
 cure every failed seed. The rppd "voltage is greater than specified by vmax" warnings
 of a failed run come after the failure: vmax is 9.9e9 V, and the bias chain reaches it
 only once a Newton step has diverged. The weak nodes are inside the kit's cells and
-remain with the new controller, so the benches keep KLU although the present deck
-passes with either solver.
+remain with every controller so far: the 84-cell controller passed 40 of 40 seeds with
+either solver, and the present 89-cell controller, which restarts a search on every en, fails
+seed 18 with the default solver and passes all 40 with KLU. The benches therefore keep KLU.
+The last two rows are op-only copies of the power-down deck, with the transient fallback
+turned off, run on 2026-12-25 from 22:41 to 22:43 and from 22:43 to 22:45 UTC.
 
 The bias block alone, powered down at tt, also fails its operating point with the
 default solver and with the transient fallback, because the six-device start-up stack

@@ -1,13 +1,14 @@
 """Trim yield over mismatch draws, from the trim bench's spread and the DAC's own samples.
 
-python3 -m model.trim_yield FOLDER SAMPLES DRAWS reads FOLDER/spread/spec/trim/CORNER_sample_N/run.log
-and FOLDER/dac/spec/dac/CORNER_sample_N/dac_codes.txt for N = 1 to SAMPLES at each corner,
-and prints name = value lines for each corner.
+python3 -m model.trim_yield FOLDER SAMPLES TABLES DRAWS reads the trim bench's logs
+FOLDER/spread/spec/trim/CORNER_sample_N/run.log for N = 1 to SAMPLES and the DAC tables
+FOLDER/dac/spec/dac/CORNER_sample_N/dac_codes.txt for N = 1 to TABLES at each corner, and
+prints the figures of each corner.
 
 Each draw takes an untrimmed error at code 32 from the normal spread of the trim bench's
-samples and the DAC levels of one DAC sample, runs the search with the half-step unit, and
-keeps the closed-loop error at the code it ends on. The switch charge, leakage and decision
-errors of a real wake-up are not in the draw.
+samples and the levels of one DAC table, drawn with replacement, runs the search with the
+half-step unit, and keeps the closed-loop error at the code it ends on. The switch charge,
+leakage and decision errors of a real wake-up are not in the draw.
 """
 
 import os
@@ -71,19 +72,23 @@ def corner_yield(starts, tables, draws, generator):
 
 
 def main(arguments):
-    if len(arguments) != 3 or not arguments[1].isdigit() or not arguments[2].isdigit():
-        print("usage: python3 -m model.trim_yield FOLDER SAMPLES DRAWS", file=sys.stderr)
+    if len(arguments) != 4 or not all(argument.isdigit() for argument in arguments[1:]):
+        print("usage: python3 -m model.trim_yield FOLDER SAMPLES TABLES DRAWS", file=sys.stderr)
         return 2
-    folder, samples, draws = arguments[0], int(arguments[1]), int(arguments[2])
+    folder = arguments[0]
+    samples, count, draws = (int(argument) for argument in arguments[1:])
     generator = random.Random(SEED)
     results = {}
     try:
         for corner in CORNERS:
-            starts, tables = [], []
-            for number in range(1, samples + 1):
-                run = read_figures(os.path.join(folder, "spread", "spec", "trim", f"{corner}_sample_{number}", "run.log"))
-                starts.append(run["offset32_mv"])
-                tables.append(read_levels(os.path.join(folder, "dac", "spec", "dac", f"{corner}_sample_{number}", "dac_codes.txt")))
+            starts = [read_figures(os.path.join(folder, "spread", "spec", "trim", f"{corner}_sample_{number}", "run.log"))["offset32_mv"]
+                      for number in range(1, samples + 1)]
+            tables = [read_levels(os.path.join(folder, "dac", "spec", "dac", f"{corner}_sample_{number}", "dac_codes.txt"))
+                      for number in range(1, count + 1)]
+            for kind, number in (("trim", samples), ("dac", count)):
+                extra = os.path.join(folder, "spread" if kind == "trim" else "dac", "spec", kind, f"{corner}_sample_{number + 1}")
+                if os.path.exists(extra):
+                    raise SpreadError(f"{extra} exists: more samples were run than asked for")
             results[corner] = corner_yield(starts, tables, draws, generator)
     except SpreadError as error:
         print(f"trim_yield: {error}", file=sys.stderr)
