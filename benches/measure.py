@@ -162,14 +162,19 @@ def measure_wake(folder, tail=1e-6):
     trim_up = crossing_time(time, trim, half, True)
     trim_down = crossing_time(time, trim, half, False)
     rdy_up = crossing_time(time, rdy, half, True)
-    if trim_up is None or trim_down is None:
-        raise MeasureError("trim never rose and fell")
-    if abs(trim_down - trim_up - SEARCH_CYCLES * CLOCK_PERIOD) > 0.1 * CLOCK_PERIOD:
-        raise MeasureError(f"trim was high for {(trim_down - trim_up) * 1e6:.3f} us, "
-                           f"not the {SEARCH_CYCLES} search cycles")
-    if rdy_up is None or rdy_up < trim_down:
-        raise MeasureError("rdy never rose after the search")
     end = time[-1]
+
+    # a wake-up without its full search gives the count of trim cycles alone, so that the
+    # offset rows have no figure and the cycle row fails
+    high = 0.0 if trim_up is None else (trim_down if trim_down is not None else end) - trim_up
+    cycles = high / CLOCK_PERIOD
+    if abs(cycles - SEARCH_CYCLES) > 0.1:
+        print(f"measure wake: trim was high for {cycles:.2f} cycles, not the {SEARCH_CYCLES} of a search",
+              file=sys.stderr)
+        return {"trim_cycles": round(cycles)}
+    if rdy_up is None or rdy_up < trim_down:
+        print("measure wake: rdy never rose after the search", file=sys.stderr)
+        return {"trim_cycles": round(cycles)}
     if end - rdy_up < 2 * tail:
         raise MeasureError("the run ends too soon after rdy")
 
@@ -197,6 +202,7 @@ def measure_wake(folder, tail=1e-6):
         "rdy_us": (rdy_up - start) * 1e6,
         "search_idd_ua": -search_mean * 1e6,
         "search_peak_ua": peak * 1e6,
+        "trim_cycles": round(cycles),
     }
 
 

@@ -196,6 +196,7 @@ class Wake(unittest.TestCase):
         self.assertAlmostEqual(figures["settle_us"], 19.0, delta=0.01)
         self.assertAlmostEqual(figures["search_idd_ua"], 1000 + 2000 * 0.1 / 14, delta=2)
         self.assertAlmostEqual(figures["search_peak_ua"], 3000, delta=150)
+        self.assertEqual(figures["trim_cycles"], 14)
 
     def test_slow_output_sets_the_time(self):
         # band entry at 15.1 us + tau ln(0.5 / 0.3e-3), after rdy at 17.1 us
@@ -203,13 +204,14 @@ class Wake(unittest.TestCase):
         entry = 15.1e-6 + 400e-9 * math.log(0.5 / (1e-3 * 0.3002))
         self.assertAlmostEqual(figures["settle_us"], (entry - 0.1e-6) * 1e6, delta=0.02)
 
-    def test_short_search_fails(self):
-        with self.assertRaises(measure.MeasureError):
-            self.run_wake(trim_high_us=13.0)
+    def test_short_search_gives_its_cycles_alone(self):
+        self.assertEqual(self.run_wake(trim_high_us=13.0), {"trim_cycles": 13})
 
-    def test_missing_rdy_fails(self):
-        with self.assertRaises(measure.MeasureError):
-            self.run_wake(rdy_us=30.0)
+    def test_trim_never_high_gives_no_offset(self):
+        self.assertEqual(self.run_wake(trim_high_us=0.0), {"trim_cycles": 0})
+
+    def test_missing_rdy_gives_no_offset(self):
+        self.assertEqual(self.run_wake(rdy_us=30.0), {"trim_cycles": 14})
 
 
 class Tables(unittest.TestCase):
