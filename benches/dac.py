@@ -77,11 +77,9 @@ def linearity(errors):
 
 def main():
     try:
-        folder = os.environ["SIGNOFF_DIR"]
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-    except (KeyError, ValueError) as missing:
-        print(f"dac: {missing} is not set or not a number", file=sys.stderr)
+        folder, header, netlist = spice.environment("folder", "header", "netlist")
+    except spice.SimulationError as error:
+        print(f"dac: {error}", file=sys.stderr)
         return 2
     try:
         spice.run(deck(header, netlist), folder, "dac")

@@ -94,12 +94,9 @@ def figures(folder, header, netlist, temperature):
 
 def main():
     try:
-        folder = os.environ["SIGNOFF_DIR"]
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        temperature = float(os.environ["SIGNOFF_TEMP"])
-    except (KeyError, ValueError) as missing:
-        print(f"model: {missing} is not set or not a number", file=sys.stderr)
+        folder, header, netlist, temperature = spice.environment("folder", "header", "netlist", "temperature")
+    except spice.SimulationError as error:
+        print(f"model: {error}", file=sys.stderr)
         return 2
     try:
         results = figures(folder, header, netlist, temperature)

@@ -58,12 +58,9 @@ def search_noise(fitted, upper):
 
 def main():
     try:
-        folder = os.environ["SIGNOFF_DIR"]
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        temperature = float(os.environ["SIGNOFF_TEMP"])
-    except (KeyError, ValueError) as missing:
-        print(f"spectrum: {missing} is not set or not a number", file=sys.stderr)
+        folder, header, netlist, temperature = spice.environment("folder", "header", "netlist", "temperature")
+    except spice.SimulationError as error:
+        print(f"spectrum: {error}", file=sys.stderr)
         return 2
     try:
         fitted = blocks.extract(folder, header, netlist, "100p", 0.3)

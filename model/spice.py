@@ -1,8 +1,9 @@
 """ngspice runs of the model's block decks."""
 
-import math
 import os
 import subprocess
+
+from benches import measure
 
 
 class SimulationError(Exception):
@@ -34,27 +35,29 @@ def run(deck, folder, name):
 
 
 def read_table(path):
-    """Columns of a wrdata table written with wr_singlescale and wr_vecnames."""
-    if not os.path.exists(path):
-        raise SimulationError(f"{path}: no such table")
-    with open(path) as table:
-        rows = [line.split() for line in table if line.strip()]
-    if len(rows) < 2:
-        raise SimulationError(f"{path}: no data rows")
-    names = rows[0]
-    columns = {name: [] for name in names}
-    for number, fields in enumerate(rows[1:], start=2):
-        if len(fields) != len(names):
-            raise SimulationError(f"{path} line {number}: {len(fields)} fields, expected {len(names)}")
-        for name, field in zip(names, fields):
+    """Columns of a wrdata table, read as the benches' own measurements read theirs."""
+    try:
+        return measure.read_table(path)
+    except measure.MeasureError as error:
+        raise SimulationError(str(error))
+
+
+def environment(*names):
+    """signoff's settings for a command bench: its run folder, header, netlist and temperature."""
+    keys = {"folder": "SIGNOFF_DIR", "header": "SIGNOFF_HEADER", "netlist": "SIGNOFF_NETLIST",
+            "temperature": "SIGNOFF_TEMP"}
+    values = []
+    for name in names:
+        if keys[name] not in os.environ:
+            raise SimulationError(f"{keys[name]} is not set")
+        value = os.environ[keys[name]]
+        if name == "temperature":
             try:
-                value = float(field)
+                value = float(value)
             except ValueError:
-                raise SimulationError(f"{path} line {number}: {field!r} is not a number")
-            if not math.isfinite(value):
-                raise SimulationError(f"{path} line {number}: {name} is not finite")
-            columns[name].append(value)
-    return columns
+                raise SimulationError(f"{keys[name]} is not a number")
+        values.append(value)
+    return values
 
 
 def read_values(log, names):
