@@ -71,10 +71,11 @@ or bench that now covers the case.
      - A part whose controller never trims still runs closed loop with the reset code, and a
        nominal part can pass the offset rows.
      - risk of a false pass
-     - The wake measurement gives figures only if rdy rose and trim was high for exactly the
-       fourteen search cycles; settle_us runs to the later of rdy and the last band entry.
-     - wake (measurement tests); the trim_never_high fault, whose wake-ups give no offset, so
-       function_typical is not met
+     - The wake measurement gives its offset, time and currents only if rdy rose and trim was
+       high for exactly the fourteen search cycles, and always gives the number of trim cycles;
+       settle_us runs to the later of rdy and the last band entry.
+     - search_cycles, which the trim_never_high fault fails with no trim cycle, while its
+       wake-ups give no offset for function_typical; wake (measurement tests)
    * - 9
      - With both Miller loops open, v1 keeps the last decision's sign for about a microsecond,
        so a decision after a sign change reads the old one.

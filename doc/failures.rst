@@ -323,3 +323,17 @@ sits below half of the 4.13 MHz at ss_cold.
 Fix: the planted fault draws each of the four resistor pieces at the length of the whole
 resistor, so the bias runs at a quarter of its current, and the unity-gain frequency falls to
 1.19 MHz at ss_cold and 1.67 MHz at tt. The design is unchanged.
+
+Planted trim fault erred instead of failing
+-------------------------------------------
+
+Seen in the signoff run of 2026-12-25, 23:30 UTC: with trim never high, the wake bench refused
+every figure, so function_typical had no value in its three runs. signoff read that as an error,
+not as a row that went from pass to fail, and the faults check failed.
+
+Cause: the wake measurement exited with an error for a wake-up without its search, which left no
+figure for any row to fail on.
+
+Fix: the measurement always gives the number of trim cycles and withholds only the offset, time
+and currents, and the project row search_cycles holds the count at 14 at tt. The fault now aims
+at that row; function_typical still has no figure for such a wake-up.

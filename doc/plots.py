@@ -118,7 +118,7 @@ def step(pyplot):
 
 
 def wake(pyplot):
-    path = "build/plots/wake/spec/wake/tt_vref_0.3_cload_100p_clk_phase_0.98u/wake.txt"
+    path = "build/plots/wake/spec/wake/tt_clk_phase_0.98u_cload_100p_vref_0.3/wake.txt"
     data = table(path)
     time = [value * 1e6 for value in data["time"]]
     supply = data["vdd_level"][0]
@@ -137,15 +137,16 @@ def wake(pyplot):
 
     names = ["v(xdut.trim)", "v(rdy)"] + [f"v(code{bit})" for bit in range(5, -1, -1)]
     labels = ["trim", "rdy"] + [f"code{bit}" for bit in range(5, -1, -1)]
+    offsets = []
     for row, (name, label) in enumerate(zip(names, labels)):
-        offset = (len(names) - 1 - row) * 1.5
-        digital.plot(time, [offset + value / supply for value in data[name]], linewidth=1)
-        digital.text(time[-1] + 0.2, offset + 0.3, label, fontsize=7)
-    digital.set_yticks([])
+        offset = (len(names) - 1 - row) * 1.6
+        offsets.append(offset)
+        digital.plot(time, [offset + 0.7 * value / supply for value in data[name]], linewidth=1)
+    digital.set_yticks(offsets, labels, fontsize=7)
     digital.set_xlabel("time (us)")
     for axis in (analog, detail, digital):
         axis.grid(True, linewidth=0.3)
-    figure.tight_layout(rect=(0, 0.03, 0.95, 1))
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
     footnote(figure, "wake bench, tt, vref 0.3 V, first clock edge 0.98 us after en", path)
     return figure
 

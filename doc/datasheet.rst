@@ -1,0 +1,476 @@
+Hoylen datasheet
+================
+
+Hoylen is a precision reference buffer for IHP SG13G2. It buffers a divided reference of
+0.25 to 0.35 V onto 50 to 150 pF from a single 1.08 to 1.32 V supply, over -20 to 85 C, and
+trims its own input offset to 0.5 mV or less each time it wakes. Three plain gain stages give
+the loop gain, and reversed nested Miller compensation keeps them stable, with a source follower
+in the inner loop in place of the right-half-plane zero. At wake-up both Miller capacitors are
+switched out and both inputs are tied to vref, so the three stages act as an open-loop
+comparator, and a successive-approximation controller on sg13g2_stdcell searches a 6-bit
+current trim in the first stage from a 1 MHz clock. The loop then closes with the code held.
+
+::
+
+   vref ──┬───────────────────────────────── inp
+   vfb ───┴─[inswitch]── inn        (trim: inn = vref)
+             ┌────────────┐ v1 ┌───────────┐ v2 ┌─────────────────────────┐
+   inp ─────►│ stage1     │───►│ stage2    │───►│ stage3                  │──► vout
+   inn ─────►│ PMOS pair  │    │ NMOS CS   │    │ PMOS CS, NMOS mirror,   │
+             │ NMOS mirror│    │ inverting │    │ NMOS class-A output;    │
+             └──▲────▲────┘    └───────────┘    │ NMOS follower on v2: vf │
+               ia    ib (v1, d1)                 └─────────────────────────┘
+             ┌──┴────┴────┐     comp: Cc1 vout to v1, Cc2 vf to v1, through T-switches
+   code ────►│ trimdac 6b │           that open while trim is high
+   trim ────►│ + half step│     bias: weak-inversion beta multiplier, vbn and vbp
+             └────────────┘     decide: vout against vref while trim is high, into cmp
+                                sar: clk, en, pd, cmp in; trim, eq, code, rdy out
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 72
+
+   * - Pin
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.08 to 1.32 V
+   * - vref
+     - input
+     - reference, 0.25 to 0.35 V
+   * - vout
+     - output
+     - buffer output, 50 to 150 pF
+   * - vfb
+     - input
+     - feedback sense, tied to vout at the load
+   * - clk
+     - input
+     - trim clock, 1 MHz (950 kHz or faster keeps the wake-up within 20 us)
+   * - en
+     - input
+     - a rising edge seen by a rising clock edge starts a wake-up trim
+   * - pd
+     - input
+     - asynchronous power-down and controller reset; must be high while vdd rises
+   * - rdy
+     - output
+     - trim done and loop closed
+   * - code5 to code0
+     - output
+     - the trim code, 100000 after reset
+
+Modes
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 22 70
+
+   * - pd
+     - State
+     - Behaviour
+   * - 1
+     - powered down
+     - Bias off, every node that could float clamped, vout high impedance, comparator off,
+       controller reset to code 100000 with rdy low.
+   * - 0
+     - search
+     - For 14 clock cycles after a wake-up starts: Miller capacitors open, inn tied to vref,
+       trim and the comparator on, rdy low. vout swings between the rails.
+   * - 0
+     - closed loop
+     - The buffer follows vref with the held code. rdy is high once a search has ended.
+
+Wake-up sequence
+----------------
+
+en passes two synchroniser flops. Edges are counted from E0, the first rising clock edge that
+sees en high.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 86
+
+   * - Edge
+     - Event
+   * - E0
+     - en is sampled.
+   * - E2
+     - trim rises and the code is set to 100000. The bias and the trim current settle for two
+       cycles.
+   * - E4 to E16
+     - Bits 5 to 0 are decided, two cycles each, from bit 5 down. The equalising pulse eq shorts
+       v1 to d1 in the clock's high half at the start of each bit, so every decision starts from
+       balance. A bit is cleared when vout is above vref at the end of its second cycle.
+   * - E16
+     - trim falls, the Miller capacitors close and inn returns to vfb.
+   * - E18
+     - rdy rises.
+
+rdy therefore rises 18 clock periods after E0, that is 18 to 19 us after en at 1 MHz. The
+output is within 0.1 % of its final value before rdy rises in every run of the wake bench.
+
+rdy falls as soon as en rises. An en that is high across a rising clock edge starts a full
+search, and cancels any search still running, and rdy stays low from the rising edge of en until
+that search ends. An en pulse that no rising clock edge sees starts nothing, and rdy is then low
+only while en is high. A second en pulse is a new request only if en is low at a clock edge
+after the search has started. pd overrides en at any time and resets the controller at once.
+
+Electrical characteristics
+--------------------------
+
+The three corners are tt (1.2 V, 27 C), ss_cold (ss devices, 1.08 V, -20 C, resistors and
+capacitors at their worst case) and ff_hot (ff devices, 1.32 V, 85 C, resistors and capacitors
+at their best case). The core (three stages, follower, Miller capacitors and their switches) is
+simulated from its extracted layout in every row below that comes from transistors, and the
+bias, input switch, trim DAC, comparator and controller from their schematics. The column
+"Source" says so: extracted core, schematic bias (the start-up bench, which loads the bias alone
+with copies of its mirrors), or model. Every figure is from the run ``signoff run
+signoff/hoylen.toml`` of 2026-12-25 (started 23:30 UTC, by ``make test``), the model's from its
+model bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 9 9 9 15
+
+   * - Parameter
+     - Condition
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Source
+   * - DC open-loop gain (dB)
+     - 100 pF
+     - 75 or more
+     - 88.75
+     - 89.85
+     - 85.71
+     - extracted core
+   * - unity-gain frequency (MHz)
+     - 100 pF
+     - 2 or more
+     - 5.43
+     - 4.13
+     - 6.91
+     - extracted core
+   * - phase margin, worst crossing (deg)
+     - 50 to 150 pF
+     - 55 or more
+     - 67.9
+     - 73.1
+     - 62.7
+     - extracted core
+   * - ripple 3 us after a 1 mV step (uV)
+     - 50 to 150 pF
+     - 50 or less
+     - 0
+     - 0
+     - 0
+     - extracted core
+   * - offset after trim, worst of 8 samples (mV)
+     - 100 pF, vref 0.3 V
+     - 0.5 or less
+     - 0.218
+     - 0.126
+     - 0.320
+     - extracted core
+   * - offset after trim over the input range (mV)
+     - vref 0.25, 0.3, 0.35 V
+     - 0.5 or less
+     - 0.135
+     - 0.113
+     - 0.167
+     - extracted core
+   * - offset after trim, en 20 ns before a clock edge (mV)
+     - 150 pF
+     - 0.5 or less
+     - 0.130
+     - 0.104
+     - 0.164
+     - extracted core
+   * - wake-up time, en to vout within 0.1 % (us)
+     - 50 and 150 pF
+     - 20 or less
+     - 18.98
+     - 18.98
+     - 18.98
+     - extracted core
+   * - supply current, closed loop (uA)
+     - 100 pF
+     - 1200 or less at tt
+     - 410.4
+     - 278.4
+     - 582.6
+     - extracted core
+   * - supply current, powered down (uA)
+     - clock running
+     - 5 or less at ff_hot
+     - 
+     - 
+     - 1.72
+     - extracted core
+   * - input noise at 10 kHz (nV/rtHz)
+     - .noise
+     - 50 or less (stretch)
+     - 47.8
+     - 46.8
+     - 48.8
+     - extracted core
+   * - 100 mV step, settling to 0.1 % (ns)
+     - 100 pF
+     - 1000 or less (stretch)
+     - 186
+     - 252
+     - 155
+     - extracted core
+   * - trim step (mV)
+     - code held
+     - 0.356 to 0.394 at tt
+     - 0.386
+     - 0.316 to 0.334
+     - 0.467
+     - extracted core
+   * - trim range (mV)
+     - code held
+     - 12 or more at tt
+     - 12.35
+     - 10.11 to 10.68
+     - 14.93
+     - extracted core
+   * - bias start-up, supply ramp or pd (us)
+     - 
+     - 20 or less
+     - 1.47
+     - 1.64
+     - 1.23
+     - schematic bias
+   * - bias settled after pd falls (us)
+     - 
+     - 3 or less
+     - 0.38
+     - 0.47
+     - 0.38
+     - schematic bias
+   * - wrong decisions 20 uV from the trip point
+     - 150 pF
+     - none
+     - 
+     - 0
+     - 
+     - extracted core
+   * - model unity-gain frequency against the transistors (%)
+     - 100 pF
+     - 15 or less
+     - 0.54
+     - 1.18
+     - 0.07
+     - model
+
+The wake-up time is the same at every corner because it is set by the clock: the output settles
+well before rdy, which rises 18 clock periods after E0. The trim step and range follow absolute
+temperature and are held to the specification at tt. The ss_cold figures of both are the least
+and greatest of the 8 mismatch samples. The controller's own rows are met in the same run: no
+failure in 277 cases of the self-checking bench, no unknown output in the reset test, no
+violation in the routed layout, and 0.330 ns and 0.139 ns of worst slack at the slow and fast
+corners with a 5 % derate.
+
+The model's unity-gain frequency is that of the three poles and two zeros fitted to block runs
+at the same corner, with no transistor loop in the fit. Its phase margin reads high, because
+the poles that the form leaves out (v2, the stage3 mirror near 370 MHz and the switch
+resistance) take 4 to 10 degrees at 100 pF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at 100 pF
+     - tt
+     - ss_cold
+     - ff_hot
+   * - unity-gain frequency, model / transistors (MHz)
+     - 5.40 / 5.43
+     - 4.08 / 4.13
+     - 6.92 / 6.92
+   * - DC gain, model / transistors (dB)
+     - 88.77 / 88.75
+     - 89.85 / 89.85
+     - 85.92 / 85.71
+   * - phase margin, model / transistors (deg)
+     - 80.6 / 73.6
+     - 81.7 / 78.0
+     - 79.5 / 69.5
+   * - dominant pole (Hz)
+     - 201
+     - 134
+     - 359
+   * - second and third pole (MHz)
+     - 25.5, 1356
+     - 20.9, 975
+     - 30.1, 1352
+   * - follower zero, right-half-plane zero (MHz)
+     - 110, 7768
+     - 78, 5831
+     - 145, 7681
+   * - gm3 over gmf
+     - 7.8
+     - 8.5
+     - 7.4
+
+Supply current
+--------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - tt
+     - ss_cold
+     - ff_hot
+   * - closed loop (uA)
+     - 410.4
+     - 278.4
+     - 582.6
+   * - search, mean over the 14 trim cycles (uA)
+     - 278.3
+     - 182.4
+     - 367.1
+   * - search, highest 100 ns average (uA)
+     - 529.9
+     - 380.2
+     - 703.2
+   * - powered down, clock running (uA)
+     -
+     -
+     - 1.72
+
+The search draws less than the closed loop on average, because vout sits at a rail for most of
+it and the class-A output then carries little current. All figures are from the wake and
+power-down benches (vref 0.3 V, 100 pF) of the run named above. The power-down current is
+measured at ff_hot, its worst case, only.
+
+Trim
+----
+
+Code k puts k trim units on the v1 side and 63 - k on the d1 side of the first stage, so one
+code step moves two units. One more unit, on only while trim is high, shifts every trial level by
+half a step, so the search ends on the code nearest to zero error. The unit current is a fixed
+share of the bias current, and the bias makes gm1 follow the same current, so the step follows
+absolute temperature and the specification's 0.375 mV a step holds at room temperature.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - Source
+   * - step, code held, closed loop (mV)
+     - 0.386
+     - 0.321
+     - 0.467
+     - extracted core, dac-linearity record
+   * - range, error trimmed to within half a step (mV)
+     - 12.35
+     - 10.27
+     - 14.93
+     - extracted core, dac-linearity record
+   * - largest DNL over 40 mismatch samples (steps)
+     - 0.28
+     - 0.37
+     - 0.21
+     - extracted core, dac-linearity record
+   * - untrimmed error sigma over 100 samples (mV)
+     - 0.90
+     - 0.96
+     - 0.84
+     - extracted core, trim-yield record
+   * - draws within 0.5 mV after trim, of 1,000
+     - 100 %
+     - 100 %
+     - 100 %
+     - model, trim-yield record
+   * - worst error after trim over 1,000 draws (mV)
+     - 0.252
+     - 0.194
+     - 0.263
+     - model, trim-yield record
+
+The cold range is short of 12 mV by design and still covers the untrimmed error with more than
+ten sigma to spare. The records are kept in "Records outside CI", sections "Trim DAC over every
+code" and "Trim yield", with the runs that made them.
+
+Noise
+-----
+
+The input noise of the closed-loop follower is 47.8 nV/rtHz at 10 kHz at tt, from .noise on the
+extracted core (row input_noise above). Flicker noise dominates below about 40 kHz, where it
+meets a white floor near 23 nV/rtHz, and the density rises again above 1 MHz as the loop gain
+falls. The spectrum from 1 Hz to 10 MHz at the three corners, on the transistors and on the
+model, is recorded in "Records outside CI", section "Input noise spectrum". The model
+is within 3 % of the transistors up to 1 MHz.
+
+ngspice has no periodic noise analysis, so the noise of the clocked search is an estimate from
+.noise: the stage 1 spectrum, referred to the input, integrated up to pi/2 times the pole of v1
+with the Miller capacitors open (1.6 MHz at tt). It gives 34 uV rms at tt, 31 uV at ss_cold and
+37 uV at ff_hot. Such noise can flip a decision whose input lies within about 0.1 mV of its
+threshold, and a flipped last decision leaves at most half a step plus that, 0.35 mV at ff_hot.
+
+Plots
+-----
+
+Each plot is drawn by doc/plots.py (``make plots``) from the runs named at its foot, on the
+extracted core with every other block from its schematic.
+
+.. figure:: plot_loop_gain.png
+   :width: 80 %
+
+   Loop gain of the follower at tt into 50, 100 and 150 pF (ac bench), with the model fitted at
+   the same corner at 100 pF (dashed).
+
+.. figure:: plot_step.png
+   :width: 80 %
+
+   100 mV steps on vref at tt into 100 pF (step bench), and the rising edge against the 0.1 %
+   band.
+
+.. figure:: plot_wake.png
+   :width: 80 %
+
+   Wake-up and trim at tt with vref 0.3 V into 100 pF (wake bench): vout and vref, their
+   difference, and trim, rdy and the code bits, each drawn up from its low level at its label.
+   The search ends on code 100000 with 0.13 mV left.
+
+.. figure:: plot_noise.png
+   :width: 80 %
+
+   Input noise from 1 Hz to 10 MHz at the three corners, transistors and model (records
+   configuration, spectrum bench).
+
+.. figure:: plot_dac_steps.png
+   :width: 80 %
+
+   Trim step at each code in closed loop at the three corners, with the envelope of the mismatch
+   samples at tt (records configuration, dac bench).
+
+Layout
+------
+
+The core is drawn in KLayout from the kit's PCells (layout/hoylen_core.py), with a
+common-centroid input pair, and measures 117.2 by 83.5 um. It is clean in the kit's DRC and
+LVS in the run of signoff/hoylen_core.toml named above.
+
+.. image:: hoylen_core_layout.png
+   :width: 60 %
+
+The controller is placed and routed by the kit's stock OpenROAD flow (flow/run.sh) in a core
+of 109.4 by 105.8 um, as the flow's power ring needs 100 um or more. The picture is drawn by
+``make flow-png``.
+
+.. image:: hoylen_sar_layout.png
+   :width: 50 %

@@ -18,13 +18,15 @@ trim ────►│ + half step│     bias: weak-inversion beta multiplier,
                              sar: clk, en, pd, cmp in; trim, eq, code, rdy out
 ```
 
-The core (stage1, stage2, stage3 with the follower, Cc1 and Cc2 with their switches) is drawn in KLayout from the kit's PCells, with a common-centroid input pair, and every bench of the whole buffer simulates its extracted netlist. The bias, the input switch, the trim DAC, the comparator and the controller are simulated from their SPICE netlists.
+The core (stage1, stage2, stage3 with the follower, Cc1 and Cc2 with their switches) is drawn in KLayout from the kit's PCells, with a common-centroid input pair, and every bench of the whole buffer simulates its extracted netlist. The bias, the input switch, the trim DAC, the comparator and the controller are simulated from their SPICE netlists. A Python model of the loop, fitted to block runs at each corner, predicts the unity-gain frequency within 1.2 %, and the controller is placed and routed by the kit's stock OpenROAD flow.
+
+The datasheet, with pins, modes, timing, the electrical table, supply current in each mode and the main curves, is doc/datasheet.rst.
 
 ![layout of the core](doc/hoylen_core_layout.png)
 
 ## Results
 
-Every figure below comes from the run `signoff run signoff/hoylen.toml` of 2026-12-25 (started 19:46 UTC, 1780 s on 8 cores, 13,900 CPU s), whose report is build/signoff/hoylen/report.json, with the core extracted from the layout and every other block from its schematic. The CI run repeats it. Where a row has several runs at a corner, the worst is given.
+Every figure below comes from the run `signoff run signoff/hoylen.toml` of 2026-12-25 (started 23:30 UTC by `make test`, 2,454 s on 8 cores), whose report is build/signoff/hoylen/report.json, with the core extracted from the layout and every other block from its schematic. Its spec check passed every row; its faults check failed on the first form of the trim fault, which is described under "Design failures" and fixed, and the CI run named below repeats the whole run. Where a row has several runs at a corner, the worst is given.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
@@ -40,9 +42,11 @@ Every figure below comes from the run `signoff run signoff/hoylen.toml` of 2026-
 | function_typical, vref 0.25, 0.3, 0.35 V | 0.5 mV or less | 0.135 mV | | | met |
 | function_corners, vref 0.25, 0.3, 0.35 V | 0.5 mV or less | 0.135 mV | 0.113 mV | 0.167 mV | met |
 | bias_startup | 20 us or less | 1.47 us | 1.64 us | 1.23 us | met |
-| model_agreement | 15 % or less | | | | pending, the model is not built yet |
-| logic_bench, logic_reset | no failure, no unknown output | | | | pending, not built yet |
-| flow_routed, slack_slow, slack_fast | no violation, no negative slack | | | | pending, not built yet |
+| model_agreement, model against transistors | 15 % or less | 0.54 % | 1.18 % | 0.07 % | met (model) |
+| logic_bench, 277 cases | no failure | 0 | | | met |
+| logic_reset, RTL and synthesised netlist | no unknown output | 0 | | | met |
+| flow_routed | no violation | 0 | | | met |
+| slack_slow, slack_fast, 5 % derate | 0 ns or more | 0.330 ns, 0.139 ns | | | met |
 
 The project adds its own rows, judged in the same run:
 
@@ -52,19 +56,22 @@ The project adds its own rows, judged in the same run:
 | wake_early_edge: offset with en 20 ns before a clock edge, 150 pF | 0.5 mV or less | 0.130 mV | 0.104 mV | 0.164 mV |
 | decision_overdrive: wrong decisions 20 uV from the trip point, from the opposite rail, 150 pF | none | | 0 | |
 | loop_settles: ripple 3 us after a 1 mV step, 50 to 150 pF | 50 uV or less | 0 | 0 | 0 |
+| search_cycles: trim cycles of a wake-up, vref 0.25, 0.3, 0.35 V | exactly 14 | 14 | | |
 | trim_step, code held, closed loop | 0.356 to 0.394 mV | 0.386 mV | | |
 | trim_range, code held, closed loop | 12 mV or more | 12.35 mV | | |
 | trim_range_cold and trim_range_hot (stretch) | 12 mV or more | | 10.11 mV, missed | 14.93 mV |
 
-The trim step is a share of the bias current over gm1, so it follows absolute temperature. The same run gives 0.386 mV a step and 12.35 mV of range at tt, 0.316 to 0.334 mV and 10.11 to 10.68 mV over the 8 ss_cold samples, and 0.467 mV and 14.93 mV at ff_hot. The cold range therefore misses the specification's 12 mV by design; the stretch row says so without gating, and the pending list carries it. It still covers the untrimmed offset with room to spare: `make trim-spread` (2026-12-25, 20:17 UTC, extracted core), over 100 mismatch samples at ss_cold, gave a starting offset of 0.058 mV mean and 0.955 mV sigma, and a smallest range of 9.79 mV, against 4.36 mV for the mean plus 4.5 sigma; the smallest range would cover a sigma of 2.16 mV. doc/ keeps this record under "Records outside CI", section "Trim range against the untrimmed offset".
+The model fits the three poles and two zeros of the reversed nested Miller loop to block runs of each stage at the corner and predicts 5.40, 4.08 and 6.92 MHz against the transistors' 5.43, 4.13 and 6.92 MHz, and 88.77, 89.85 and 85.92 dB of gain against 88.75, 89.85 and 85.71 dB. Its phase margin reads 4 to 10 degrees high, because the form leaves out the poles at v2, the stage3 mirror and the switches. The datasheet gives its poles and zeros.
 
-signoff's table reads "met on the schematic" for every row of this configuration, and its values.csv names the netlist "schematic". The decks do simulate the extracted core: the run's notes list every block taken from a SPICE netlist, and hoylen_core is not among them, and its deck folders hold the extraction. The core's own configuration, signoff/hoylen_core.toml, passes DRC, LVS and its dc_gain row on the extraction (85.71 dB worst, at ff_hot, in its run of 2026-12-25, 20:19 UTC) and ends SIGNOFF PASS.
+The trim step is a share of the bias current over gm1, so it follows absolute temperature. The same run gives 0.386 mV a step and 12.35 mV of range at tt, 0.316 to 0.334 mV and 10.11 to 10.68 mV over the 8 ss_cold samples, and 0.467 mV and 14.93 mV at ff_hot. The cold range therefore misses the specification's 12 mV by design. The stretch row says so without gating, and the pending list carries it. It still covers the untrimmed error with room to spare: `make trim-yield` (2026-12-25, 23:03 to 23:30 UTC) runs the trim bench over 100 mismatch samples at each corner (untrimmed sigma 0.90, 0.96 and 0.84 mV, smallest range 11.85, 9.79 and 14.41 mV), the DAC over all 64 codes in 40 samples a corner (largest DNL 0.37 of a step) and the model over 1,000 draws a corner, of which every one ends within 0.5 mV (worst 0.252, 0.194 and 0.263 mV). doc/ keeps these records under "Records outside CI", with `make noise-spectrum`, the input noise from 1 Hz to 10 MHz on the transistors and on the model.
+
+signoff's table reads "met on the schematic" for every row of this configuration, and its values.csv names the netlist "schematic". The decks do simulate the extracted core: the run's notes list every block taken from a SPICE netlist, and hoylen_core is not among them, and its deck folders hold the extraction. The model's block runs use the schematic leaves of the core, and its transistor loop gain the extraction. The core's own configuration, signoff/hoylen_core.toml, passes DRC, LVS and its dc_gain row on the extraction (85.71 dB worst, at ff_hot, in its run of 2026-12-25, 20:19 UTC, on the same layout) and ends SIGNOFF PASS.
 
 The wake time is set by the clock. rdy rises 18 clock periods after the first clock edge that sees en, and that edge comes at most one period after en, so the wake_time row holds for any clock of 950 kHz or faster (19 periods within 20 us). The output has settled to 0.1 % before rdy rises in every run. The search decisions are shown at 1 MHz only.
 
-Before the corners count as closed, each block's shortest bench was run once at the crossings of the specification's ranges, outside CI, by `make crossings`: ss devices at 1.08 V and -20 C with passives at their best case, ff devices at 1.08 V and 85 C, ff devices at 1.32 V and 85 C with passives at their worst case, and ss_cold for reference, the core extracted. Its run of 2026-12-25 (20:20 UTC, 415 s) met every binding row that those benches give: loop gain 85.3 to 90.6 dB, unity-gain frequency 4.09 to 6.39 MHz, phase margin 64.0 deg at worst (ff at 1.08 V, 150 pF) with one unity crossing at every load, bias settled 1.65 us after the supply ramp and 0.47 us after pd at worst, no wrong decision 20 uV from the trip point, and one wake-up at each crossing trimmed to 0.080 to 0.139 mV with rdy at 18.98 us and 278 to 527 uA in closed loop. The trim step there is 0.321 to 0.466 mV and the range 10.27 to 14.91 mV, following temperature as above. The stretch row input_noise reads 50.5 nV/rtHz at ff, 1.32 V, 85 C with the passives at their worst case, 1 % over, and stays on the pending list. doc/ keeps the full record under "Records outside CI", section "Crossings of the specification's ranges".
+Before the corners count as closed, each block's shortest bench was run once at the crossings of the specification's ranges, outside CI, by `make crossings`: ss devices at 1.08 V and -20 C with passives at their best case, ff devices at 1.08 V and 85 C, ff devices at 1.32 V and 85 C with passives at their worst case, and ss_cold for reference, the core extracted. Its run of 2026-12-26 (00:12 UTC, 483 s, with the present controller) met every binding row that those benches give: loop gain 85.3 to 90.6 dB, unity-gain frequency 4.09 to 6.39 MHz, phase margin 64.0 deg at worst (ff at 1.08 V, 150 pF) with one unity crossing at every load, bias settled 1.65 us after the supply ramp and 0.47 us after pd at worst, no wrong decision 20 uV from the trip point, and one wake-up at each crossing trimmed to 0.080 to 0.139 mV with rdy at 18.98 us and 278 to 527 uA in closed loop. The trim step there is 0.321 to 0.466 mV and the range 10.27 to 14.91 mV, following temperature as above. The stretch row input_noise reads 50.5 nV/rtHz at ff, 1.32 V, 85 C with the passives at their worst case, 1 % over, and stays on the pending list. doc/ keeps the full record under "Records outside CI", section "Crossings of the specification's ranges".
 
-In the signoff run above, one whole-IP wake run took 314 to 354 s of ngspice analysis time at tt and 320 to 374 s at ss_cold, eight runs sharing the 8 cores, against about 380 s at tt before, when the same deck stopped at ss_cold; the notes on the whole-IP transient in doc/ give its solver settings and where the time goes. The powered-down operating point of the whole IP converges at ss_cold only with KLU, because inner nodes of the controller's flops in reset are held by leakage alone, so the wake and power-down decks run with KLU and the item stays open on the pending list. CI (.ci/run on a clean clone of main beside the shared folder, 2026-12-25, 21:08 UTC) took 1867 s on 8 cores, compared the lock, and gave the same figures as the signoff run above to every digit of its values.csv.
+In the signoff run above, the spec check took 1,908 s and the planted faults 546 s. The powered-down operating point of the whole IP converges at ss_cold with KLU in every seed tried and fails one seed in 40 with the default solver, because inner nodes of the controller's flops in reset are held by leakage alone, so the wake and power-down decks run with KLU and the item stays open on the pending list. The notes on the whole-IP transient in doc/ give the solver settings.
 
 ## Pins
 
@@ -75,32 +82,36 @@ In the signoff run above, one whole-IP wake run took 314 to 354 s of ngspice ana
 | vout | output | buffer output, 50 to 150 pF |
 | vfb | input | feedback sense, tied to vout at the load |
 | clk | input | 1 MHz |
-| en | input | a rising edge while pd is low starts a wake-up trim; hold it high for two clock cycles or more |
+| en | input | a rising edge seen by a rising clock edge starts a wake-up trim |
 | pd | input | asynchronous power-down and controller reset; must be high until vdd is valid |
-| rdy | output | trim done and loop closed; low from the moment en rises |
+| rdy | output | trim done and loop closed; low from the moment en rises until the search that en starts has ended |
 | code5 to code0 | output | the trim code |
 
 With pd high the bias is off, every node that could float is clamped, vout is high impedance and the controller is reset to code 100000. With pd low the part trims after each rising edge of en and otherwise runs in closed loop with the held code. The controller has no power-on reset of its own, so pd must be held high while the supply rises; every unused controller state returns to idle at the next clock edge.
 
 en passes two synchroniser flops, and the search starts on the next clock edge. trim is then high for 14 cycles: two in which the bias and the trim current settle, and two for each of the six bits, from bit 5 down. The equalising pulse eq shorts v1 to d1 for the first half cycle of every bit, so each decision starts from balance. The loop closes after bit 0, and rdy rises two cycles later, 18 to 19 us after en depending on the clock phase.
 
+An en that is high across a rising clock edge starts a full search and cancels any search still running, and rdy stays low from the rising edge of en until that search ends. An en pulse that no rising clock edge sees starts nothing, and rdy is then low only while en is high. pd overrides en at any time.
+
 ## Sources
 
 | path | contents |
 |---|---|
 | circuits/ | one hand-written SPICE subcircuit a block (hoylen_bias, hoylen_inswitch, hoylen_stage1, hoylen_stage2, hoylen_stage3, hoylen_comp, hoylen_decide), the levels hoylen_core, hoylen_analog and hoylen, and hoylen_trimdac.sp, generated by gen_trimdac.py |
-| layout/ | hoylen_core.py, which draws the core from the kit's PCells; rules.py, the project's own check of LU.b and the wide-metal spacing; picture.py, which draws doc/hoylen_core_layout.png |
-| rtl/ | hoylen_sar.sv, the Yosys script (synthesis and a proof of the netlist against the RTL) and the converter that writes the synthesised netlist as SPICE |
-| benches/ | ngspice decks (ac, noise, step, wake, powerdown, startup, decision, trim, core_ac), measure.py, which takes the figures from the tables that the decks write, and spread.py, which sums up the trim spread |
-| signoff/ | hoylen.toml (the whole buffer) and hoylen_core.toml (the drawn core), the copies of the locked limits, the pending list, and crossings/hoylen_crossings.toml with the extra corners of `make crossings` |
-| tests/ | unit tests of the measurements and of the layout rule script, and in faults/ the planted faults |
-| doc/ | design review table, design failures, whole-IP transient notes, the records of the make targets outside CI, and the layout picture |
+| layout/ | hoylen_core.py, which draws the core from the kit's PCells; rules.py, the project's own check of LU.b and the wide-metal spacing; picture.py, which draws the layout pictures |
+| rtl/ | hoylen_sar.sv, the Yosys script (synthesis, a JSON view and a proof of the netlist against the RTL) and json_spice.py, which writes the synthesised netlist as SPICE with the kit's port order |
+| flow/ | run.sh, which places and routes the controller with the kit's stock OpenROAD flow and times it at the slow and fast corners with OpenSTA, with its configuration, constraints and figure script |
+| model/ | the Python model: rnmc.py (loop gain, poles and zeros), blocks.py (block runs that give its parameters), noise.py, trim.py (the search), bench.py (the model bench), spectrum.py and trim_yield.py (records) |
+| benches/ | ngspice decks (ac, noise, step, wake, powerdown, startup, decision, trim, core_ac), measure.py, which takes the figures from the tables that the decks write, spread.py, which sums up the trim spread, dac.py, the closed-loop error at every code, and the controller's Icarus benches (logic.py with logic_tb.sv, reset.py with reset_tb.sv) |
+| signoff/ | hoylen.toml (the whole buffer) and hoylen_core.toml (the drawn core), the copies of the locked limits, the pending list, crossings/hoylen_crossings.toml with the extra corners of `make crossings`, and records/hoylen_records.toml with the benches of the records |
+| tests/ | unit tests of the measurements, the model, the netlister, the flow's figures, the controller benches, the plots' readers and the layout rule script, their inputs in cases/, and in faults/ the planted faults |
+| doc/ | the datasheet, the design review table, design failures, whole-IP transient notes, the records of the make targets outside CI, plots.py, which draws the datasheet's plots, and the plots and layout pictures |
 
-Two faults are planted, each a patch applied to a copy by signoff: Cc2 returned to v2 in the schematic and the layout (caught by phase_margin: 8.3 degrees at 100 pF at tt on the extracted core, in the fault run of the signoff run of 2026-12-25, 19:46 UTC), and one half of the input pair with its drain open in the layout (caught by LVS).
+Five faults are planted, each a patch applied to a copy by signoff: Cc2 returned to v2 in the schematic and the layout (caught by phase_margin, 8.3 degrees at 100 pF at tt on the extracted core), each bias resistor piece drawn at the length of the whole resistor (caught by unity_gain_frequency, 1.19 MHz at ss_cold, the model following at 1.19 MHz), one half of the input pair with its drain open in the layout (caught by LVS), bit 2 of the search decided on the wrong sign of cmp (caught by logic_bench, 272 failures of 277 cases) and trim never high (caught by search_cycles). A doubled bias resistor was tried first for the model fault and passes the loop rows, with 2.22 MHz at ss_cold, so the design has margin for half its bias current. The flow places its own synthesis of the same RTL, which is not compared with the simulated netlist.
 
 ## Building and testing
 
-The tools needed are ngspice, Yosys with read_slang, KLayout, Magic and netgen, and `signoff`, the sign-off command of the design machines, which is not part of the repository. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list in signoff/pending.
+The tools needed are ngspice, Yosys with read_slang, KLayout, Magic and netgen, Icarus Verilog, OpenROAD with the OpenROAD flow scripts (FLOW_HOME, /opt/orfs/flow by default), and `signoff`, the sign-off command of the design machines, which is not part of the repository. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list in signoff/pending. The plots need matplotlib, which CI does not use; it is installed from PyPI into an environment of its own (`python3 -m venv DIR; DIR/bin/pip install matplotlib`) and named by `make plots PLOT_PYTHON=DIR/bin/python`.
 
 ```
 export PDK_ROOT=/opt/pdk
@@ -113,4 +124,4 @@ make
 make test
 ```
 
-It runs the unit tests, the layout rule script on the core and `signoff run` on each configuration in signoff/. Two longer records are make targets outside CI: `make trim-spread` (the trim bench over 100 mismatch samples at ss_cold) and `make crossings`; doc/ keeps their results with the date of each run.
+It runs the unit tests, the layout rule script on the core and `signoff run` on each configuration in signoff/. Longer records are make targets outside CI, and doc/ keeps their results with the date of each run: `make trim-yield` (with `make dac-linearity`), `make noise-spectrum`, `make trim-spread` and `make crossings`. `make logic` runs the controller's two Icarus benches, `make flow` the OpenROAD flow, and `make plots` redraws the datasheet's plots.
