@@ -36,7 +36,7 @@ class LoopTest(unittest.TestCase):
         self.assertAlmostEqual(loop.phase_margin(), 51.83, delta=0.1)
 
     def test_signs_of_poles_and_zeros(self):
-        # each singularity alone at 1 Mrad/s turns the phase by 45 degrees there, a lead
+        # each singularity alone at 1 Mrad/s turns the phase by 45 degrees there, a phase lead
         # for the follower zero and a lag for the poles and the right-half-plane zero
         far = 1e30
         for name, expected in (("wz1", 45.0), ("wz2", -45.0), ("wp2", -45.0), ("wp3", -45.0), ("wp1", -45.0)):
