@@ -11,7 +11,8 @@ import os
 import sys
 
 from benches.measure import MeasureError, loop_margin, read_table
-from model import rnmc
+from benches.spread import SpreadError
+from model import rnmc, trim_yield
 
 LOADS = ("50p", "100p", "150p")
 CORNERS = ("tt", "ss_cold", "ff_hot")
@@ -203,25 +204,11 @@ def dac_steps(pyplot):
 
 def read_codes(path):
     """Codes and errors in mV from a dac_codes.txt table, in code order."""
-    if not os.path.exists(path):
-        raise PlotError(f"{path}: no such file")
-    with open(path) as file:
-        rows = [line.split() for line in file if line.strip()]
-    if not rows or rows[0] != ["code", "error_mv"]:
-        raise PlotError(f"{path}: no code and error_mv header")
-    codes, errors = [], []
-    for fields in rows[1:]:
-        try:
-            code, error = int(fields[0]), float(fields[1])
-        except (ValueError, IndexError):
-            raise PlotError(f"{path}: unreadable row {' '.join(fields)}")
-        if code != len(codes) or not math.isfinite(error):
-            raise PlotError(f"{path}: code {code} out of order or not finite")
-        codes.append(code)
-        errors.append(error)
-    if len(codes) != 64:
-        raise PlotError(f"{path}: {len(codes)} codes, expected 64")
-    return codes, errors
+    try:
+        errors = trim_yield.read_levels(path)
+    except SpreadError as error:
+        raise PlotError(str(error))
+    return list(range(len(errors))), errors
 
 
 PLOTS = {

@@ -11,6 +11,7 @@ half-step unit, and keeps the closed-loop error at the code it ends on. The swit
 leakage and decision errors of a real wake-up are not in the draw.
 """
 
+import math
 import os
 import random
 import statistics
@@ -39,6 +40,8 @@ def read_levels(path):
             levels.append(float(fields[1]))
         except ValueError:
             raise SpreadError(f"{path} line {number}: not a number")
+        if not math.isfinite(levels[-1]):
+            raise SpreadError(f"{path} line {number}: not finite")
     if len(levels) != trim.CODES:
         raise SpreadError(f"{path}: {len(levels)} codes, expected {trim.CODES}")
     return levels
