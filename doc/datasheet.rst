@@ -278,10 +278,19 @@ temperature and are held to the specification at tt. The ss_cold figures of both
 and greatest of the 8 mismatch samples. The controller's own rows are met in the same run: no
 failure in 277 cases of the self-checking bench, no unknown output in the reset test, no
 violation in the routed layout, and 0.330 ns and 0.139 ns of worst slack at the slow and fast
-corners with a 5 % derate.
+corners with a 5 % derate. The CI run of 2026-12-26 (00:29 UTC) gives the same figures to every
+digit and counts exactly 14 trim cycles in each wake-up at tt (row search_cycles).
 
-The model's unity-gain frequency is that of the three poles and two zeros fitted to block runs
-at the same corner, with no transistor loop in the fit. Its phase margin reads high, because
+Model
+-----
+
+The model (model/) is the loop gain in the form that Mita, Palumbo and Pennisi give for one
+voltage follower ("Design Guidelines for Reversed Nested Miller Compensation in Three-Stage
+Amplifiers", IEEE Transactions on Circuits and Systems II, 2003): a DC gain, three poles and two zeros from gm and output conductance of each stage, gmf of the
+follower, Cc1, Cc2 and the load. The model bench takes these from block runs of the schematic
+leaves at the corner, each stage held at the node voltages of the closed-loop buffer, and
+compares the result with the loop gain of the transistors, core extracted, in the same command.
+No transistor loop enters the fit. Its phase margin reads high, because
 the poles that the form leaves out (v2, the stage3 mirror near 370 MHz and the switch
 resistance) take 4 to 10 degrees at 100 pF.
 
@@ -463,7 +472,7 @@ Layout
 
 The core is drawn in KLayout from the kit's PCells (layout/hoylen_core.py), with a
 common-centroid input pair, and measures 117.2 by 83.5 um. It is clean in the kit's DRC and
-LVS in the run of signoff/hoylen_core.toml named above.
+LVS in the CI run of 2026-12-26, 00:29 UTC, on a clean clone of the project.
 
 .. image:: hoylen_core_layout.png
    :width: 60 %
