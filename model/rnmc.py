@@ -80,7 +80,3 @@ class Loop:
             + math.atan(frequency * 2 * math.pi / self.wz1)
             - math.atan(frequency * 2 * math.pi / self.wz2))
         return 180 + phase
-
-    def unity_estimate(self):
-        """gm1/Cc1, the unity-gain frequency of an ideal integrator."""
-        return self.stages.gm1 / self.stages.cc1 / (2 * math.pi)
