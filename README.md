@@ -26,7 +26,7 @@ The datasheet, with pins, modes, timing, the electrical table, supply current in
 
 ## Results
 
-Every figure below comes from the run `signoff run signoff/hoylen.toml` of 2026-12-25 (started 23:30 UTC by `make test`, 2,454 s on 8 cores), whose report is build/signoff/hoylen/report.json, with the core extracted from the layout and every other block from its schematic. Its spec check passed every row; its faults check failed on the first form of the trim fault, which is described under "Design failures" and fixed. The CI run named below repeats the whole run on the fixed design, with the same figures to every digit of its values.csv and the new row search_cycles at 14, and ends SIGNOFF PASS for both configurations. Where a row has several runs at a corner, the worst is given.
+Every figure below comes from the run `signoff run signoff/hoylen.toml` of 2026-12-25 (started 23:30 UTC by `make test`, 2,454 s on 8 cores), whose report is build/signoff/hoylen/report.json, with the core extracted from the layout and every other block from its schematic. Its spec check passed every row; its faults check failed on the first form of the trim fault, which is described under "Design failures" and fixed. The CI runs named below repeat the whole run on the fixed design, with the same figures to every digit of its values.csv and the new row search_cycles at 14, and end SIGNOFF PASS for both configurations. Where a row has several runs at a corner, the worst is given.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
@@ -71,7 +71,7 @@ The wake time is set by the clock. rdy rises 18 clock periods after the first cl
 
 Before the corners count as closed, each block's shortest bench was run once at the crossings of the specification's ranges, outside CI, by `make crossings`: ss devices at 1.08 V and -20 C with passives at their best case, ff devices at 1.08 V and 85 C, ff devices at 1.32 V and 85 C with passives at their worst case, and ss_cold for reference, the core extracted. Its run of 2026-12-26 (00:12 UTC, 483 s, with the present controller) met every binding row that those benches give: loop gain 85.3 to 90.6 dB, unity-gain frequency 4.09 to 6.39 MHz, phase margin 64.0 deg at worst (ff at 1.08 V, 150 pF) with one unity crossing at every load, bias settled 1.65 us after the supply ramp and 0.47 us after pd at worst, no wrong decision 20 uV from the trip point, and one wake-up at each crossing trimmed to 0.080 to 0.139 mV with rdy at 18.98 us and 278 to 527 uA in closed loop. The trim step there is 0.321 to 0.466 mV and the range 10.27 to 14.91 mV, following temperature as above. The stretch row input_noise reads 50.5 nV/rtHz at ff, 1.32 V, 85 C with the passives at their worst case, 1 % over, and stays on the pending list. doc/ keeps the full record under "Records outside CI", section "Crossings of the specification's ranges".
 
-In the signoff run above, the spec check took 1,908 s and the planted faults 546 s. The powered-down operating point of the whole IP converges at ss_cold with KLU in every seed tried and fails one seed in 40 with the default solver, because inner nodes of the controller's flops in reset are held by leakage alone, so the wake and power-down decks run with KLU and the item stays open on the pending list. The notes on the whole-IP transient in doc/ give the solver settings. CI (.ci/run on a clean clone of main, commit 1d9f634, in a new folder beside the shared folder, started 2026-12-26, 00:29 UTC) took 2,937 s on 8 cores: the spec check 2,282 s and the five planted faults 629 s in signoff/hoylen.toml, which ended SIGNOFF PASS, and signoff/hoylen_core.toml (DRC, LVS, extraction, its dc_gain row and the layout fault), which ended SIGNOFF PASS. It compared the lock. That is within the 60 minutes that CI is held to, and above the 30 that it aims at; the whole-IP wake runs take most of it.
+In the signoff run above, the spec check took 1,908 s and the planted faults 546 s. The powered-down operating point of the whole IP converges at ss_cold with KLU in every seed tried and fails one seed in 40 with the default solver, because inner nodes of the controller's flops in reset are held by leakage alone, so the wake and power-down decks run with KLU and the item stays open on the pending list. The notes on the whole-IP transient in doc/ give the solver settings. CI (.ci/run on a clean clone of main, commit ff38eb2, in a new folder beside the shared folder, started 2026-12-26, 01:23 UTC) took 2,551 s on 8 cores: the spec check 1,997 s and the four planted faults of signoff/hoylen.toml 523 s, which ended SIGNOFF PASS, and signoff/hoylen_core.toml (DRC, LVS, extraction, its dc_gain row and the layout fault), which ended SIGNOFF PASS. It compared the lock, and its values.csv equals that of the CI run of 00:29 UTC (commit 1d9f634, 2,937 s) to every digit. That is within the 60 minutes that CI is held to, and above the 30 that it aims at; the whole-IP wake runs take most of it.
 
 ## Pins
 
