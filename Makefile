@@ -37,7 +37,8 @@ layout:
 	$(KLAYOUT) -r layout/hoylen_core.py -rd output=build/hoylen_core.gds
 
 layout-rules: layout
-	$(PYTHON) layout/rules.py build/hoylen_core.gds hoylen_core
+	$(PYTHON) layout/rules.py build/hoylen_core.gds hoylen_core \
+		--absent TopMetal2 "the core leads the capacitor top plates out on TopMetal1"
 
 layout-png: layout
 	$(KLAYOUT) -r layout/picture.py -rd gds=build/hoylen_core.gds -rd png=doc/hoylen_core_layout.png
