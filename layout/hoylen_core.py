@@ -1,4 +1,5 @@
 import os
+import re
 
 import pya
 
@@ -92,18 +93,18 @@ comp.xcc1         cmim    vout   c1
 comp.xcc2         cmim    vf     c2
 """
 
-# rows from the bottom up; NAME/k is one of k equal parts of a device, and a dummy is
-# one finger of its neighbour with every terminal on the row's rail
+# rows from the bottom up; NAME/k is one of k equal parts of a device, and dummy:NAME is
+# one finger of NAME with every terminal on the row's rail
 ROWS = [
     ("nmos", ["stage3.xout", "stage3.xmd", "stage3.xclm", "stage3.xpdn", "stage2.xpdn"]),
     ("nmos", ["stage3.xref", "comp.xg2", "comp.xh1", "comp.xh2"]),
-    ("nmos", ["dummy", "stage1.xmd/2", "stage1.xmo/2", "dummy", "stage3.xsink/3"]),
-    ("nmos", ["dummy", "stage1.xmo/2", "stage1.xmd/2", "dummy", "stage3.xsink/3"]),
+    ("nmos", ["dummy:stage1.xmd", "stage1.xmd/2", "stage1.xmo/2", "dummy:stage1.xmo", "stage3.xsink/3"]),
+    ("nmos", ["dummy:stage1.xmo", "stage1.xmo/2", "stage1.xmd/2", "dummy:stage1.xmd", "stage3.xsink/3"]),
     ("nmos", ["stage3.xsink/3", "comp.xrd", "comp.xinn", "stage1.xeq", "stage1.xpd"]),
     ("nmos", ["stage1.xsh"]),
     ("nmos", ["comp.xs1a", "comp.xs1b", "comp.xs2b", "comp.xs2a", "comp.xg1", "stage3.xfol", "stage2.xin"]),
-    ("pmos", ["dummy", "stage1.xinp1", "stage1.xinn1", "dummy", "stage1.xtail", "comp.xrs"]),
-    ("pmos", ["dummy", "stage1.xinn2", "stage1.xinp2", "dummy", "stage2.xload/3", "comp.xinp"]),
+    ("pmos", ["dummy:stage1.xinp1", "stage1.xinp1", "stage1.xinn1", "dummy:stage1.xinn1", "stage1.xtail", "comp.xrs"]),
+    ("pmos", ["dummy:stage1.xinn2", "stage1.xinn2", "stage1.xinp2", "dummy:stage1.xinp2", "stage2.xload/3", "comp.xinp"]),
     ("pmos", ["stage2.xload/3", "stage2.xload/3"]),
     ("pmos", ["stage3.xload/2", "stage3.xload/2", "stage3.xcs", "stage3.xld"]),
     ("pmos", ["stage3.xcll", "stage3.xpdp", "stage2.xpdp", "stage2.xclamp"]),
@@ -117,6 +118,7 @@ ACTIV, POLY, CONT, PSD, NWELL = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0)
 METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}
 VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0)}
 TOPVIA1 = (125, 0)
+MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
 
 WIRE = 0.3    # metal2 to metal4
 STRAP = 0.26  # metal1, kept under the 0.3 um of the wide-metal spacing
@@ -207,6 +209,12 @@ class Mos:
             self.active += one
         self.finger = w / fingers
 
+        # finger width and length as the PCell drew each gate
+        poly, activ = (pya.Region(self.cell.begin_shapes_rec(layout.layer(*layer))) for layer in (POLY, ACTIV))
+        gates = poly & activ
+        self.gate_sizes = {(round(gate.bbox().height() * layout.dbu, 3), round(gate.bbox().width() * layout.dbu, 3))
+                           for gate in gates.each()}
+
     def place(self, x, y, left, right):
         """Activ's lower left corner at (x, y), straps from left to right."""
         shift = pya.DVector(x - self.active.left, y - self.active.bottom)
@@ -242,25 +250,106 @@ def rail(kind):
     return "vdd" if kind == "pmos" else "vss"
 
 
-def slots(kind, entries, table, drawn):
-    """(name, Mos, slot width) along a row."""
+def slots(kind, entries, table, drawn, placed):
+    """[name, Mos, slot width] along a row, with each dummy left for dummies() to draw."""
     found = []
     for entry in entries:
-        if entry == "dummy":
-            found.append(["dummy", None, 0])
+        if entry.startswith("dummy:"):
+            found.append([entry, None, 0])
             continue
         name, _, count = entry.partition("/")
+        if name not in table:
+            raise LayoutError(f"{entry} in a {kind} row has no size")
         device = table[name]
         w, fingers = parts(name, device, int(count or 1))
         drawn[name] = drawn.get(name, 0) + w
-        found.append([name, Mos(device["kind"], w, device["l"], fingers, device["nets"]), 0])
-    for index, one in enumerate(found):
-        if one[1] is None:
-            beside = next(found[k][1] for k in (index + 1, index - 1) if 0 <= k < len(found) and found[k][1])
-            one[1] = Mos(kind, beside.finger, beside.l, 1, [rail(kind)] * 3)
-    for one in found:
-        one[2] = max(one[1].active.width() + 0.2, 1.8)
+        mos = Mos(device["kind"], w, device["l"], fingers, device["nets"])
+        found.append([name, mos, 0])
+        placed.setdefault(name, []).append(mos)
     return found
+
+
+def dummies(rows, table, placed):
+    """Each dummy as one finger of the device that it names, beside that device."""
+    for kind, row in rows:
+        for index, one in enumerate(row):
+            if one[1] is not None:
+                continue
+            name = one[0].removeprefix("dummy:")
+            if name not in placed:
+                raise LayoutError(f"{one[0]}: {name} is not drawn in any row")
+            if table[name]["kind"] != kind:
+                raise LayoutError(f"{one[0]}: {name} is {table[name]['kind']}, in a {kind} row")
+            if not {row[k][0] for k in (index - 1, index + 1) if 0 <= k < len(row)} & {name, one[0]}:
+                raise LayoutError(f"{one[0]} stands beside neither {name} nor another of its dummies")
+            fingers = {(mos.finger, mos.l) for mos in placed[name]}
+            if len(fingers) != 1:
+                raise LayoutError(f"{one[0]}: the parts of {name} have different fingers")
+            finger, length = fingers.pop()
+            one[1] = Mos(kind, finger, length, 1, [rail(kind)] * 3)
+        for one in row:
+            one[2] = max(one[1].active.width() + 0.2, 1.8)
+
+
+def spice_length(text, path):
+    """A SPICE length in um."""
+    match = re.fullmatch(r"([0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)([fpnum]?)", text.lower())
+    if not match:
+        raise LayoutError(f"{path}: cannot read the length {text}")
+    return float(match[1]) * {"f": 1e-9, "p": 1e-6, "n": 1e-3, "u": 1.0, "m": 1e3, "": 1e6}[match[2]]
+
+
+def listed_dummies(path):
+    """(kind, width, length) of each finger of a kit MOS in a schematic with every terminal on one net."""
+    if not os.path.isfile(path):
+        raise LayoutError(f"{path}: no such file")
+    with open(path) as file:
+        text = file.read().replace("\n+", " ")
+    found = []
+    for line in text.splitlines():
+        words = line.split("$")[0].split()
+        if not words or words[0][0].lower() != "x":
+            continue
+        nodes = [word for word in words[1:] if "=" not in word]
+        if not nodes:
+            raise LayoutError(f"{path}: cannot read the instance {words[0]}")
+        *nets, model = nodes
+        values = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
+        if model not in MODELS or len(set(nets)) != 1:
+            continue
+        if len(nets) != 4 or "w" not in values or "l" not in values:
+            raise LayoutError(f"{path}: cannot read the dummy {words[0]}")
+        fingers = values.get("ng", "1")
+        copies = values.get("m", "1")
+        if not fingers.isdigit() or not copies.isdigit():
+            raise LayoutError(f"{path}: cannot read the fingers of {words[0]}")
+        width = round(spice_length(values["w"], path) / int(fingers), 3)
+        found += [(MODELS[model], width, round(spice_length(values["l"], path), 3))] * (int(copies) * int(fingers))
+    return found
+
+
+def describe(fingers):
+    return ", ".join(f"{fingers.count(one)} {one[0]} {one[1]:g}/{one[2]:g} um" for one in sorted(set(fingers))) or "none"
+
+
+def check_dummies(rows, table, placed, circuits):
+    """Every dummy has its device's own finger, and every block draws the dummies that its schematic lists."""
+    drawn = {}
+    for kind, row in rows:
+        for name, mos, _ in row:
+            if not name.startswith("dummy:"):
+                continue
+            device = name.removeprefix("dummy:")
+            matched = set().union(*(part.gate_sizes for part in placed[device]))
+            if len(mos.gate_sizes) != 1 or mos.gate_sizes != matched:
+                raise LayoutError(f"{name} is drawn with w, l of {sorted(mos.gate_sizes)} um and {device} with {sorted(matched)} um")
+            drawn.setdefault(device.partition(".")[0], []).append((kind, *next(iter(mos.gate_sizes))))
+
+    for block in sorted({name.partition(".")[0] for name in table}):
+        path = os.path.join(circuits, f"hoylen_{block}.sp")
+        listed = listed_dummies(path)
+        if sorted(listed) != sorted(drawn.get(block, [])):
+            raise LayoutError(f"{block}: the rows draw dummies {describe(drawn.get(block, []))}, {path} lists {describe(listed)}")
 
 
 def tap(kind, left, right, y):
@@ -290,11 +379,13 @@ def pack(spans):
 
 def main():
     table = devices()
-    drawn, tracks = {}, {}
-    rows = [(kind, slots(kind, entries, table, drawn)) for kind, entries in ROWS]
+    drawn, placed, tracks = {}, {}, {}
+    rows = [(kind, slots(kind, entries, table, drawn, placed)) for kind, entries in ROWS]
     for name, device in table.items():
         if device["kind"] != "cmim" and abs(drawn.get(name, 0) - device["w"]) > 1e-6:
             raise LayoutError(f"{name}: the rows draw {drawn.get(name, 0):g} um of its {device['w']:g} um")
+    dummies(rows, table, placed)
+    check_dummies(rows, table, placed, globals().get("circuits", "circuits"))
     right = max(1.0 + sum(width + GAP for _, _, width in row) for _, row in rows)
 
     # metal4 spines at the right for nets of more than one row and the capacitor plates
