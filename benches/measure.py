@@ -89,8 +89,46 @@ def last_entry(time, values, final, band, start, stop):
     return entry
 
 
+def continuous_phase(phase_deg):
+    """Phase with each point within 150 degrees of the one before, starting near 0.
+
+    The first point is brought into -180 to 180 degrees and must lie within 90 degrees of 0,
+    as a loop gain that is positive real at DC does. A step that no turn of 360 degrees
+    brings within 150 degrees can't be followed, so it fails rather than being unwrapped
+    either way.
+    """
+    first = phase_deg[0] - 360.0 * math.floor((phase_deg[0] + 180.0) / 360.0)
+    if abs(first) > 90.0:
+        raise MeasureError(f"the loop gain starts at {first:.1f} deg, not near 0 as a positive DC gain would")
+    phase = [first]
+    for value in phase_deg[1:]:
+        value -= 360.0 * round((value - phase[-1]) / 360.0)
+        if abs(value - phase[-1]) > 150.0:
+            raise MeasureError(f"the phase steps by {value - phase[-1]:.1f} deg between two points")
+        phase.append(value)
+    return phase
+
+
 def loop_margin(frequency, magnitude_db, phase_deg):
-    """DC gain, first unity crossing and the worst margin over every crossing."""
+    """DC gain, first unity crossing and the worst margin over every crossing.
+
+    Each margin is 180 degrees plus the phase kept continuous from DC, so a crossing past
+    -180 degrees gives a negative margin.
+    """
+    if not len(frequency) == len(magnitude_db) == len(phase_deg) or len(frequency) < 2:
+        raise MeasureError("the loop gain columns are unequal or shorter than two points")
+    try:
+        finite = all(math.isfinite(value) for values in (frequency, magnitude_db, phase_deg) for value in values)
+    except TypeError:
+        finite = False
+    if not finite:
+        raise MeasureError("the loop gain table holds a value that is not a finite number")
+    if frequency[0] <= 0 or any(after <= before for before, after in zip(frequency, frequency[1:])):
+        raise MeasureError("the loop gain frequencies do not rise from above 0 Hz")
+    if magnitude_db[0] < 0:
+        raise MeasureError("the loop gain is below unity at the first frequency")
+
+    phase = continuous_phase(phase_deg)
     crossings = []
     for k in range(1, len(frequency)):
         above_before = magnitude_db[k - 1] >= 0
@@ -100,9 +138,8 @@ def loop_margin(frequency, magnitude_db, phase_deg):
         share = magnitude_db[k - 1] / (magnitude_db[k - 1] - magnitude_db[k])
         log_f = math.log10(frequency[k - 1]) + share * (
             math.log10(frequency[k]) - math.log10(frequency[k - 1]))
-        phase = phase_deg[k - 1] + share * (phase_deg[k] - phase_deg[k - 1])
-        wrapped = phase - 360.0 * math.floor((phase + 180.0) / 360.0)
-        crossings.append((10 ** log_f, 180.0 - abs(wrapped)))
+        at_crossing = phase[k - 1] + share * (phase[k] - phase[k - 1])
+        crossings.append((10 ** log_f, 180.0 + at_crossing))
     if not crossings:
         raise MeasureError("the loop gain never crosses unity")
     if magnitude_db[-1] >= 0:

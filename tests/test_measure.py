@@ -19,106 +19,165 @@ def write_table(folder, name, columns):
             table.write(" ".join(f"{value:.12e}" for value in row) + "\n")
 
 
-def sweep(loop, start=0.1, stop=1e9, per_decade=50):
+class LoopGain:
+    """Gain over real poles and second-order bumps or dips, each factor's phase summed on its own."""
+
+    def __init__(self, gain, poles, resonances=()):
+        self.gain = gain
+        self.poles = poles
+        self.resonances = resonances
+
+    def value(self, frequency):
+        s = 2j * math.pi * frequency
+        result = complex(self.gain)
+        for pole in self.poles:
+            result /= 1 + s / (2 * math.pi * pole)
+        for centre, damping, height in self.resonances:
+            w = 2 * math.pi * centre
+            result *= (s * s + 2 * damping * (1 + height) * w * s + w * w) / (s * s + 2 * damping * w * s + w * w)
+        return result
+
+    def phase(self, frequency):
+        # each factor's own phase is continuous from 0 at DC, so their sum needs no unwrapping
+        w = 2 * math.pi * frequency
+        angle = -sum(math.atan(frequency / pole) for pole in self.poles)
+        for centre, damping, height in self.resonances:
+            w0 = 2 * math.pi * centre
+            angle += math.atan2(2 * damping * (1 + height) * w0 * w, w0 * w0 - w * w)
+            angle -= math.atan2(2 * damping * w0 * w, w0 * w0 - w * w)
+        return math.degrees(angle)
+
+    def crossings(self, start=1.0, stop=1e9):
+        """(frequency, margin) at every unity crossing, by bisection on the magnitude."""
+        points = [start * 10 ** (k / 2000) for k in range(int(2000 * math.log10(stop / start)) + 1)]
+        above = lambda frequency: abs(self.value(frequency)) >= 1
+        found = []
+        for low, high in zip(points, points[1:]):
+            if above(low) == above(high):
+                continue
+            low_side = above(low)
+            for _ in range(60):
+                middle = math.sqrt(low * high)
+                if above(middle) == low_side:
+                    low = middle
+                else:
+                    high = middle
+            found.append((low, 180 + self.phase(low)))
+        return found
+
+
+def sweep(loop, phase="wrapped", start=0.1, stop=1e9, per_decade=50):
+    """Table as the ac deck writes it, with the phase wrapped or continuous plus whole turns."""
     count = int(round(math.log10(stop / start) * per_decade)) + 1
     frequency = [start * 10 ** (k / per_decade) for k in range(count)]
-    values = [loop(2j * math.pi * f) for f in frequency]
-    magnitude = [20 * math.log10(abs(value)) for value in values]
-    phase = []
-    previous = 0.0
-    for value in values:
-        angle = math.degrees(cmath.phase(value))
-        while angle - previous > 180:
-            angle -= 360
-        while angle - previous < -180:
-            angle += 360
-        phase.append(angle)
-        previous = angle
-    return frequency, magnitude, phase
-
-
-def two_pole(gain, pole1, pole2):
-    return lambda s: gain / ((1 + s / (2 * math.pi * pole1)) * (1 + s / (2 * math.pi * pole2)))
-
-
-def bump(frequency, damping, height):
-    def shape(s):
-        w = 2 * math.pi * frequency
-        return 1 + height * 2 * damping * w * s / (s * s + 2 * damping * w * s + w * w)
-    return shape
-
-
-def exact_margins(loop, start=1.0, stop=1e9):
-    """Margins at every unity crossing, found by bisection on the function itself."""
-    points = [start * 10 ** (k / 2000) for k in range(int(2000 * math.log10(stop / start)) + 1)]
-    margins = []
-    for low, high in zip(points, points[1:]):
-        above_low = abs(loop(2j * math.pi * low)) >= 1
-        if above_low == (abs(loop(2j * math.pi * high)) >= 1):
-            continue
-        for _ in range(60):
-            middle = math.sqrt(low * high)
-            if (abs(loop(2j * math.pi * middle)) >= 1) == above_low:
-                low = middle
-            else:
-                high = middle
-        angle = math.degrees(cmath.phase(loop(2j * math.pi * low)))
-        margins.append(180 - abs(angle))
-    return margins
+    magnitude = [20 * math.log10(abs(loop.value(f))) for f in frequency]
+    if phase == "wrapped":
+        angles = [math.degrees(cmath.phase(loop.value(f))) for f in frequency]
+    else:
+        angles = [loop.phase(f) + 360 * phase for f in frequency]
+    return frequency, magnitude, angles
 
 
 class LoopMargin(unittest.TestCase):
+    def check_against_reference(self, loop, margin_delta, **sweep_options):
+        reference = loop.crossings()
+        for phase in ("wrapped", 0, -1, 1):
+            gain, ugf, margin, count = measure.loop_margin(*sweep(loop, phase, **sweep_options))
+            self.assertAlmostEqual(gain, 20 * math.log10(abs(loop.value(0.1))), delta=1e-9)
+            self.assertEqual(count, len(reference))
+            self.assertAlmostEqual(ugf / reference[0][0], 1.0, delta=2e-3)
+            self.assertAlmostEqual(margin, min(m for _, m in reference), delta=margin_delta, msg=phase)
+        return reference
+
     def test_two_pole_margin(self):
-        # unity near 3 MHz with a second pole at 6 MHz: margin 90 - atan(fu/6M)
-        loop = two_pole(1e5, 30.0, 6e6)
-        gain, ugf, margin, count = measure.loop_margin(*sweep(loop))
-        unity = 2.72e6
-        self.assertAlmostEqual(gain, 100.0, delta=0.01)
-        self.assertEqual(count, 1)
-        self.assertAlmostEqual(ugf / 1e6, unity / 1e6, delta=0.05)
-        expected = 180 - 90 - math.degrees(math.atan(ugf / 6e6))
-        self.assertAlmostEqual(margin, expected, delta=0.5)
+        # hand figures: unity where (f / 6 MHz)^2 = (sqrt(2) - 1) / 2, at 2.7305 MHz, and a
+        # margin of 90 - atan(0.4551) = 65.53 deg
+        loop = LoopGain(1e5, [30.0, 6e6])
+        reference = self.check_against_reference(loop, 0.1)
+        self.assertAlmostEqual(reference[0][0] / 1e6, 2.7305, delta=0.001)
+        self.assertAlmostEqual(reference[0][1], 65.53, delta=0.01)
+
+    def test_triple_pole_past_180(self):
+        # hand figures: unity at 569.5 kHz, phase -90.00 - 3 atan(569.5 / 400) = -254.75 deg
+        loop = LoopGain(1e5, [30.0, 400e3, 400e3, 400e3])
+        reference = self.check_against_reference(loop, 0.1)
+        self.assertAlmostEqual(reference[0][0] / 1e3, 569.5, delta=0.1)
+        self.assertAlmostEqual(reference[0][1], -74.75, delta=0.01)
+
+    def test_margin_keeps_its_sign(self):
+        # the same poles with two gains, crossing at -206 deg and at -141.8 deg
+        for gain, expected in ((1.9e5, -26.0), (2e4, 38.2)):
+            reference = self.check_against_reference(LoopGain(gain, [30.0, 1e6, 1e6]), 0.1)
+            self.assertAlmostEqual(reference[0][1], expected, delta=0.05)
 
     def test_worst_crossing_wins_in_either_order(self):
-        # a late bump re-crosses unity: the later crossings are the worse ones
-        base = two_pole(1e5, 30.0, 60e6)
-        late = bump(40e6, 0.15, 20.0)
-        loop = lambda s: base(s) * late(s)
-        _, ugf, margin, count = measure.loop_margin(*sweep(loop))
-        exact = exact_margins(loop)
-        self.assertEqual(count, len(exact))
-        self.assertGreaterEqual(count, 3)
-        self.assertLess(ugf, 5e6)
-        self.assertGreater(exact[0], 100)
-        self.assertAlmostEqual(margin, min(exact), delta=1.0)
-        self.assertLess(margin, exact[0] - 20)
+        # a late bump crosses unity twice more, last of all past -180 deg
+        late = LoopGain(1e5, [30.0, 30e6, 60e6, 60e6], [(40e6, 0.1, 40.0)])
+        reference = self.check_against_reference(late, 0.1, per_decade=200)
+        self.assertEqual([round(m) for _, m in reference], [112, 34, -62])
 
-        # a bump that stays below unity, with a poor first crossing: the first is the worst
-        early = two_pole(1e5, 30.0, 2.5e6)
-        small = bump(40e6, 0.05, 3.0)
-        loop = lambda s: early(s) * small(s)
-        _, _, margin, count = measure.loop_margin(*sweep(loop))
-        exact = exact_margins(loop)
-        self.assertEqual(count, 1)
-        self.assertAlmostEqual(margin, exact[0], delta=0.5)
+        # a dip below unity ahead of the main crossing: the first crossing is the worst
+        early = LoopGain(1e5, [30.0, 20e6], [(1e6, 0.3, -5 / 6)])
+        reference = self.check_against_reference(early, 0.1, per_decade=200)
+        self.assertEqual([round(m) for _, m in reference], [44, 132, 93])
 
     def test_hand_made_crossings_in_both_orders(self):
         frequency = [1e3, 1e4, 1e5, 1e6, 1e7]
         magnitude = [40.0, -10.0, 10.0, -10.0, -30.0]
-        # three crossings, in the first, second and third interval
+        # three crossings, at 0.8, 0.5 and 0.5 of the first three intervals
         phase_first_worst = [-90.0, -130.0, -100.0, -100.0, -120.0]
         _, _, margin, count = measure.loop_margin(frequency, magnitude, phase_first_worst)
         self.assertEqual(count, 3)
         self.assertAlmostEqual(margin, 180 - (90 + 40 * 40 / 50), delta=1e-9)
         phase_last_worst = [-90.0, -95.0, -100.0, -160.0, -170.0]
         _, _, margin, count = measure.loop_margin(frequency, magnitude, phase_last_worst)
-        self.assertEqual(count, 3)
         self.assertAlmostEqual(margin, 180 - 130, delta=1e-9)
 
-    def test_never_crossing_fails(self):
-        loop = lambda s: 0.5 / (1 + s / 1e3)
-        with self.assertRaises(measure.MeasureError):
-            measure.loop_margin(*sweep(loop))
+        # wrapped as cmath gives it: -90, -170, -190, -210, -220 deg, crossings at -154, -180, -200
+        _, _, margin, count = measure.loop_margin(frequency, magnitude, [-90.0, -170.0, 170.0, 150.0, 140.0])
+        self.assertEqual(count, 3)
+        self.assertAlmostEqual(margin, -20.0, delta=1e-9)
+        # -80, -150, -250, -200, -100, -100 deg: crossings at -230, -225, -150
+        _, _, margin, count = measure.loop_margin(
+            [1e2] + frequency, [60.0] + magnitude, [-80.0, -150.0, 110.0, 160.0, -100.0, -100.0])
+        self.assertEqual(count, 3)
+        self.assertAlmostEqual(margin, -50.0, delta=1e-9)
+
+    def test_loop_that_can_not_be_read_fails(self):
+        frequency = [1e3, 1e4, 1e5, 1e6]
+        magnitude = [40.0, 20.0, -10.0, -30.0]
+        phase = [-90.0, -100.0, -120.0, -150.0]
+        bad_tables = {
+            "never above unity": (frequency, [-1.0, -10.0, -20.0, -30.0], phase),
+            "above unity at the end": (frequency, [40.0, 20.0, 10.0, 1.0], phase),
+            "starts below unity": (frequency, [-1.0, 20.0, -10.0, -30.0], phase),
+            "negative gain at dc": (frequency, magnitude, [180.0, 170.0, 150.0, 120.0]),
+            "step too large to follow": (frequency, magnitude, [-10.0, -100.0, 90.0, 80.0]),
+            "not a number": (frequency, magnitude, [-90.0, float("nan"), -120.0, -150.0]),
+            "text": (frequency, magnitude, [-90.0, "-100", -120.0, -150.0]),
+            "short column": (frequency, magnitude, phase[:3]),
+            "falling frequency": ([1e3, 1e5, 1e4, 1e6], magnitude, phase),
+            "zero frequency": ([0.0, 1e4, 1e5, 1e6], magnitude, phase),
+            "one point": ([1e3], [40.0], [-90.0]),
+            "empty": ([], [], []),
+        }
+        for name, table in bad_tables.items():
+            with self.assertRaises(measure.MeasureError, msg=name):
+                measure.loop_margin(*table)
+
+    def test_ac_table(self):
+        loop = LoopGain(1e5, [30.0, 400e3, 400e3, 400e3])
+        frequency, magnitude, phase = sweep(loop, start=1.0)
+        with tempfile.TemporaryDirectory() as folder:
+            write_table(folder, "ac.txt", {"frequency": frequency, "mag": magnitude, "phase": phase})
+            figures = measure.measure_ac(folder)
+            self.assertAlmostEqual(figures["pm_deg"], -74.75, delta=0.1)
+            self.assertAlmostEqual(figures["ugf_mhz"], 0.5695, delta=0.001)
+            self.assertEqual(figures["crossings"], 1)
+
+            write_table(folder, "ac.txt", {"frequency": frequency, "mag": magnitude})
+            with self.assertRaises(measure.MeasureError):
+                measure.measure_ac(folder)
 
 
 class Settling(unittest.TestCase):
