@@ -84,6 +84,103 @@ class NoiseTest(unittest.TestCase):
         self.assertAlmostEqual(density, math.sqrt(30e-9 ** 2 + source ** 2), delta=1e-12)
 
 
+# block values of the model bench at tt (signoff sim signoff/hoylen.toml model --corner tt),
+# from the run's stages.json, and c1 and c2 read from its forward and backward tables at
+# 100 kHz as blocks.extract reads them
+TYPICAL = dict(gm1=140.78e-6, go1=3.4026e-6, gm2=319.73e-6, go2=8.7892e-6, gm3=5.4532e-3, go3=299.04e-6,
+               gof=701.62e-6, cc1=4.0643e-12, cc2=1.0182e-12, cload=100e-12)
+TYPICAL_C1 = 0.3368e-12
+TYPICAL_C2 = 0.4564e-12
+
+
+def determinant(matrix):
+    rows = [list(row) for row in matrix]
+    result = 1.0
+    for k in range(len(rows)):
+        pivot = max(range(k, len(rows)), key=lambda r: abs(rows[r][k]))
+        if rows[pivot][k] == 0:
+            return 0.0
+        if pivot != k:
+            rows[k], rows[pivot] = rows[pivot], rows[k]
+            result = -result
+        result *= rows[k][k]
+        for r in range(k + 1, len(rows)):
+            factor = rows[r][k] / rows[k][k]
+            for c in range(k, len(rows)):
+                rows[r][c] -= factor * rows[k][c]
+    return result
+
+
+def nodal(values, s, c1=0.0, c2=0.0):
+    """Admittance matrix of v1, v2, vf and vout, the follower being v2 behind 1/gof."""
+    v = values
+    return [
+        [v["go1"] + s * (c1 + v["cc1"] + v["cc2"]), 0, -s * v["cc2"], -s * v["cc1"]],
+        [v["gm2"], v["go2"] + s * c2, 0, 0],
+        [-s * v["cc2"], -v["gof"], v["gof"] + s * v["cc2"], 0],
+        [-s * v["cc1"], -v["gm3"], 0, v["go3"] + s * (v["cload"] + v["cc1"])],
+    ]
+
+
+def to_output(matrix, currents):
+    """Numerator of vout by Cramer's rule, for these currents into the four nodes."""
+    return determinant([row[:3] + [current] for row, current in zip(matrix, currents)])
+
+
+def polynomial(function, radius, points=8):
+    """Coefficients in s of a polynomial of degree below points, from samples on a circle."""
+    samples = [function(radius * cmath.exp(2j * math.pi * n / points)) for n in range(points)]
+    return [sum(value * cmath.exp(-2j * math.pi * k * n / points) for n, value in enumerate(samples))
+            / points / radius ** k for k in range(points)]
+
+
+def polynomial_roots(coefficients, radius):
+    """Roots by Durand-Kerner iteration in s / radius, after dropping vanishing top terms."""
+    scaled = [c * radius ** k for k, c in enumerate(coefficients)]
+    largest = max(abs(c) for c in scaled)
+    while abs(scaled[-1]) < 1e-9 * largest:
+        scaled.pop()
+    monic = [c / scaled[-1] for c in scaled]
+    value = lambda x: sum(c * x ** k for k, c in enumerate(monic))
+    roots = [(0.4 + 0.9j) ** k for k in range(len(monic) - 1)]
+    for _ in range(500):
+        roots = [x - value(x) / math.prod(x - y for j, y in enumerate(roots) if j != i) for i, x in enumerate(roots)]
+    if any(abs(value(x)) > 1e-9 * max(1.0, abs(x)) ** (len(monic) - 1) for x in roots):
+        raise ArithmeticError("roots did not converge")
+    return sorted((x * radius for x in roots), key=abs)
+
+
+class TypicalLoopTest(unittest.TestCase):
+    def test_poles_and_zeros(self):
+        # the model leaves out c1 and c2, so the reference does too
+        loop = rnmc.Loop(rnmc.Stages(**TYPICAL))
+        self.assertAlmostEqual(loop.gamma, 7.772, delta=0.01)
+        radius = 1e8
+        poles = polynomial_roots(polynomial(lambda s: determinant(nodal(TYPICAL, s)), radius), radius)
+        zeros = polynomial_roots(polynomial(
+            lambda s: to_output(nodal(TYPICAL, s), [TYPICAL["gm1"], 0, 0, 0]), radius), radius)
+        self.assertEqual((len(poles), len(zeros)), (3, 2))
+
+        # p2 and p3 are separated-pole approximations that leave out gof / cc2 beside p3, so
+        # they miss the exact roots by 7 to 8 % here
+        for name, model_root, exact, tolerance in (
+                ("wp1", -loop.wp1, poles[0], 0.03), ("wp2", -loop.wp2, poles[1], 0.10),
+                ("wp3", -loop.wp3, poles[2], 0.10), ("wz1", -loop.wz1, zeros[0], 1e-6),
+                ("wz2", loop.wz2, zeros[1], 1e-6)):
+            self.assertLess(abs(model_root / exact - 1), tolerance, msg=f"{name} {model_root:.4g} {exact:.4g}")
+
+        # hand figures of the exact circuit in Hz
+        exact_hz = [abs(root) / (2 * math.pi) for root in poles + zeros]
+        for figure, expected in zip(exact_hz, (197.7, 23.92e6, 1470.8e6, 109.67e6, 7768e6)):
+            self.assertAlmostEqual(figure / expected, 1.0, delta=1e-3)
+
+    def test_gain(self):
+        loop = rnmc.Loop(rnmc.Stages(**TYPICAL))
+        exact = to_output(nodal(TYPICAL, 0.0), [TYPICAL["gm1"], 0, 0, 0]) / determinant(nodal(TYPICAL, 0.0))
+        self.assertAlmostEqual(loop.a0 / abs(exact), 1.0, delta=1e-9)
+        self.assertAlmostEqual(loop.gain_db(), 88.77, delta=0.01)
+
+
 class TrimTest(unittest.TestCase):
     def test_known_codes(self):
         self.assertEqual(trim.trimmed_error(0.0, 0.375)[0], 32)
