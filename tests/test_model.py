@@ -181,6 +181,40 @@ class TypicalLoopTest(unittest.TestCase):
         self.assertAlmostEqual(loop.gain_db(), 88.77, delta=0.01)
 
 
+class TypicalNoiseTest(unittest.TestCase):
+    def referral(self, stage, frequency):
+        """|vout per volt at a stage's input| over |vout per volt at the buffer's input|.
+
+        Closing the loop divides both by the same 1 + loop gain, so the open-loop ratio is the
+        closed-loop input referral.
+        """
+        s = 2j * math.pi * frequency
+        matrix = nodal(TYPICAL, s, TYPICAL_C1, TYPICAL_C2)
+        currents = {1: [TYPICAL["gm1"], 0, 0, 0], 2: [0, -TYPICAL["gm2"], 0, 0], 3: [0, 0, 0, TYPICAL["gm3"]]}
+        return abs(to_output(matrix, currents[stage]) / to_output(matrix, currents[1]))
+
+    def density(self, stage, frequency):
+        quiet = ([1.0, 1e8], [1e-30, 1e-30])
+        spectra = {k: quiet for k in (1, 2, 3)}
+        spectra[stage] = ([1.0, 1e8], [100e-9, 100e-9])
+        fitted = blocks.Blocks(rnmc.Stages(**TYPICAL), TYPICAL_C1, TYPICAL_C2, 1e9, {}, spectra)
+        return noise.input_density(frequency, fitted, 0.0, 27.0)
+
+    def test_each_stage_referred_to_the_input(self):
+        for stage in (1, 2, 3):
+            for frequency in (10e3, 1e6, 10e6):
+                expected = 100e-9 * self.referral(stage, frequency)
+                self.assertAlmostEqual(self.density(stage, frequency) / expected, 1.0, delta=0.01,
+                                       msg=f"stage{stage} at {frequency:g} Hz")
+
+    def test_hand_figures_of_the_referral(self):
+        # at 10 kHz, go1 / gm1 with a little of v1's capacitance for stage2. For stage3 the
+        # in-phase part is go1 go2 / (gm1 gm2) = 6.64e-4, and the quadrature part is the
+        # follower's 2 pi f cc2 / gm1 = 4.54e-4 plus 0.69e-4 from v1's capacitance
+        self.assertAlmostEqual(self.referral(2, 10e3), 0.02429, delta=0.0001)
+        self.assertAlmostEqual(self.referral(3, 10e3), 8.45e-4, delta=0.05e-4)
+
+
 class TrimTest(unittest.TestCase):
     def test_known_codes(self):
         self.assertEqual(trim.trimmed_error(0.0, 0.375)[0], 32)
