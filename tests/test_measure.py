@@ -131,6 +131,7 @@ class LoopMargin(unittest.TestCase):
         self.assertAlmostEqual(margin, 180 - (90 + 40 * 40 / 50), delta=1e-9)
         phase_last_worst = [-90.0, -95.0, -100.0, -160.0, -170.0]
         _, _, margin, count = measure.loop_margin(frequency, magnitude, phase_last_worst)
+        self.assertEqual(count, 3)
         self.assertAlmostEqual(margin, 180 - 130, delta=1e-9)
 
         # wrapped as cmath gives it: -90, -170, -190, -210, -220 deg, crossings at -154, -180, -200

@@ -169,7 +169,8 @@ class TypicalLoopTest(unittest.TestCase):
                 ("wz2", loop.wz2, zeros[1], 1e-6)):
             self.assertLess(abs(model_root / exact - 1), tolerance, msg=f"{name} {model_root:.4g} {exact:.4g}")
 
-        # hand figures of the exact circuit in Hz
+        # the same roots in Hz from the cubic expanded by hand from the nodal equations, as a
+        # check on the helpers above
         exact_hz = [abs(root) / (2 * math.pi) for root in poles + zeros]
         for figure, expected in zip(exact_hz, (197.7, 23.92e6, 1470.8e6, 109.67e6, 7768e6)):
             self.assertAlmostEqual(figure / expected, 1.0, delta=1e-3)
