@@ -14,12 +14,13 @@ all: netlists wake
 
 netlists: build/hoylen_sar.spice build/trimdac.checked
 
-# controller: Yosys to sg13g2_stdcell, then SPICE
+# controller: Yosys to sg13g2_stdcell, then SPICE. The netlist is written ahead of its proof,
+# so a failed proof removes it to keep the next make from taking it as built.
 build/hoylen_sar.v build/hoylen_sar.json &: rtl/hoylen_sar.sv rtl/synth.ys
 	mkdir -p build
 	test -f $(LIBERTY)
 	ln -sf $(LIBERTY) build/sg13g2_stdcell_typ_1p20V_25C.lib
-	yosys -q -l build/hoylen_sar.synth.log -s rtl/synth.ys
+	yosys -q -l build/hoylen_sar.synth.log -s rtl/synth.ys || { rm -f build/hoylen_sar.v build/hoylen_sar.json; exit 1; }
 
 build/hoylen_sar.spice: build/hoylen_sar.json rtl/json_spice.py
 	$(PYTHON) rtl/json_spice.py build/hoylen_sar.json $@
