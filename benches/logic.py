@@ -1,5 +1,6 @@
 """Self-checking Icarus bench of the trim controller, with cases from the trim model."""
 
+import argparse
 import collections
 import math
 import os
@@ -14,7 +15,10 @@ sys.path.insert(0, ROOT)
 from model import trim  # noqa: E402
 
 RTL = os.path.join(ROOT, "rtl", "hoylen_sar.sv")
+SYNTH = os.path.join(ROOT, "rtl", "synth.ys")
+NETLIST = os.path.join(ROOT, "build", "hoylen_sar.v")
 BENCH = os.path.join(ROOT, "benches", "logic_tb.sv")
+CELL_MODELS = ("sg13g2_stdcell.v", "sg13g2_udp.v")
 
 PERIOD_NS = 1000.0
 STEPS_MV = (0.32, 0.375, 0.45)
@@ -184,25 +188,93 @@ def run_tool(command, log_path):
     return result.stdout
 
 
-def main():
-    folder = output_folder("logic")
+def functional_models(text):
+    """The kit's cell models without specify blocks, each delayed_ net replaced by its pin.
+
+    Icarus stops at the models' ifnone edge paths, and without the timing checks the
+    delayed_ nets that feed the flops would be left undriven.
+    """
+    if "module sg13g2_dfrbpq_1" not in text:
+        raise BenchError("the cell models hold no sg13g2_dfrbpq_1")
+    text = re.sub(r"(?s)\bspecify\b.*?\bendspecify\b", "", text)
+    return re.sub(r"\bdelayed_(\w+)", r"\1", text)
+
+
+def kit_models(folder):
+    """Paths of the cell models and UDPs, rewritten into the folder."""
+    kit = os.environ.get("PDK_ROOT")
+    if not kit:
+        raise BenchError("PDK_ROOT is not set")
+    source = os.path.join(kit, "ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "verilog")
+    cells, primitives = (os.path.join(source, name) for name in CELL_MODELS)
+    for path in (cells, primitives):
+        if not os.path.exists(path):
+            raise BenchError(f"{path}: no such file")
+    rewritten = os.path.join(folder, "sg13g2_stdcell_functional.v")
+    with open(cells) as original, open(rewritten, "w") as functional:
+        functional.write(functional_models(original.read()))
+    return [rewritten, primitives]
+
+
+def netlist_file(path):
+    if not os.path.isfile(path):
+        raise BenchError(f"{path}: no such file")
+    return path
+
+
+def gate_netlist(path=None):
+    """The synthesised netlist, which must be newer than the RTL and the synthesis script."""
+    path = path or NETLIST
+    if not os.path.exists(path):
+        raise BenchError(f"{path}: no such file, run make netlists")
+    for source in (RTL, SYNTH):
+        if os.path.getmtime(path) < os.path.getmtime(source):
+            raise BenchError(f"{path} is older than {os.path.basename(source)}, run make netlists")
+    return path
+
+
+def simulate(folder, name, sources, case_path, case_count):
+    """Failure count and output of one run of the bench on the given design files."""
+    image = os.path.join(folder, f"logic_{name}.vvp")
+    run_tool(["iverilog", "-g2012", "-o", image, BENCH, *sources],
+             os.path.join(folder, f"logic_{name}_compile.log"))
+    output = run_tool(["vvp", "-n", image, f"+cases={case_path}"],
+                      os.path.join(folder, f"logic_{name}_sim.log"))
+    return parse_summary(output, case_count), output
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description="Icarus logic bench of the trim controller")
+    parser.add_argument("--netlist", help="run on this gate netlist alone, such as the routed one")
+    parser.add_argument("--name", default="netlist", help="name of the --netlist run")
+    parser.add_argument("--out", help="output folder, by default $SIGNOFF_DIR or build/logic")
+    options = parser.parse_args(arguments)
+    if not re.fullmatch(r"\w+", options.name):
+        raise BenchError(f"run name {options.name!r} is not a word")
+
+    folder = options.out or output_folder("logic")
+    os.makedirs(folder, exist_ok=True)
     cases = build_cases()
     case_path = os.path.join(folder, "logic_cases.txt")
     with open(case_path, "w") as case_file:
         case_file.writelines(case_line(case) for case in cases)
 
-    image = os.path.join(folder, "logic_tb.vvp")
-    run_tool(["iverilog", "-g2012", "-o", image, BENCH, RTL],
-             os.path.join(folder, "logic_compile.log"))
-    output = run_tool(["vvp", "-n", image, f"+cases={case_path}"],
-                      os.path.join(folder, "logic_sim.log"))
+    if options.netlist:
+        runs = {options.name: [netlist_file(options.netlist)] + kit_models(folder)}
+    else:
+        runs = {"rtl": [RTL], "gates": [gate_netlist()] + kit_models(folder)}
 
-    failures = parse_summary(output, len(cases))
-    for line in output.splitlines():
-        if line.startswith("case "):
-            print(line)
+    failures = {}
+    for name, sources in runs.items():
+        failures[name], output = simulate(folder, name, sources, case_path, len(cases))
+        for line in output.splitlines():
+            if line.startswith("case "):
+                print(f"{name}: {line}")
+
     print(f"cases = {len(cases)}")
-    print(f"failures = {failures}")
+    for name, count in failures.items():
+        print(f"failures_{name} = {count}")
+    print(f"failures = {sum(failures.values())}")
 
 
 if __name__ == "__main__":

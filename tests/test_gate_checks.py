@@ -1,13 +1,24 @@
+import contextlib
+import io
 import os
+import re
 import shutil
 import subprocess
+import sys
 import tempfile
 import unittest
+from unittest import mock
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+
+import logic  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases")
+FAULTS = os.path.join(ROOT, "tests", "faults")
 LIBERTY = "sg13g2_stdcell_typ_1p20V_25C.lib"
 PROVEN = "Equivalence successfully proven!"
+ROUTED = os.path.join(CASES, "routed_hoylen_sar.v")
 
 synthesised = {}
 
@@ -43,6 +54,16 @@ def copy_tree(folder):
     shutil.copytree(synthesised["folder"], folder, ignore=shutil.ignore_patterns(LIBERTY, "*.log"))
     os.symlink(kit_liberty(), os.path.join(folder, "build", LIBERTY))
     return folder
+
+
+def run_logic(arguments):
+    """The figures that the logic bench printed, and its whole output."""
+    output = io.StringIO()
+    with contextlib.redirect_stdout(output):
+        logic.main(arguments)
+    text = output.getvalue()
+    names = re.findall(r"(?m)^(failures\w*) = ", text)
+    return {name: logic.read_figure(text, name) for name in names}, text
 
 
 def setUpModule():
@@ -103,6 +124,87 @@ class Proof(unittest.TestCase):
             self.assertTrue("Unproven $equiv" in log.read())
         for name in ("hoylen_sar.v", "hoylen_sar.json"):
             self.assertFalse(os.path.exists(os.path.join(folder, "build", name)), name)
+
+
+class GateBench(unittest.TestCase):
+    def setUp(self):
+        self.scratch = tempfile.mkdtemp()
+        self.out = os.path.join(self.scratch, "logic")
+
+    def tearDown(self):
+        shutil.rmtree(self.scratch)
+
+    def patched(self, source, patch, relative):
+        """A copy of source at relative in the scratch folder, with the patch applied."""
+        path = os.path.join(self.scratch, relative)
+        os.makedirs(os.path.dirname(path), exist_ok=True)
+        shutil.copy(source, path)
+        apply_patch(patch, self.scratch)
+        return path
+
+    def test_synthesised_netlist_passes(self):
+        figures, _ = run_logic(["--netlist", synthesised["netlist"], "--name", "gates", "--out", self.out])
+        self.assertEqual(figures, {"failures_gates": 0, "failures": 0})
+
+    def test_eq_n_on_the_rising_edge_fails(self):
+        netlist = self.patched(synthesised["netlist"], os.path.join(CASES, "eq_n_rising_edge.patch"),
+                               "build/hoylen_sar.v")
+        figures, text = run_logic(["--netlist", netlist, "--name", "gates", "--out", self.out])
+        self.assertGreater(figures["failures"], 0)
+        self.assertEqual(figures["failures_gates"], figures["failures"])
+        self.assertIn("eq fell at", text)
+
+    def test_both_runs_are_summed(self):
+        # a wrong sign of bit 2 in the rtl and eq_n on the rising edge in the netlist fail
+        # different counts, and each part must come from its own run
+        rtl = self.patched(logic.RTL, os.path.join(FAULTS, "sar_bit2_sign.patch"), "rtl/hoylen_sar.sv")
+        netlist = self.patched(synthesised["netlist"], os.path.join(CASES, "eq_n_rising_edge.patch"),
+                               "build/hoylen_sar.v")
+        alone, _ = run_logic(["--netlist", netlist, "--out", self.out])
+        with mock.patch.multiple(logic, RTL=rtl, NETLIST=netlist, SYNTH=rtl):
+            figures, _ = run_logic(["--out", self.out])
+        self.assertEqual(figures["failures_gates"], alone["failures"])
+        self.assertGreater(figures["failures_rtl"], 0)
+        self.assertNotEqual(figures["failures_rtl"], figures["failures_gates"])
+        self.assertEqual(figures["failures"], figures["failures_rtl"] + figures["failures_gates"])
+
+    def test_routed_netlist_passes(self):
+        figures, _ = run_logic(["--netlist", ROUTED, "--name", "routed", "--out", self.out])
+        self.assertEqual(figures, {"failures_routed": 0, "failures": 0})
+
+    def test_routed_eq_n_on_the_rising_edge_fails(self):
+        netlist = self.patched(ROUTED, os.path.join(CASES, "routed_eq_n_rising_edge.patch"),
+                               "tests/cases/routed_hoylen_sar.v")
+        figures, text = run_logic(["--netlist", netlist, "--name", "routed", "--out", self.out])
+        self.assertGreater(figures["failures_routed"], 0)
+        self.assertIn("eq fell at", text)
+
+    def test_unknown_cell_fails(self):
+        with open(synthesised["netlist"]) as original:
+            text = original.read()
+        self.assertIn("sg13g2_nor3_1 ", text)
+        netlist = os.path.join(self.scratch, "unknown_cell.v")
+        with open(netlist, "w") as edited:
+            edited.write(text.replace("sg13g2_nor3_1 ", "sg13g2_nor3_9 ", 1))
+        with self.assertRaisesRegex(logic.BenchError, "iverilog"):
+            run_logic(["--netlist", netlist, "--out", self.out])
+
+    def test_truncated_netlist_fails(self):
+        with open(synthesised["netlist"]) as original:
+            text = original.read()
+        netlist = os.path.join(self.scratch, "truncated.v")
+        with open(netlist, "w") as edited:
+            edited.write(text[:len(text) // 2])
+        with self.assertRaisesRegex(logic.BenchError, "iverilog"):
+            run_logic(["--netlist", netlist, "--out", self.out])
+
+    def test_missing_netlist_fails(self):
+        with self.assertRaisesRegex(logic.BenchError, "no such file"):
+            run_logic(["--netlist", os.path.join(self.scratch, "none.v"), "--out", self.out])
+
+    def test_run_name_must_be_a_word(self):
+        with self.assertRaises(logic.BenchError):
+            run_logic(["--netlist", ROUTED, "--name", "routed run", "--out", self.out])
 
 
 if __name__ == "__main__":
