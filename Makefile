@@ -43,8 +43,9 @@ layout-rules: layout
 layout-png: layout
 	$(KLAYOUT) -r layout/picture.py -rd gds=build/hoylen_core.gds -rd png=doc/hoylen_core_layout.png
 
-# controller through the stock OpenROAD flow, then OpenSTA at its slow and fast corners
-flow:
+# controller's netlist through the stock OpenROAD flow, then OpenSTA at its slow and fast
+# corners and the logic bench on the routed netlist
+flow: build/hoylen_sar.v
 	sh flow/run.sh
 
 flow-png: flow

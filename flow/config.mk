@@ -4,8 +4,9 @@ export PLATFORM = ihp-sg13g2
 HOYLEN_FLOW := $(patsubst %/,%,$(dir $(DESIGN_CONFIG)))
 KIT_LIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
 
-export VERILOG_FILES = $(HOYLEN_FLOW)/../rtl/hoylen_sar.sv
-export SYNTH_HDL_FRONTEND = slang
+# the netlist that the benches simulate, so ORFS skips its own synthesis
+export SYNTH_NETLIST_FILES = $(HOYLEN_FLOW)/../build/hoylen_sar.v
+export VERILOG_FILES = $(SYNTH_NETLIST_FILES)
 export SDC_FILE = $(HOYLEN_FLOW)/constraint.sdc
 
 # the kit's liberty in place of the platform's older copies, as in the project's own synthesis

@@ -1,9 +1,11 @@
 #!/usr/bin/env python3
-"""Violations and worst slack of the controller's flow run, from its metrics and the OpenSTA logs."""
+"""Violations and worst slack of the controller's flow run, from its metrics, the OpenSTA logs
+and the logic bench on the routed netlist."""
 
 import json
 import math
 import os
+import re
 import sys
 
 LOGS = os.path.join("logs", "ihp-sg13g2", "hoylen_sar", "base")
@@ -21,6 +23,7 @@ COUNTS = ("max_slew_violations", "max_capacitance_violations", "max_fanout_viola
 SLACKS = ("setup_slack_ns", "hold_slack_ns")
 CHECKS = ("unannotated_drivers", "setup_warnings")
 CORNERS = ("slow", "fast")
+LOGIC = "logic_routed.log"
 
 
 class FigureError(Exception):
@@ -62,6 +65,21 @@ def timing(path):
     return values
 
 
+def logic_failures(path):
+    """Failure count that the logic bench printed for the routed netlist."""
+    found = []
+    with open(path) as handle:
+        for line in handle:
+            fields = line.split()
+            if fields[:2] == ["failures", "="]:
+                found.append(fields[2:])
+    if len(found) != 1:
+        raise FigureError(f"{path}: failures printed {len(found)} times, expected once")
+    if len(found[0]) != 1 or not re.fullmatch(r"[0-9]+", found[0][0]):
+        raise FigureError(f"{path}: failures = {' '.join(found[0])!r} is not a count")
+    return int(found[0][0])
+
+
 def figures(work):
     parts = metrics(os.path.join(work, LOGS, "5_2_route.json"), ROUTE)
     parts.update(metrics(os.path.join(work, LOGS, "6_report.json"), FINISH))
@@ -72,6 +90,8 @@ def figures(work):
         for name in COUNTS:
             parts[f"{corner}.{name}"] = values[name]
             names[f"{corner}.{name}"] = f"{corner} {name.replace('_', ' ')}"
+    parts["logic"] = logic_failures(os.path.join(work, LOGIC))
+    names["logic"] = "routed netlist logic bench failures"
     summary = ", ".join(f"{parts[key]} {names[key]}" for key in parts)
     return sum(parts.values()), corners, summary
 

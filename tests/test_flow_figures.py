@@ -23,20 +23,21 @@ def run_main(work):
 
 class KnownAnswer(unittest.TestCase):
     def test_case(self):
-        # 2 drc + 1 antenna net + 1 flow max cap + 3 slow fanout + 1 fast slew
+        # 2 drc + 1 antenna net + 1 flow max cap + 3 slow fanout + 1 fast slew + 2 routed logic
         violations, corners, summary = figures.figures(CASE)
-        self.assertEqual(violations, 8)
+        self.assertEqual(violations, 10)
         self.assertEqual(corners["slow"]["setup_slack_ns"], 0.25)
         self.assertEqual(corners["fast"]["hold_slack_ns"], -0.0625)
         self.assertIn("2 routing DRC", summary)
         self.assertIn("3 slow max fanout violations", summary)
+        self.assertIn("2 routed netlist logic bench failures", summary)
 
     def test_printed_figures(self):
         lines = run_main(CASE)
-        self.assertEqual(lines[-3:], ["violations = 8", "slack_slow_ns = 0.2500", "slack_fast_ns = -0.0625"])
+        self.assertEqual(lines[-3:], ["violations = 10", "slack_slow_ns = 0.2500", "slack_fast_ns = -0.0625"])
 
 
-class Refused(unittest.TestCase):
+class Copied(unittest.TestCase):
     def setUp(self):
         self.folder = tempfile.mkdtemp()
         self.work = os.path.join(self.folder, "work")
@@ -45,13 +46,16 @@ class Refused(unittest.TestCase):
     def tearDown(self):
         shutil.rmtree(self.folder)
 
-    def assertFails(self):
-        with self.assertRaises(SystemExit) as caught:
-            run_main(self.work)
-        self.assertNotIn(caught.exception.code, (0, None))
-
     def edit_log(self, corner, old, new):
         path = os.path.join(self.work, f"sta_{corner}.log")
+        with open(path) as handle:
+            text = handle.read()
+        self.assertIn(old, text)
+        with open(path, "w") as handle:
+            handle.write(text.replace(old, new))
+
+    def edit_logic(self, old, new):
+        path = os.path.join(self.work, figures.LOGIC)
         with open(path) as handle:
             text = handle.read()
         self.assertIn(old, text)
@@ -65,6 +69,13 @@ class Refused(unittest.TestCase):
         edit(data)
         with open(path, "w") as handle:
             json.dump(data, handle)
+
+
+class Refused(Copied):
+    def assertFails(self):
+        with self.assertRaises(SystemExit) as caught:
+            run_main(self.work)
+        self.assertNotIn(caught.exception.code, (0, None))
 
     def test_garbled_number(self):
         shutil.copy(os.path.join(CASE, "sta_garbled.log"), os.path.join(self.work, "sta_fast.log"))
@@ -102,10 +113,48 @@ class Refused(unittest.TestCase):
         self.edit_metrics("6_report.json", lambda data: data.update({"finish__timing__drv__max_slew": -1}))
         self.assertFails()
 
+    def test_missing_logic_log(self):
+        os.remove(os.path.join(self.work, figures.LOGIC))
+        self.assertFails()
+
+    def test_logic_count_missing(self):
+        self.edit_logic("\nfailures = 2\n", "\n")
+        self.assertFails()
+
+    def test_logic_count_twice(self):
+        self.edit_logic("failures = 2\n", "failures = 2\nfailures = 0\n")
+        self.assertFails()
+
+    def test_logic_count_garbled(self):
+        self.edit_logic("failures = 2\n", "failures = 2x\n")
+        self.assertFails()
+
+    def test_logic_count_empty(self):
+        self.edit_logic("failures = 2\n", "failures =\n")
+        self.assertFails()
+
     def test_garbled_metrics(self):
         with open(os.path.join(self.work, figures.LOGS, "6_report.json"), "w") as handle:
             handle.write('{"finish__timing__drv__max_slew": 0,')
         self.assertFails()
+
+
+class RoutedLogic(Copied):
+    def test_logic_failures_alone_are_violations(self):
+        # every other part of the case zeroed, so the routed logic failures alone are left
+        for corner in figures.CORNERS:
+            for name in figures.COUNTS:
+                path = os.path.join(self.work, f"sta_{corner}.log")
+                with open(path) as handle:
+                    lines = [f"{name} 0" if line.split()[:1] == [name] else line.rstrip("\n")
+                             for line in handle]
+                with open(path, "w") as handle:
+                    handle.write("\n".join(lines) + "\n")
+        for metric in ("5_2_route.json", "6_report.json"):
+            self.edit_metrics(metric, lambda data: data.update({key: 0 for key in data}))
+        self.assertEqual(run_main(self.work)[-3], "violations = 2")
+        self.edit_logic("failures = 2\n", "failures = 0\n")
+        self.assertEqual(run_main(self.work)[-3], "violations = 0")
 
 
 if __name__ == "__main__":
