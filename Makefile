@@ -15,12 +15,12 @@ all: netlists wake
 netlists: build/hoylen_sar.spice build/trimdac.checked
 
 # controller: Yosys to sg13g2_stdcell, then SPICE. The netlist is written ahead of its proof,
-# so a failed proof removes it to keep the next make from taking it as built.
+# so a failed proof removes every view of it to keep a later run from taking them as built.
 build/hoylen_sar.v build/hoylen_sar.json &: rtl/hoylen_sar.sv rtl/synth.ys
 	mkdir -p build
 	test -f $(LIBERTY)
 	ln -sf $(LIBERTY) build/sg13g2_stdcell_typ_1p20V_25C.lib
-	yosys -q -l build/hoylen_sar.synth.log -s rtl/synth.ys || { rm -f build/hoylen_sar.v build/hoylen_sar.json; exit 1; }
+	yosys -q -l build/hoylen_sar.synth.log -s rtl/synth.ys || { rm -f build/hoylen_sar.v build/hoylen_sar.json build/hoylen_sar.spice; exit 1; }
 
 build/hoylen_sar.spice: build/hoylen_sar.json rtl/json_spice.py
 	$(PYTHON) rtl/json_spice.py build/hoylen_sar.json $@

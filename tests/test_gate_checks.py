@@ -117,12 +117,15 @@ class Proof(unittest.TestCase):
         os.makedirs(os.path.join(folder, "tests", "cases"))
         shutil.copy(os.path.join(CASES, "eq_n_rising_edge.patch"), os.path.join(folder, "tests", "cases"))
         apply_patch(os.path.join(CASES, "synth_eq_n_rising_edge.patch"), folder)
+        os.makedirs(os.path.join(folder, "build"))
+        with open(os.path.join(folder, "build", "hoylen_sar.spice"), "w") as earlier:
+            earlier.write("* spice view of an earlier build\n")
         result = subprocess.run(["make", "--no-print-directory", "build/hoylen_sar.v"], cwd=folder,
                                 capture_output=True, text=True)
         self.assertNotEqual(result.returncode, 0)
         with open(os.path.join(folder, "build", "hoylen_sar.synth.log")) as log:
             self.assertTrue("Unproven $equiv" in log.read())
-        for name in ("hoylen_sar.v", "hoylen_sar.json"):
+        for name in ("hoylen_sar.v", "hoylen_sar.json", "hoylen_sar.spice"):
             self.assertFalse(os.path.exists(os.path.join(folder, "build", name)), name)
 
 
