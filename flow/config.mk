@@ -4,7 +4,8 @@ export PLATFORM = ihp-sg13g2
 HOYLEN_FLOW := $(patsubst %/,%,$(dir $(DESIGN_CONFIG)))
 KIT_LIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
 
-# the netlist that the benches simulate, so ORFS skips its own synthesis
+# the netlist that the benches simulate, so ORFS skips its own synthesis. VERILOG_FILES is
+# still a required variable, so it names the same file.
 export SYNTH_NETLIST_FILES = $(HOYLEN_FLOW)/../build/hoylen_sar.v
 export VERILOG_FILES = $(SYNTH_NETLIST_FILES)
 export SDC_FILE = $(HOYLEN_FLOW)/constraint.sdc
