@@ -14,12 +14,13 @@ all: netlists wake
 
 netlists: build/hoylen_sar.spice build/trimdac.checked
 
-# controller: Yosys to sg13g2_stdcell, then SPICE
+# controller: Yosys to sg13g2_stdcell, then SPICE. The netlist is written ahead of its proof,
+# so a failed proof removes every view of it to keep a later run from taking them as built.
 build/hoylen_sar.v build/hoylen_sar.json &: rtl/hoylen_sar.sv rtl/synth.ys
 	mkdir -p build
 	test -f $(LIBERTY)
 	ln -sf $(LIBERTY) build/sg13g2_stdcell_typ_1p20V_25C.lib
-	yosys -q -l build/hoylen_sar.synth.log -s rtl/synth.ys
+	yosys -q -l build/hoylen_sar.synth.log -s rtl/synth.ys || { rm -f build/hoylen_sar.v build/hoylen_sar.json build/hoylen_sar.spice; exit 1; }
 
 build/hoylen_sar.spice: build/hoylen_sar.json rtl/json_spice.py
 	$(PYTHON) rtl/json_spice.py build/hoylen_sar.json $@
@@ -43,8 +44,9 @@ layout-rules: layout
 layout-png: layout
 	$(KLAYOUT) -r layout/picture.py -rd gds=build/hoylen_core.gds -rd png=doc/hoylen_core_layout.png
 
-# controller through the stock OpenROAD flow, then OpenSTA at its slow and fast corners
-flow:
+# controller's netlist through the stock OpenROAD flow, then OpenSTA at its slow and fast
+# corners and the logic bench on the routed netlist
+flow: build/hoylen_sar.v
 	sh flow/run.sh
 
 flow-png: flow
