@@ -4,6 +4,7 @@ Run as a signoff post script: python3 benches/measure.py BENCH reads BENCH.txt i
 $SIGNOFF_DIR (or the current folder) and prints name = value lines.
 """
 
+import bisect
 import math
 import os
 import sys
@@ -187,6 +188,46 @@ SEARCH_CYCLES = 14
 CLOCK_PERIOD = 1e-6
 
 
+def integral(time, values):
+    """Running trapezoidal integral at every sample."""
+    total, found = 0.0, [0.0]
+    for k in range(1, len(time)):
+        total += 0.5 * (values[k] + values[k - 1]) * (time[k] - time[k - 1])
+        found.append(total)
+    return found
+
+
+def peak_average(time, values, start, stop, window, spacing=5e-9):
+    """Highest average of values over any window inside [start, stop], at the given spacing."""
+    if start < time[0] or stop > time[-1] or stop - start < window * (1 - 1e-9):
+        raise MeasureError(f"window {start:g} to {stop:g} s lies outside the run or is too short")
+    running = integral(time, values)
+
+    def at(when):
+        k = max(1, min(len(time) - 1, bisect.bisect_left(time, when)))
+        share = (when - time[k - 1]) / (time[k] - time[k - 1])
+        part = values[k - 1] + 0.5 * share * (values[k] - values[k - 1])
+        return running[k - 1] + part * (when - time[k - 1])
+
+    count = int((stop - start - window) / spacing) + 1
+    return max((at(start + k * spacing + window) - at(start + k * spacing)) / window for k in range(count))
+
+
+def largest_excursion(time, values, level, start, stop):
+    """Largest distance of values from level over [start, stop], the ends interpolated."""
+    inside = [abs(value - level) for when, value in zip(time, values) if start <= when <= stop]
+    ends = [abs(interpolate(time, values, when) - level) for when in (start, stop)]
+    return max(inside + ends)
+
+
+def interpolate(time, values, when):
+    k = bisect.bisect_left(time, when)
+    if k == 0 or k == len(time):
+        raise MeasureError(f"{when:g} s lies outside the run")
+    share = (when - time[k - 1]) / (time[k] - time[k - 1])
+    return values[k - 1] + share * (values[k] - values[k - 1])
+
+
 def measure_wake(folder, tail=1e-6):
     table = read_table(os.path.join(folder, "wake.txt"))
     time = column(table, "time")
@@ -212,20 +253,20 @@ def measure_wake(folder, tail=1e-6):
     if rdy_up is None or rdy_up < trim_down:
         print("measure wake: rdy never rose after the search", file=sys.stderr)
         return {"trim_cycles": round(cycles)}
-    if end - rdy_up < 2 * tail:
+    if end - rdy_up < tail + 0.2e-6:
         raise MeasureError("the run ends too soon after rdy")
 
-    vout_final = average(time, column(table, "v(vout)"), end - tail, end)
-    vref_final = average(time, column(table, "v(vref)"), end - tail, end)
-    current = average(time, column(table, "i(vsupply)"), end - tail, end)
-    entry = last_entry(time, column(table, "v(vout)"), vout_final, 1e-3 * vout_final, trim_down, end)
+    vout = column(table, "v(vout)")
+    vref = column(table, "v(vref)")
+    vout_final = average(time, vout, end - tail, end)
+    vref_final = average(time, vref, end - tail, end)
+    current = [-value for value in column(table, "i(vsupply)")]
+    entry = last_entry(time, vout, vout_final, 1e-3 * vout_final, trim_down, end)
 
-    # supply during the search: its mean, and its peak over any 100 ns
-    search = column(table, "i(vsupply)")
-    search_mean = average(time, search, trim_up, trim_down)
-    window = 100e-9
-    peak = max(-average(time, search, trim_up + k * 10e-9, trim_up + k * 10e-9 + window)
-               for k in range(int((trim_down - trim_up - window) / 10e-9) + 1))
+    # supply during the search: its mean with trim high, and its peak over any 100 ns
+    # from en to rdy
+    search_mean = average(time, current, trim_up, trim_down)
+    peak = peak_average(time, current, start, rdy_up, 100e-9)
 
     code = 0
     for bit in range(6):
@@ -234,12 +275,15 @@ def measure_wake(folder, tail=1e-6):
     return {
         "offset_mv": abs(vout_final - vref_final) * 1e3,
         "settle_us": (max(rdy_up, entry) - start) * 1e6,
-        "idd_ua": -current * 1e6,
+        "idd_ua": average(time, current, end - tail, end) * 1e6,
         "code": code,
         "rdy_us": (rdy_up - start) * 1e6,
-        "search_idd_ua": -search_mean * 1e6,
+        "search_idd_ua": search_mean * 1e6,
         "search_peak_ua": peak * 1e6,
         "trim_cycles": round(cycles),
+        "vout_at_close_v": vout[bisect.bisect_left(time, trim_down) - 1],
+        "vref_excursion_mv": largest_excursion(
+            time, vref, column(table, "vref_source")[0], trim_down, rdy_up) * 1e3,
     }
 
 

@@ -3,10 +3,12 @@ hoylen wake: power-up from pd, trim search by the controller, closed loop
 .include $ROOT/circuits/hoylen_analog.sp
 .include $ROOT/circuits/hoylen.sp
 .param cload=100p vref=0.3 t_en=0.1u clk_phase=0.98u
+.param rsource=1k csource=1f hold=0 vhold=0
 
 vsupply vdd 0 {vdd}
 vrefsrc vrefs 0 {vref}
-rref vrefs vref 1k
+rref vrefs vref {rsource}
+cref vref 0 {csource}
 
 * pd falls and en rises together; the first rising clock edge follows en by clk_phase
 vpd pdi 0 pwl(0 {vdd} {t_en} {vdd} {t_en+2n} 0)
@@ -23,7 +25,7 @@ vclk clkpulse 0 pulse(0 {vdd} {clk_start} 2n 2n 498n 1u)
 vclksupply clkvdd 0 {vdd}
 xclk1 clkb clkpulse clkvdd 0 sg13g2_inv_1
 xclk2 clk clkb clkvdd 0 sg13g2_inv_1
-.csparam t_en={t_en} supply={vdd}
+.csparam t_en={t_en} supply={vdd} reference={vref}
 
 xdut vdd 0 vref vload vout clk en pd rdy code5 code4 code3 code2 code1 code0 hoylen
 rwire vout vload 0.5
@@ -36,6 +38,14 @@ cc2 code2 0 10f
 cc1 code1 0 10f
 cc0 code0 0 10f
 
+* hold = 1 keeps the load at vhold until 10 ns before the loop closes at the sixteenth
+* clock edge after en, as a load that something else had moved while the output was parked
+.param t_release={first_edge + 16u - 10n}
+vholdctl holdctl 0 pwl(0 {hold} {t_release} {hold} {t_release+1n} 0)
+vholdsrc holdsrc 0 {vhold}
+shold vload holdsrc holdctl 0 holdswitch
+.model holdswitch sw vt=0.5 vh=0.1 ron=1 roff=1e15
+
 * The flops' inner nodes hold under 1e-14 C, so chgtol must be small for them to
 * switch right. At ss_cold, trap stopped with timestep too small in 7 of 8 samples,
 * and the default solver failed the powered-down operating point of one.
@@ -44,14 +54,16 @@ cc0 code0 0 10f
 .control
 set num_threads=1
 save vout vref rdy code5 code4 code3 code2 code1 code0 xdut.trim vsupply#branch
-* steps of up to 20 ns between clock edges, where the truncation error sets them anyway
-tran 5n 22u 0 20n
+* steps of up to 20 ns between clock edges, where the truncation error sets them anyway.
+* The run ends 1.2 us after rdy at the latest clock phase, for one clock period of average.
+tran 5n 20.3u 0 20n
 rusage time traniter accept rejected
 
 let vdd_level = time*0 + supply
+let vref_source = time*0 + reference
 let en_time = time*0 + t_en
 set wr_singlescale
 set wr_vecnames
-wrdata wake.txt v(vout) v(vref) v(rdy) v(xdut.trim) i(vsupply) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) vdd_level en_time
+wrdata wake.txt v(vout) v(vref) v(rdy) v(xdut.trim) i(vsupply) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) vdd_level vref_source en_time
 .endc
 .end

@@ -10,20 +10,32 @@ xs1b m1 trimb v1 vss sg13_lv_nmos w=10u l=0.5u ng=2
 xs2a c2 trimb m2 vss sg13_lv_nmos w=10u l=0.5u ng=2
 xs2b m2 trimb v1 vss sg13_lv_nmos w=10u l=0.5u ng=2
 
+* dummies on v1, on while the switches are open. The same gate area sits on v1 in both
+* phases, so the gate current of the closed switches (tens of nA at ff_hot) does not
+* shift the trim, and the dummies give back the channel charge that the switches take
+* from v1 as they close. Their gate follows trimb through one more inverter, so that
+* both edges meet and v1 does not kick vref through the input pair.
+xdummy1 v1 trimd v1 vss sg13_lv_nmos w=10u l=0.5u ng=2
+xdummy2 v1 trimd v1 vss sg13_lv_nmos w=10u l=0.5u ng=2
+xdummy3 v1 trimd v1 vss sg13_lv_nmos w=10u l=0.5u ng=2
+xdummy4 v1 trimd v1 vss sg13_lv_nmos w=10u l=0.5u ng=2
+
 * middle nodes held at the replica while trim = 1
 xh1 m1 trim rep vss sg13_lv_nmos w=1u l=0.13u
 xh2 m2 trim rep vss sg13_lv_nmos w=1u l=0.13u
 
-* the v1-side plates are held at vss while trim = 1. A floating plate follows vout
-* below vss, turns the outer switch on and kicks v1 through the middle node.
-xg1 c1 trim vss vss sg13_lv_nmos w=4u l=0.13u   $ takes cc1 times the vout slew, 20 uA
-xg2 c2 trim vss vss sg13_lv_nmos w=2u l=0.13u
+* the v1-side plates are held at the replica while trim = 1, so closing the loop does not
+* recharge them. vout is parked and vf clamped then, so neither plate is pushed below vss.
+xg1 c1 trim rep vss sg13_lv_nmos w=1u l=0.13u
+xg2 c2 trim rep vss sg13_lv_nmos w=1u l=0.13u
 
 * replica of v1 at balance
-xrs rep vbp vdd vdd sg13_lv_pmos w=1u l=2u   $ 1 uA
-xrd rep rep vss vss sg13_lv_nmos w=0.4u l=2u   $ stage2 finger density at 1 uA, near the v1 trip level
+xrs rep vbp vdd vdd sg13_lv_pmos w=5u l=2u ng=5   $ 5 uA, a stage2 finger's share
+xrd rep rep vss vss sg13_lv_nmos w=2.35u l=2u   $ within 5 mV of v1 at balance over the corners
 
 * trim inverter
 xinn trimb trim vss vss sg13_lv_nmos w=1u l=0.13u
 xinp trimb trim vdd vdd sg13_lv_pmos w=2u l=0.13u
+xdn trimd trimb vss vss sg13_lv_nmos w=1u l=0.13u
+xdp trimd trimb vdd vdd sg13_lv_pmos w=2u l=0.13u
 .ends

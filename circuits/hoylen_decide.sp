@@ -1,4 +1,4 @@
-.subckt hoylen_decide vdd vss vout vref trim vbn cmp
+.subckt hoylen_decide vdd vss vrep vref trim vbn cmp
 
 * bias, on while trim is high
 xbias pbias vbn enable vss sg13_lv_nmos w=1u l=2u  $ copy of the vbn unit, 1 uA at tt
@@ -9,7 +9,7 @@ xbiasoff pbias trim vdd vdd sg13_lv_pmos w=0.3u l=0.13u  $ turns every mirror of
 * input pair
 xtail1 tail pbias vdd vdd sg13_lv_pmos w=2u l=1u  $ 2 uA tail, 0.2 V headroom at ss_cold
 xtail2 tail pbias vdd vdd sg13_lv_pmos w=2u l=1u  $ 2 uA tail, 0.2 V headroom at ss_cold
-xin1 mirror vout tail vdd sg13_lv_pmos w=3u l=0.35u  $ weak inversion, under 6 fF on vout
+xin1 mirror vrep tail vdd sg13_lv_pmos w=3u l=0.35u  $ weak inversion, under 6 fF on vrep
 xin2 out1 vref tail vdd sg13_lv_pmos w=3u l=0.35u  $ weak inversion, matches xin1
 xload1 mirror mirror vss vss sg13_lv_nmos w=1u l=1u  $ mirror load
 xload2 out1 mirror vss vss sg13_lv_nmos w=1u l=1u  $ mirror load

@@ -20,31 +20,64 @@ stage2.xload      30    2     30
 stage2.xpdn       0.3   0.13  1
 stage2.xpdp       0.3   0.13  1
 stage2.xclamp     1     0.13  1
+stage3.xcsen      40    0.13  8
 stage3.xcs        16    0.15  4
 stage3.xmd        4     0.3   2
 stage3.xout       60    0.3   30
 stage3.xref       10    2     10
 stage3.xld        2     0.5   1
+stage3.xloaden    60    0.13  12
 stage3.xload      60    0.5   30
+stage3.xfolen     4     0.13  1
 stage3.xfol       40    0.3   4
 stage3.xsink      24    2     24
 stage3.xpdn       0.3   0.13  1
 stage3.xpdp       0.3   0.13  1
+stage3.xnorp1     1     0.13  1
+stage3.xnorp2     1     0.13  1
+stage3.xnorn1     0.3   0.13  1
+stage3.xnorn2     0.3   0.13  1
+stage3.xparkn     1     0.13  1
+stage3.xparkp     2     0.13  1
 stage3.xclm       1     0.13  1
+stage3.xclf       1     0.13  1
 stage3.xcll       1     0.13  1
 comp.xs1a         10    0.5   2
 comp.xs1b         10    0.5   2
 comp.xs2a         10    0.5   2
 comp.xs2b         10    0.5   2
+comp.xdummy1      10    0.5   2
+comp.xdummy2      10    0.5   2
+comp.xdummy3      10    0.5   2
+comp.xdummy4      10    0.5   2
 comp.xh1          1     0.13  1
 comp.xh2          1     0.13  1
-comp.xg1          4     0.13  1
-comp.xg2          2     0.13  1
-comp.xrs          1     2     1
-comp.xrd          0.4   2     1
+comp.xg1          1     0.13  1
+comp.xg2          1     0.13  1
+comp.xrs          5     2     5
+comp.xrd          2.35  2     1
 comp.xinn         1     0.13  1
 comp.xinp         2     0.13  1
+comp.xdn          1     0.13  1
+comp.xdp          2     0.13  1
 comp.xcc1         52    52
+replica.xcsen     10    0.13  2
+replica.xcs       4     0.15  1
+replica.xmd       2     0.3   1
+replica.xout      6     0.3   3
+replica.xref      5     2     5
+replica.xld       2     0.5   1
+replica.xloaden   3     0.13  1
+replica.xload     6     0.5   3
+replica.xv2en     10    0.13  2
+replica.xv2       4     0.15  1
+replica.xv2ref    5     2     5
+replica.xvf       10    0.3   1
+replica.xvfsink   6     2     6
+replica.xrefen    2     0.13  1
+replica.xinvn     0.3   0.13  1
+replica.xinvp     0.6   0.13  1
+replica.xclamp    0.3   0.13  1
 comp.xcc2         26    26
 """
 
@@ -65,52 +98,87 @@ stage2.xload      pmos    v2     vbp    vdd
 stage2.xpdn       nmos    pdb2   pd     vss
 stage2.xpdp       pmos    pdb2   pd     vdd
 stage2.xclamp     pmos    v2     pdb2   vdd
-stage3.xcs        pmos    mir    v2     vdd
+stage3.xcsen      pmos    cs3    park3  vdd
+stage3.xcs        pmos    mir    v2     cs3
 stage3.xmd        nmos    mir    mir    vss
 stage3.xout       nmos    vout   mir    vss
 stage3.xref       nmos    lg     vbn    vss
 stage3.xld        pmos    lg     lg     vdd
-stage3.xload      pmos    vout   lg     vdd
-stage3.xfol       nmos    vdd    v2     vf
+stage3.xloaden    pmos    ls3    park3  vdd
+stage3.xload      pmos    vout   lg     ls3
+stage3.xfolen     pmos    fd3    park3  vdd
+stage3.xfol       nmos    fd3    v2     vf
 stage3.xsink      nmos    vf     vbn    vss
 stage3.xpdn       nmos    pdb3   pd     vss
 stage3.xpdp       pmos    pdb3   pd     vdd
-stage3.xclm       nmos    mir    pd     vss
+stage3.xnorp1     pmos    norm3  pd     vdd
+stage3.xnorp2     pmos    run3   trim   norm3
+stage3.xnorn1     nmos    run3   pd     vss
+stage3.xnorn2     nmos    run3   trim   vss
+stage3.xparkn     nmos    park3  run3   vss
+stage3.xparkp     pmos    park3  run3   vdd
+stage3.xclm       nmos    mir    park3  vss
+stage3.xclf       nmos    vf     park3  vfrep
 stage3.xcll       pmos    lg     pdb3   vdd
 comp.xs1a         nmos    c1     trimb  m1
 comp.xs1b         nmos    m1     trimb  v1
 comp.xs2a         nmos    c2     trimb  m2
 comp.xs2b         nmos    m2     trimb  v1
+comp.xdummy1      nmos    v1     trimd  v1
+comp.xdummy2      nmos    v1     trimd  v1
+comp.xdummy3      nmos    v1     trimd  v1
+comp.xdummy4      nmos    v1     trimd  v1
 comp.xh1          nmos    m1     trim   rep
 comp.xh2          nmos    m2     trim   rep
-comp.xg1          nmos    c1     trim   vss
-comp.xg2          nmos    c2     trim   vss
+comp.xg1          nmos    c1     trim   rep
+comp.xg2          nmos    c2     trim   rep
 comp.xrs          pmos    rep    vbp    vdd
 comp.xrd          nmos    rep    rep    vss
 comp.xinn         nmos    trimb  trim   vss
 comp.xinp         pmos    trimb  trim   vdd
+comp.xdn          nmos    trimd  trimb  vss
+comp.xdp          pmos    trimd  trimb  vdd
 comp.xcc1         cmim    vout   c1
+replica.xcsen     pmos    rcs    rtrimn vdd
+replica.xcs       pmos    rmir   v2     rcs
+replica.xmd       nmos    rmir   rmir   vss
+replica.xout      nmos    vrep   rmir   vss
+replica.xref      nmos    rlg    vbn    renable
+replica.xld       pmos    rlg    rlg    vdd
+replica.xloaden   pmos    rls    rtrimn vdd
+replica.xload     pmos    vrep   rlg    rls
+replica.xv2en     pmos    rv2cs  rtrimn vdd
+replica.xv2       pmos    v2rep  v2rep  rv2cs
+replica.xv2ref    nmos    v2rep  vbn    renable
+replica.xvf       nmos    vdd    v2rep  vfrep
+replica.xvfsink   nmos    vfrep  vbn    renable
+replica.xrefen    nmos    renable trim  vss
+replica.xinvn     nmos    rtrimn trim   vss
+replica.xinvp     pmos    rtrimn trim   vdd
+replica.xclamp    nmos    vrep   rtrimn vss
 comp.xcc2         cmim    vf     c2
 """
 
 # rows from the bottom up; NAME/k is one of k equal parts of a device, and dummy:NAME is
 # one finger of NAME with every terminal on the row's rail
 ROWS = [
-    ("nmos", ["stage3.xout", "stage3.xmd", "stage3.xclm", "stage3.xpdn", "stage2.xpdn"]),
-    ("nmos", ["stage3.xref", "comp.xg2", "comp.xh1", "comp.xh2"]),
+    ("nmos", ["stage3.xout", "stage3.xmd", "stage3.xclm", "stage3.xclf", "stage3.xpdn", "stage2.xpdn", "stage3.xnorn1", "stage3.xnorn2", "stage3.xparkn"]),
+    ("nmos", ["stage3.xref", "comp.xg2", "comp.xh1", "comp.xh2", "comp.xg1", "replica.xrefen", "replica.xinvn", "replica.xclamp"]),
+    ("nmos", ["replica.xmd", "replica.xout", "replica.xref", "replica.xv2ref", "replica.xvf", "replica.xvfsink"]),
     ("nmos", ["dummy:stage1.xmd", "stage1.xmd/2", "stage1.xmo/2", "dummy:stage1.xmo", "stage3.xsink/3"]),
     ("nmos", ["dummy:stage1.xmo", "stage1.xmo/2", "stage1.xmd/2", "dummy:stage1.xmd", "stage3.xsink/3"]),
-    ("nmos", ["stage3.xsink/3", "comp.xrd", "comp.xinn", "stage1.xeq", "stage1.xpd"]),
+    ("nmos", ["stage3.xsink/3", "comp.xrd", "comp.xinn", "comp.xdn", "stage1.xeq", "stage1.xpd"]),
     ("nmos", ["stage1.xsh"]),
-    ("nmos", ["comp.xs1a", "comp.xs1b", "comp.xs2b", "comp.xs2a", "comp.xg1", "stage3.xfol", "stage2.xin"]),
+    ("nmos", ["comp.xs1a", "comp.xs1b", "comp.xs2b", "comp.xs2a", "comp.xdummy1", "comp.xdummy2", "comp.xdummy3", "comp.xdummy4", "stage3.xfol", "stage2.xin"]),
     ("pmos", ["dummy:stage1.xinp1", "stage1.xinp1", "stage1.xinn1", "dummy:stage1.xinn1", "stage1.xtail", "comp.xrs"]),
-    ("pmos", ["dummy:stage1.xinn2", "stage1.xinn2", "stage1.xinp2", "dummy:stage1.xinp2", "stage2.xload/3", "comp.xinp"]),
-    ("pmos", ["stage2.xload/3", "stage2.xload/3"]),
+    ("pmos", ["dummy:stage1.xinn2", "stage1.xinn2", "stage1.xinp2", "dummy:stage1.xinp2", "stage2.xload/3", "comp.xinp", "comp.xdp"]),
+    ("pmos", ["stage2.xload/3", "stage2.xload/3", "stage3.xcsen", "stage3.xloaden"]),
     ("pmos", ["stage3.xload/2", "stage3.xload/2", "stage3.xcs", "stage3.xld"]),
-    ("pmos", ["stage3.xcll", "stage3.xpdp", "stage2.xpdp", "stage2.xclamp"]),
+    ("pmos", ["stage3.xcll", "stage3.xpdp", "stage2.xpdp", "stage2.xclamp", "stage3.xnorp1", "stage3.xnorp2", "stage3.xparkp", "stage3.xfolen"]),
+    ("pmos", ["replica.xcsen", "replica.xcs", "replica.xld", "replica.xloaden", "replica.xload", "replica.xv2en", "replica.xv2", "replica.xinvp"]),
 ]
 
-PORTS = "vdd vss pd eq trim inp inn vout v1 d1 vbn vbp".split()
+PORTS = "vdd vss pd eq trim inp inn vout vrep v1 d1 vbn vbp".split()
 WIDTH = {"vdd": 0.6, "vss": 0.6, "vout": 0.6}   # the supplies and the 300 uA output
 TRACK = 0.2   # metal3, 0.25 apart
 

@@ -25,10 +25,11 @@ xbias vdd 0 0 vbn vbp hoylen_bias
 xinswitch vdd 0 vref vout inn 0 hoylen_inswitch
 xstage1 vdd 0 0 0 vref inn v1 d1 vbp hoylen_stage1
 xstage2 vdd 0 0 v1 v2 vbp hoylen_stage2
-xstage3 vdd 0 0 v2 vout vf vbn vbp hoylen_stage3
+xstage3 vdd 0 0 0 v2 vout vf vfrep vbn vbp hoylen_stage3
 xcomp vdd 0 0 v1 vout vf 0 vbp hoylen_comp
 xtrimdac vdd 0 0 0 vbp hi 0 0 0 0 0 v1 d1 hoylen_trimdac
-xdecide vdd 0 vout vref 0 vbn cmp hoylen_decide
+xreplica vdd 0 0 v2 vrep vfrep vbn hoylen_replica
+xdecide vdd 0 vrep vref 0 vbn cmp hoylen_decide
 cload vout 0 {{cload}}
 
 * stage1 with the trim dac at mid code
@@ -48,7 +49,7 @@ hsense2 sense2 0 vhold2 1
 
 * stage3 and its follower
 xbias3 vdd 0 0 vbn3 vbp3 hoylen_bias
-xblock3 vdd 0 0 v2c voutc vfc vbn3 vbp3 hoylen_stage3
+xblock3 vdd 0 0 0 v2c voutc vfc vfrep3 vbn3 vbp3 hoylen_stage3
 vin3 v2c 0 dc 0.6 ac 1
 vhold3 voutc 0 dc 0.3 ac 0
 hsense3 sense3 0 vhold3 1

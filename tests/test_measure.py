@@ -209,7 +209,13 @@ class Settling(unittest.TestCase):
             measure.average(time, values, 2.0, 4.0)
 
 
-def wake_columns(trim_high_us=14.0, rdy_us=19.0, offset=0.2e-3, tau=300e-9, supply=1.2):
+def wake_columns(trim_high_us=14.0, rdy_us=19.0, offset=0.2e-3, tau=300e-9, supply=1.2,
+                 pulses=((5e-6, 5.1e-6, 3e-3),), dips=()):
+    """A wake-up with the output parked at 0.29 V through the search.
+
+    pulses: (start, stop, A) of supply current over the search's 1 mA or the 450 uA
+    outside it; dips: (start, stop, V) added to vref.
+    """
     start = 0.1e-6
     trim_up = 1.1e-6
     trim_down = trim_up + trim_high_us * 1e-6
@@ -217,35 +223,36 @@ def wake_columns(trim_high_us=14.0, rdy_us=19.0, offset=0.2e-3, tau=300e-9, supp
     columns = {name: [] for name in (
         "time", "v(vout)", "v(vref)", "v(rdy)", "v(xdut.trim)", "i(vsupply)",
         "v(code5)", "v(code4)", "v(code3)", "v(code2)", "v(code1)", "v(code0)",
-        "vdd_level", "en_time")}
+        "vdd_level", "vref_source", "en_time")}
     step = 5e-9
     for k in range(int(22e-6 / step) + 1):
         t = k * step
         if t < trim_down:
-            vout = supply if (int(t * 1e6) % 2) else 0.0
+            vout = 0.29
         else:
             vout = 0.3 + offset + 0.5 * math.exp(-(t - trim_down) / tau)
         columns["time"].append(t)
         columns["v(vout)"].append(vout)
-        columns["v(vref)"].append(0.3)
+        columns["v(vref)"].append(0.3 + sum(level for first, last, level in dips if first <= t <= last))
         columns["v(rdy)"].append(supply if t > rdy_at else 0.0)
         columns["v(xdut.trim)"].append(supply if trim_up < t < trim_down else 0.0)
-        if trim_up < t < trim_down:
-            # 1 mA through the search, with a 100 ns pulse of 3 mA at 5 us
-            columns["i(vsupply)"].append(-3e-3 if 5e-6 <= t <= 5.1e-6 else -1e-3)
-        else:
-            columns["i(vsupply)"].append(-450e-6)
+        current = 1e-3 if trim_up < t < trim_down else 450e-6
+        for first, last, level in pulses:
+            if first <= t <= last:
+                current = level
+        columns["i(vsupply)"].append(-current)
         for bit, level in zip((5, 4, 3, 2, 1, 0), (1, 0, 1, 1, 0, 1)):
             columns[f"v(code{bit})"].append(supply * level)
         columns["vdd_level"].append(supply)
+        columns["vref_source"].append(0.3)
         columns["en_time"].append(start)
     return columns
 
 
 class Wake(unittest.TestCase):
-    def run_wake(self, **kwargs):
+    def run_wake(self, columns=None, **kwargs):
         with tempfile.TemporaryDirectory() as folder:
-            write_table(folder, "wake.txt", wake_columns(**kwargs))
+            write_table(folder, "wake.txt", columns or wake_columns(**kwargs))
             return measure.measure_wake(folder)
 
     def test_known_wake(self):
@@ -255,14 +262,40 @@ class Wake(unittest.TestCase):
         self.assertAlmostEqual(figures["idd_ua"], 450.0, delta=0.1)
         self.assertAlmostEqual(figures["settle_us"], 19.0, delta=0.01)
         self.assertAlmostEqual(figures["search_idd_ua"], 1000 + 2000 * 0.1 / 14, delta=2)
-        self.assertAlmostEqual(figures["search_peak_ua"], 3000, delta=150)
+        self.assertAlmostEqual(figures["search_peak_ua"], 3000, delta=5)
         self.assertEqual(figures["trim_cycles"], 14)
+        self.assertAlmostEqual(figures["vout_at_close_v"], 0.29, delta=1e-6)
+        self.assertAlmostEqual(figures["vref_excursion_mv"], 0.0, delta=1e-9)
 
     def test_slow_output_sets_the_time(self):
         # band entry at 15.1 us + tau ln(0.5 / 0.3e-3), after rdy at 17.1 us
         figures = self.run_wake(rdy_us=17.0, tau=400e-9)
         entry = 15.1e-6 + 400e-9 * math.log(0.5 / (1e-3 * 0.3002))
         self.assertAlmostEqual(figures["settle_us"], (entry - 0.1e-6) * 1e6, delta=0.02)
+
+    def test_search_peak_runs_from_en_to_rdy(self):
+        # a 2 mA pulse of 200 ns while the bias starts counts, one before en or after
+        # rdy does not, and a pulse of 50 ns with 5 ns edges counts at 55 % of its height
+        inside = self.run_wake(pulses=((0.5e-6, 0.7e-6, 2e-3), (5e-6, 5.1e-6, 1.5e-3)))
+        self.assertAlmostEqual(inside["search_peak_ua"], 2000, delta=5)
+        outside = self.run_wake(pulses=((0.0, 0.08e-6, 5e-3), (20e-6, 20.5e-6, 5e-3), (5e-6, 5.1e-6, 1.5e-3)))
+        self.assertAlmostEqual(outside["search_peak_ua"], 1500, delta=5)
+        short = self.run_wake(pulses=((5e-6, 5.05e-6, 3e-3),))
+        self.assertAlmostEqual(short["search_peak_ua"], 1000 + 2000 * 0.55, delta=5)
+
+    def test_vref_excursion_from_close_to_rdy(self):
+        # trim falls at 15.1 us and rdy rises at 19.1 us; the larger dip of either sign
+        # inside that span is taken, and one before the loop closes is not
+        dips = ((10e-6, 11e-6, -5e-3), (15.5e-6, 15.6e-6, -1.2e-3), (16e-6, 16.1e-6, 0.7e-3))
+        self.assertAlmostEqual(self.run_wake(dips=dips)["vref_excursion_mv"], 1.2, delta=1e-6)
+        dips = ((15.5e-6, 15.6e-6, -0.7e-3), (16e-6, 16.1e-6, 1.2e-3), (19.5e-6, 19.6e-6, 4e-3))
+        self.assertAlmostEqual(self.run_wake(dips=dips)["vref_excursion_mv"], 1.2, delta=1e-6)
+
+    def test_missing_source_level_fails(self):
+        columns = wake_columns()
+        del columns["vref_source"]
+        with self.assertRaises(measure.MeasureError):
+            self.run_wake(columns=columns)
 
     def test_short_search_gives_its_cycles_alone(self):
         self.assertEqual(self.run_wake(trim_high_us=13.0), {"trim_cycles": 13})
@@ -272,6 +305,19 @@ class Wake(unittest.TestCase):
 
     def test_missing_rdy_gives_no_offset(self):
         self.assertEqual(self.run_wake(rdy_us=30.0), {"trim_cycles": 14})
+
+
+class PeakAverage(unittest.TestCase):
+    def test_square_pulse_in_both_orders(self):
+        time = [k * 1e-9 for k in range(1001)]
+        for first, second in ((2.0, 1.0), (1.0, 2.0)):
+            values = [first if 100 <= k < 300 else second if 600 <= k < 800 else 0.0 for k in range(1001)]
+            self.assertAlmostEqual(measure.peak_average(time, values, 0.0, 1e-6, 100e-9, 1e-9), 2.0, delta=1e-9)
+
+    def test_window_outside_fails(self):
+        time = [k * 1e-9 for k in range(101)]
+        with self.assertRaises(measure.MeasureError):
+            measure.peak_average(time, [0.0] * 101, 0.0, 50e-9, 100e-9)
 
 
 class Tables(unittest.TestCase):
