@@ -8,7 +8,7 @@ LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all netlists wake trim-spread trim-yield dac-linearity noise-spectrum plots crossings layout layout-rules layout-png flow flow-png test unit signoff clean
+.PHONY: all netlists wake wake-record trim-spread trim-yield dac-linearity noise-spectrum plots crossings layout layout-rules layout-png flow flow-png test unit signoff clean
 
 all: netlists wake
 
@@ -62,6 +62,15 @@ wake: netlists layout
 		END { if (code == "" || offset == "" || settle == "" || idd == "") exit 1; \
 		printf "wake-up at tt, extracted core (build/wake.log)\n  code %d\n  offset %.3f mV\n  wake time %.2f us\n  supply current %.1f uA\n", \
 		code, offset, settle, idd }' build/wake/spec/wake/*/post.log
+
+# wake-ups at ff_hot against the closed-loop levels of their own mismatch samples, and the
+# trim yield with the terms that they measure, too long for CI
+WAKE_RECORD_SAMPLES ?= 40
+WAKE_RECORD_CORES ?= 6
+
+wake-record: netlists layout
+	$(SIGNOFF) sim $(RECORDS) levels --corner ff_hot --samples $(WAKE_RECORD_SAMPLES) -j $(WAKE_RECORD_CORES) --out build/wake-record > build/wake-record.log
+	$(PYTHON) -m model.wake_record build/wake-record ff_hot $(WAKE_RECORD_SAMPLES) 1000
 
 # untrimmed offset and trim range over mismatch at ss_cold, too long for CI
 SPREAD_SAMPLES ?= 100

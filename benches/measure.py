@@ -228,13 +228,13 @@ def interpolate(time, values, when):
     return values[k - 1] + share * (values[k] - values[k - 1])
 
 
-def measure_wake(folder, tail=1e-6):
+def measure_wake(folder, tail=1e-6, trim_column="v(xdut.trim)"):
     table = read_table(os.path.join(folder, "wake.txt"))
     time = column(table, "time")
     supply = column(table, "vdd_level")[0]
     start = column(table, "en_time")[0]
     half = supply / 2
-    trim = column(table, "v(xdut.trim)")
+    trim = column(table, trim_column)
     rdy = column(table, "v(rdy)")
 
     trim_up = crossing_time(time, trim, half, True)
@@ -274,6 +274,7 @@ def measure_wake(folder, tail=1e-6):
             code += 1 << bit
     return {
         "offset_mv": abs(vout_final - vref_final) * 1e3,
+        "error_mv": (vout_final - vref_final) * 1e3,
         "settle_us": (max(rdy_up, entry) - start) * 1e6,
         "idd_ua": average(time, current, end - tail, end) * 1e6,
         "code": code,

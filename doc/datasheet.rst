@@ -6,24 +6,27 @@ Hoylen is a precision reference buffer for IHP SG13G2. It buffers a divided refe
 trims its own input offset to 0.5 mV or less each time it wakes. Three plain gain stages give
 the loop gain, and reversed nested Miller compensation keeps them stable, with a source follower
 in the inner loop in place of the right-half-plane zero. At wake-up both Miller capacitors are
-switched out and both inputs are tied to vref, so the three stages act as an open-loop
-comparator, and a successive-approximation controller on sg13g2_stdcell searches a 6-bit
-current trim in the first stage from a 1 MHz clock. The loop then closes with the code held.
+switched out, both inputs are tied to vref and the output stage is parked, so the first two
+stages and a small replica of the output stage act as an open-loop comparator, and a
+successive-approximation controller on sg13g2_stdcell searches a 6-bit current trim in the
+first stage from a 1 MHz clock. The loop then closes with the code held.
 
 ::
 
    vref ──┬───────────────────────────────── inp
-   vfb ───┴─[inswitch]── inn        (trim: inn = vref)
-             ┌────────────┐ v1 ┌───────────┐ v2 ┌─────────────────────────┐
-   inp ─────►│ stage1     │───►│ stage2    │───►│ stage3                  │──► vout
-   inn ─────►│ PMOS pair  │    │ NMOS CS   │    │ PMOS CS, NMOS mirror,   │
-             │ NMOS mirror│    │ inverting │    │ NMOS class-A output;    │
-             └──▲────▲────┘    └───────────┘    │ NMOS follower on v2: vf │
-               ia    ib (v1, d1)                 └─────────────────────────┘
-             ┌──┴────┴────┐     comp: Cc1 vout to v1, Cc2 vf to v1, through T-switches
-   code ────►│ trimdac 6b │           that open while trim is high
-   trim ────►│ + half step│     bias: weak-inversion beta multiplier, vbn and vbp
-             └────────────┘     decide: vout against vref while trim is high, into cmp
+   vfb ───┴─[inswitch]── inn        (trim: inn = vref, break-before-make)
+             ┌────────────┐ v1 ┌───────────┐ v2  ┌──────────────────────────┐
+   inp ─────►│ stage1     │───►│ stage2    │──┬─►│ stage3                   │──► vout
+   inn ─────►│ PMOS pair  │    │ NMOS CS   │  │  │ PMOS CS, NMOS mirror,    │
+             │ NMOS mirror│    │ inverting │  │  │ NMOS class-A output,     │
+             └──▲────▲────┘    └───────────┘  │  │ follower on v2: vf;      │
+               ia    ib (v1, d1)              │  │ parked while trim is high│
+             ┌──┴────┴────┐                   │  └──────────────────────────┘
+   code ────►│ trimdac 6b │                   └─►[replica]──► vrep (on while trim is high)
+   trim ────►│ + half step│     comp: Cc1 vout to v1, Cc2 vf to v1, through T-switches that
+             └────────────┘           open while trim is high, plates held at a v1 replica
+                                bias: weak-inversion beta multiplier, vbn and vbp
+                                decide: vrep against vref while trim is high, into cmp
                                 sar: clk, en, pd, cmp in; trim, eq, code, rdy out
 
 Pins
@@ -81,7 +84,8 @@ Modes
    * - 0
      - search
      - For 14 clock cycles after a wake-up starts: Miller capacitors open, inn tied to vref,
-       trim and the comparator on, rdy low. vout swings between the rails.
+       trim, the replica and the comparator on, rdy low. The output devices and their drivers
+       carry no current, so vout is held by its load where the closed loop left it.
    * - 0
      - closed loop
      - The buffer follows vref with the held code. rdy is high once a search has ended.
@@ -106,9 +110,11 @@ sees en high.
    * - E4 to E16
      - Bits 5 to 0 are decided, two cycles each, from bit 5 down. The equalising pulse eq shorts
        v1 to d1 in the clock's high half at the start of each bit, so every decision starts from
-       balance. A bit is cleared when vout is above vref at the end of its second cycle.
+       balance. A bit is cleared when the replica's output vrep is above vref at the end of
+       its second cycle.
    * - E16
-     - trim falls, the Miller capacitors close and inn returns to vfb.
+     - trim falls. The vref switch opens before the vfb switch closes, the Miller capacitors
+       close onto v1 and the output is released.
    * - E18
      - rdy rises.
 

@@ -4,9 +4,11 @@ Design review
 The plan was reviewed before any circuit was drawn, by working concrete cases through it at the
 worst corner, and again after the first plan was fixed (rows 1 to 15). The first circuit as
 built and the plans for the corners and the drawn core were then reviewed the same way (rows 16
-to 25), and two cases were met while the core was drawn and extracted (rows 26 and 27). Each
-finding below changed the plan or the circuit. No limit was eased. The last column names the row
-or bench that now covers the case.
+to 25), and two cases were met while the core was drawn and extracted (rows 26 and 27). The
+design as built was then read again, with the waveforms of a CI run, together with the plan for
+the parked search and the class-AB mode (rows 28 to 44). Each finding below changed the plan or
+the circuit, or is marked as belonging to a part that is not built yet. No limit was eased. The
+last column names the row or bench that now covers the case.
 
 .. list-table::
    :header-rows: 1
@@ -43,7 +45,7 @@ or bench that now covers the case.
      - The trim range shrinks with temperature (plus or minus 10.1 mV at -20 C), and an
        untrimmed offset sigma near 4 mV puts parts outside it.
      - risk on offset_after_trim
-     - Input pair and mirror sized for a small untrimmed offset (pair 40 um2 a side, mirror on
+     - Input pair and mirror sized for a small untrimmed offset (pair 160 um2 a side, mirror on
        the stage2 density).
      - offset_after_trim at ss_cold (8 samples); the trim yield record over 1,000 draws a
        corner (Records outside CI, "Trim yield")
@@ -221,3 +223,124 @@ or bench that now covers the case.
        a long NMOS across the mirror that holds the stage1 gain near 200 in both modes, so the
        trim removes its offset.
      - decision_overdrive at ss_cold on the extracted core; make crossings at the other corners
+   * - 28
+     - Whenever a trial code drove vout to the low rail, the supply drew 1249 to 1325 uA in its
+       highest 100 ns window (3 mA peak) in every tt sample, while the supply row averaged only
+       the closed loop after rdy.
+     - a limit exceeded in a state no row judged
+     - The output devices and their drivers are cut off while trim is high and vout is held by
+       its load. A replica of the output stage drives a small node vrep, and the comparator
+       reads vrep against vref.
+     - search_current (tt, 8 samples, en to rdy); search_current_corners (printed)
+   * - 29
+     - At loop close the input switch conducted on both sides for one inverter delay, so vref
+       was pulled 110 to 117 mV toward the railed vout through the bench's 1 kOhm. A divided
+       reference has tens of kOhm.
+     - risk on offset and wake time with a real reference
+     - Break-before-make gates on both edges and a half-size dummy on the vref switch. The
+       output is parked near vref, so the loop closes with a small error.
+     - divider_offset, divider_wake_time and divider_vref_excursion (100 kOhm and 10 pF, tt
+       and ss_cold)
+   * - 30
+     - At ff_hot the step is 0.467 mV and the worst of 8 wake samples was 0.320 mV, while the
+       model's 1,000 draws gave 0.263 mV at worst, because the model leaves out decision
+       errors, switch charge and leakage.
+     - risk on offset_after_trim in production
+     - A record of 40 wake-ups at ff_hot, each compared with an ideal search on the closed-loop
+       levels of the same mismatch sample, and the differences as terms of the yield model.
+     - the ff_hot record (Records outside CI, "Wake-ups at ff_hot against their own levels")
+   * - 31
+     - The phase margin was taken as 180 deg less the magnitude of the wrapped phase, so a
+       crossing at -206 deg read +26 deg. The unit tests shared that fold.
+     - a binding row could pass an unstable loop
+     - The margin is taken from the phase kept continuous from DC and may go negative. The tests
+       compare it with a reference computed from the poles, without unwrapping.
+     - the measurement's unit tests; cc2_to_v2, which now reads -26.3 deg at 100 pF and tt
+   * - 32
+     - The model's tests had known answers for the gain and the first two poles at a small
+       gm3/gmf only, so a factor of 2 in the third pole, either zero, the gm3/gmf term or the
+       noise referral of stage2 and stage3 passed.
+     - the model could be wrong by 2 unseen
+     - Known-answer cases at the tt block values, against the roots of the small-signal nodal
+       equations. They found the stage3 noise referral 21 % low at 10 kHz, which is mended.
+     - the model's unit tests
+   * - 33
+     - The proof of the netlist against the RTL ran on one abstract clock, so a flop moved to
+       the other clock edge proved equal, and the logic bench ran on the RTL only (1667
+       failures on such a netlist).
+     - a timing slip could pass every digital check
+     - The proof models each flop's own clock edge, and the logic bench runs on the RTL and on
+       the synthesised netlist.
+     - logic_bench (both runs counted); the netlist tests with the flop moved
+   * - 34
+     - The flow synthesised the RTL itself (96 cells, some that the project's synthesis does not
+       use) and timed and routed that, while the benches simulated the 89-cell netlist.
+     - the flow rows judged a netlist that nothing simulates
+     - The flow places the simulated netlist, and the flow bench runs the logic bench on the
+       routed netlist and counts its failures as violations.
+     - flow_routed, slack_slow, slack_fast
+   * - 35
+     - The core's ports are text labels on inner metal spines, with no pin shapes and no
+       boundary.
+     - the block cannot be integrated as drawn
+     - Not built yet: pin shapes on a boundary come with the drawn analog macro.
+     - not covered yet
+   * - 36
+     - The right-end dummies of the input pair rows were fingers of the tail and the stage2
+       load, which LVS cannot see.
+     - degrades the pair's matching
+     - Each dummy names the device that it matches and is drawn at its finger, and the layout
+       script checks the drawn dummies against the device and the stage1 schematic.
+     - the layout script's own check and its tests
+   * - 37
+     - The layout rule script passed an empty core and the core without Activ.
+     - a check that could not run passed
+     - The script fails when a layer that a rule needs is not drawn, unless the caller names
+       it absent with a reason.
+     - the rule script's tests
+   * - 38
+     - Every joint is one via cut, and the 300 uA output branch passes two single via3 cuts in
+       series, with no current-density check.
+     - reliability risk at 85 C
+     - Not built yet: via arrays sized from the kit's limits come with the drawn analog macro.
+     - not covered yet
+   * - 39
+     - Spines are ordered by first appearance, which couples inp and inn unequally to v2 and
+       vbp and puts about 18 fF between v1 and vf.
+     - degrades offset and the comparator's isolation
+     - Not built yet: ordered and shielded spines come with the drawn analog macro.
+     - not covered yet
+   * - 40
+     - For the class-AB mode, the inner capacitor acts as Cc2 + (Cc1 + Cc2)/A2 at the finite
+       stage2 gain, which leaves 46 deg at 10 nF and ff_hot with the planned Cc1.
+     - blocks the class-AB rows
+     - Cc1 and the quiescent current sized together at ff_hot; the model carries the A2 term.
+     - not built yet (class-AB mode)
+   * - 41
+     - At ab = 1 the output cannot settle in the 2 us between loop close and rdy with the plates
+       held at vss.
+     - blocks the class-AB wake rows
+     - Plates held at the v1 replica while trim is high (built, row 28's circuit); the rest
+       belongs to the class-AB mode.
+     - parked_low_wake_time at ss_cold for class A; the class-AB rows are not built yet
+   * - 42
+     - A class-AB drive enabled by ab alone would be turned fully on in power-down, where stage2
+       clamps v2 to vdd.
+     - blocks power-down at ab = 1
+     - The stage3 common source has its own series cut-off while parked (built); the class-AB
+       drive is not built yet.
+     - search_current and powerdown_current for class A
+   * - 43
+     - Loop close still moved vref: about 12 fC from the vref switch as it opens and 14 to
+       25 fC from the v1 step through the pair's gate-drain overlap.
+     - risk on offset and wake time with a real reference
+     - A half-size dummy on the vref switch, the Miller plates held at the v1 replica, vf held
+       at the follower's own level, and dummies on v1 driven in step with the Miller switches.
+     - divider_vref_excursion at tt and ss_cold
+   * - 44
+     - CI holds about 39 whole-IP runs at 290 to 375 CPU s, and the class-AB rows and an
+       extracted macro would add to each.
+     - CI gate at risk
+     - The cost of one wake run is recorded, and the new rows reuse the runs of the existing
+       ones where they can.
+     - CI time in the README

@@ -3,7 +3,10 @@ Design failures
 
 Each entry is a failure met in simulation, with its cause and the fix that is now in the design.
 Figures name their bench and corner, and whether they come from the schematic or from the
-extracted core; every run named here was made on 2026-12-25.
+extracted core. The runs of the entries up to "Planted trim fault erred instead of failing"
+were made on 2026-12-25, those of the entries after it on 2026-12-26, all on the schematic. A
+"loop-close deck" is a copy of the analog part of the ac bench with the code held and trim
+falling at 6 us after an equalising pulse, used to look at the loop closing alone.
 
 Open-loop comparator oscillated during the search
 -------------------------------------------------
@@ -337,3 +340,113 @@ figure for any row to fail on.
 Fix: the measurement always gives the number of trim cycles and withholds only the offset, time
 and currents, and the project row search_cycles holds the count at 14 at tt. The fault now aims
 at that row; function_typical still has no figure for such a wake-up.
+
+Output dipped at loop close with the output parked
+---------------------------------------------------
+
+Seen in the first wake run with the output parked (tt, 150 pF, vref through 1 kOhm): vout was
+parked within 0.1 mV of vref, yet fell to 0.14 V within 10 ns of the loop closing, and vref dipped
+8 mV. With vref from 100 kOhm and 10 pF the dip was 2.2 mV, over the 2 mV row.
+
+Cause: three charges met v1 as the Miller switches closed. vf had been clamped to vss, so it rose
+by 0.47 V through Cc2; the T-switches took their channel charge from v1; and the node that held
+the plates sat 11 mV (tt) to 18 mV (ff_hot) above v1. v1 jumped by up to 90 mV, stage2 pulled v2
+down, and the output device sank several milliamperes. The loop-close deck showed 1.87 mV on
+vref with vf at vss and 1.20 mV with vf held at its closed-loop level.
+
+Fix: vf is held at the level of a replica follower while the output is parked, the plate node's
+diode is widened until it lies within 5 mV of v1 at the three corners, and dummies on v1 give
+back the switches' channel charge (next entries). The tt divider wake-up then read 0.98 mV.
+
+Replica tripped 25 mV of v2 away from the output's balance
+---------------------------------------------------------
+
+Seen in a block run of stage3 and the replica with v2 swept: the replica output crossed vref
+10.7 mV (tt) and 25 mV (ss_cold) of v2 away from the point where the main output current
+balances.
+
+Cause: the first replica was a twentieth of the output stage built from narrow devices (a
+0.2 um mirror diode beside the main stage's 2 um fingers), whose thresholds differ.
+
+Fix: every replica device is a whole finger of its stage3 counterpart, a quarter of the common
+source and three of the output's fingers, which leaves 6.1, 4.2 and 9.4 mV of v2 at tt, ss_cold
+and ff_hot, 5 to 10 uV at the input.
+
+Search landed 81 uV off at ff_hot
+---------------------------------
+
+Seen in the decision bench at ff_hot, nominal: the trip point of code 32 lay 81 uV from the point
+that the closed loop at codes 32 and 31 called for, against 2 uV at ss_cold.
+
+Cause: gate current. The four Miller switches (20 um2 of gate at 1.32 V) pass tens of nA from
+their gates into v1 while they are closed, in closed loop only, so the offset that the search
+trims differs from the one that the loop shows.
+
+Fix: four dummies of the switches' own size on v1, on while the switches are open, carry the same
+gate current in the search. The error fell to 9.7 uV at ff_hot, nominal.
+
+Full-size dummies doubled the vref excursion
+--------------------------------------------
+
+Seen in the divider wake-up at tt: with the four dummies gated by trim, vref moved 2.18 mV after
+the loop closed, against 0.98 mV with half-size dummies.
+
+Cause: trim fell one inverter delay before the switch gates rose, so the dummies released their
+charge into v1 before the switches took theirs. v1 swung, and the pair's gate-drain capacitance
+carried the swing onto vref.
+
+Fix: the dummies' gate is trimb through one more inverter, so that both edges meet. The
+loop-close deck read 0.67 mV in place of 1.58 mV.
+
+Landing error read the nonlinearity of code 32
+----------------------------------------------
+
+Seen in the decision bench over 8 mismatch samples: the landing error split into two groups near
++15 and -35 uV at every corner, with the same samples in each group.
+
+Cause: the error was taken against the midpoint of the closed-loop levels of codes 31 and 32, so
+it carried half the nonlinearity of the major carry, which is a DAC term and not a decision term.
+
+Fix: the error is taken against the level of code 32 less half the mean step, (V63 - V0)/126.
+Over the same samples it reads -11.8 to 0.6 uV at ss_cold, -14.2 to 0.8 uV at tt and -25.5 to
+-3.5 uV at ff_hot.
+
+One cycle a bit is still too short
+----------------------------------
+
+Seen in the decision bench over 8 mismatch samples: read one cycle after the equalising pulse,
+the decision 20 uV from the trip point was wrong in 2 samples at ss_cold and 5 at ff_hot, and
+right in all of them at the end of the second cycle.
+
+Cause: after eq, v1 starts near d1, 1.5 to 2.5 mV from the trip level, and moves towards a
+final value only A1 times 20 uV past it, with a time constant near 0.5 us once the dummies load
+v1.
+
+Fix: none. Every bit keeps two cycles and decision_overdrive reads the second.
+
+Looser step control corrupted the controller
+--------------------------------------------
+
+Seen in copies of the wake deck run to cut CPU time: chgtol 1e-15 and trtol 10 took 28 % less
+time at ss_cold and gave the same figures to five digits in three runs, but in mismatch sample 2
+at ss_cold trim stayed high for 12.5 cycles.
+
+Cause: the flops' inner nodes hold under 1e-14 C, and a looser charge tolerance lets a step skip
+a transition of them.
+
+Fix: the decks keep chgtol 1e-16 and the default trtol. The wake run ends 1.2 us after rdy in
+place of 2.9 us, which is the saving that kept its figures.
+
+Code sweep of the record did not converge
+-----------------------------------------
+
+Seen in the first form of the ff_hot record bench: a dc sweep of all 64 codes after the wake-up,
+with the controller's outputs forced, needed gmin stepping at every point and took about 20 s a
+point, with the bias resistors' models warning of runaway voltages.
+
+Cause: every point solved the closed loop and the bias afresh with the controller's flops in the
+matrix, far from the previous point's solution.
+
+Fix: the codes are stepped in a second transient, started from power-down like the wake-up,
+with the controller held in reset and its clock stopped, and each level is the average over the
+last 0.2 us of its 0.5 us.

@@ -7,8 +7,11 @@ prints the figures of each corner.
 
 Each draw takes an untrimmed error at code 32 from the normal spread of the trim bench's
 samples and the levels of one DAC table, drawn with replacement, runs the search with the
-half-step unit, and keeps the closed-loop error at the code it ends on. The switch charge,
-leakage and decision errors of a real wake-up are not in the draw.
+half-step unit, and keeps the closed-loop error at the code it ends on. Two terms of a real
+wake-up can be added to each draw, each a normal spread: the landing error of the decisions
+(the trip point against the closed loop, referred to the input) and the residual, the
+difference between a wake-up's error and the closed-loop level of its code (switch charge,
+leakage and settling). The ff_hot record measures both.
 """
 
 import math
@@ -47,21 +50,27 @@ def read_levels(path):
     return levels
 
 
-def trimmed(start_mv, levels):
-    """Closed-loop error after the search, with the DAC's own levels relative to code 32."""
+def trimmed(start_mv, levels, landing_mv=0.0, residual_mv=0.0):
+    """Error after the search, with the DAC's own levels relative to code 32.
+
+    landing_mv moves every decision's trip point, residual_mv is added to the closed-loop
+    level of the code that the search ends on.
+    """
     step = (levels[-1] - levels[0]) / (trim.CODES - 1)
     error = lambda code: start_mv + levels[code] - levels[trim.MID]
-    code = trim.search(lambda trial: error(trial) - step / 2)
-    return error(code)
+    code = trim.search(lambda trial: error(trial) - step / 2 + landing_mv)
+    return error(code) + residual_mv
 
 
-def corner_yield(starts, tables, draws, generator):
+def corner_yield(starts, tables, draws, generator, landing=None, residual=None):
+    """Figures of one corner. landing and residual are (mean, sigma) in mV, or None."""
+    term = lambda spread: generator.gauss(*spread) if spread else 0.0
     mean, sigma = statistics.fmean(starts), statistics.stdev(starts)
     errors = []
     for _ in range(draws):
         start = generator.gauss(mean, sigma)
         levels = tables[generator.randrange(len(tables))]
-        errors.append(abs(trimmed(start, levels)))
+        errors.append(abs(trimmed(start, levels, term(landing), term(residual))))
     errors.sort()
     return {
         "start_mean_mv": mean,
