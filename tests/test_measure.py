@@ -306,6 +306,13 @@ class Wake(unittest.TestCase):
     def test_missing_rdy_gives_no_offset(self):
         self.assertEqual(self.run_wake(rdy_us=30.0), {"trim_cycles": 14})
 
+    def test_run_ending_within_a_period_of_rdy_fails(self):
+        # the table ends at 22 us, 1.1 us after rdy, short of the 1.2 us that a clock
+        # period of average and its margin need
+        with self.assertRaises(measure.MeasureError):
+            self.run_wake(rdy_us=20.8)
+        self.assertIn("offset_mv", self.run_wake(rdy_us=20.6))
+
 
 class PeakAverage(unittest.TestCase):
     def test_square_pulse_in_both_orders(self):
