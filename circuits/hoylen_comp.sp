@@ -25,7 +25,8 @@ xh1 m1 trim rep vss sg13_lv_nmos w=1u l=0.13u
 xh2 m2 trim rep vss sg13_lv_nmos w=1u l=0.13u
 
 * the v1-side plates are held at the replica while trim = 1, so closing the loop does not
-* recharge them. vout is parked and vf clamped then, so neither plate is pushed below vss.
+* recharge them. vout is parked and vf held at a replica level then, so neither plate is
+* pushed below vss.
 xg1 c1 trim rep vss sg13_lv_nmos w=1u l=0.13u
 xg2 c2 trim rep vss sg13_lv_nmos w=1u l=0.13u
 

@@ -27,4 +27,9 @@ xinvn trim_n trim vss vss sg13_lv_nmos w=0.3u l=0.13u
 xinvp trim_n trim vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xclamp vrep trim_n vss vss sg13_lv_nmos w=0.3u l=0.13u   $ decide input low while off
 
+* pull-ups while off, so that no node of the replica is held by leakage alone in closed
+* loop; vfrep then follows v2rep through xvf
+xlgoff lg trim vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xv2off v2rep trim vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+
 .ends

@@ -78,6 +78,8 @@ replica.xrefen    2     0.13  1
 replica.xinvn     0.3   0.13  1
 replica.xinvp     0.6   0.13  1
 replica.xclamp    0.3   0.13  1
+replica.xlgoff    0.3   0.13  1
+replica.xv2off    0.3   0.13  1
 comp.xcc2         26    26
 """
 
@@ -156,6 +158,8 @@ replica.xrefen    nmos    renable trim  vss
 replica.xinvn     nmos    rtrimn trim   vss
 replica.xinvp     pmos    rtrimn trim   vdd
 replica.xclamp    nmos    vrep   rtrimn vss
+replica.xlgoff    pmos    rlg    trim   vdd
+replica.xv2off    pmos    v2rep  trim   vdd
 comp.xcc2         cmim    vf     c2
 """
 
@@ -175,7 +179,7 @@ ROWS = [
     ("pmos", ["stage2.xload/3", "stage2.xload/3", "stage3.xcsen", "stage3.xloaden"]),
     ("pmos", ["stage3.xload/2", "stage3.xload/2", "stage3.xcs", "stage3.xld"]),
     ("pmos", ["stage3.xcll", "stage3.xpdp", "stage2.xpdp", "stage2.xclamp", "stage3.xnorp1", "stage3.xnorp2", "stage3.xparkp", "stage3.xfolen"]),
-    ("pmos", ["replica.xcsen", "replica.xcs", "replica.xld", "replica.xloaden", "replica.xload", "replica.xv2en", "replica.xv2", "replica.xinvp"]),
+    ("pmos", ["replica.xcsen", "replica.xcs", "replica.xld", "replica.xloaden", "replica.xload", "replica.xv2en", "replica.xv2", "replica.xinvp", "replica.xlgoff", "replica.xv2off"]),
 ]
 
 PORTS = "vdd vss pd eq trim inp inn vout vrep v1 d1 vbn vbp".split()
