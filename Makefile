@@ -32,10 +32,13 @@ build/trimdac.checked: circuits/gen_trimdac.py circuits/hoylen_trimdac.sp
 	cmp build/hoylen_trimdac.sp circuits/hoylen_trimdac.sp
 	touch $@
 
-# drawn core: redrawn every time, since it takes seconds and a fault patches its script
+# drawn core: redrawn every time, since it takes seconds and a fault patches its script.
+# The whole-IP benches simulate Magic's extraction with each device's fingers merged.
 layout:
 	mkdir -p build
 	$(KLAYOUT) -r layout/hoylen_core.py -rd output=build/hoylen_core.gds
+	$(SIGNOFF) extract signoff/hoylen_core.toml hoylen_core
+	$(PYTHON) layout/merge_fingers.py build/extracted/hoylen_core.spice build/hoylen_core.merged.spice
 
 layout-rules: layout
 	$(PYTHON) layout/rules.py build/hoylen_core.gds hoylen_core \

@@ -31,7 +31,7 @@ cc1 code1 0 10f
 cc0 code0 0 10f
 
 * solver settings as in the wake bench
-.options method=gear klu reltol=1e-4 chgtol=1e-16
+.options method=gear klu reltol=1e-4 chgtol=1e-16 trtol=10
 
 .control
 set num_threads=1

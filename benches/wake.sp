@@ -48,8 +48,10 @@ shold vload holdsrc holdctl 0 holdswitch
 
 * The flops' inner nodes hold under 1e-14 C, so chgtol must be small for them to
 * switch right. At ss_cold, trap stopped with timestep too small in 7 of 8 samples,
-* and the default solver failed the powered-down operating point of one.
-.options method=gear klu reltol=1e-4 chgtol=1e-16
+* and the default solver failed the powered-down operating point of one. trtol = 10
+* takes a tenth off the iterations and left every figure to five digits in the runs
+* that compared it with the default; 20 stopped with timestep too small at ss_cold.
+.options method=gear klu reltol=1e-4 chgtol=1e-16 trtol=10
 
 .control
 set num_threads=1

@@ -71,11 +71,9 @@ sbit2 code2 bit2 forcectl 0 forceswitch
 sbit1 code1 bit1 forcectl 0 forceswitch
 sbit0 code0 bit0 forcectl 0 forceswitch
 
-* The flops' inner nodes hold under 1e-14 C, so chgtol must be small for them to
-* switch right. At ss_cold, trap stopped with timestep too small in 7 of 8 samples,
-* and the default solver failed the powered-down operating point of one.
+* solver settings as in the wake bench
 
-.options method=gear klu reltol=1e-4 chgtol=1e-16
+.options method=gear klu reltol=1e-4 chgtol=1e-16 trtol=10
 
 .control
 set num_threads=1

@@ -427,15 +427,23 @@ Fix: none. Every bit keeps two cycles and decision_overdrive reads the second.
 Looser step control corrupted the controller
 --------------------------------------------
 
-Seen in copies of the wake deck run to cut CPU time: chgtol 1e-15 and trtol 10 took 28 % less
+Seen in copies of the wake deck run to cut CPU time: chgtol 1e-15 with trtol 10 took 28 % less
 time at ss_cold and gave the same figures to five digits in three runs, but in mismatch sample 2
-at ss_cold trim stayed high for 12.5 cycles.
+at ss_cold trim stayed high for 12.5 cycles. On the merged core below, trtol 20 stopped with
+timestep too small in each of five ss_cold runs, and trtol 50 ended sample 6 at ss_cold on code
+37 in place of 38.
 
 Cause: the flops' inner nodes hold under 1e-14 C, and a looser charge tolerance lets a step skip
-a transition of them.
+a transition of them. A looser truncation tolerance lets larger steps meet the clock edges at
+ss_cold, where the step control then fails, and at 50 it steps over the slow final approach of a
+decision a few tens of microvolts from its trip point.
 
-Fix: the decks keep chgtol 1e-16 and the default trtol. The wake run ends 1.2 us after rdy in
-place of 2.9 us, which is the saving that kept its figures.
+Fix: chgtol stays at 1e-16. trtol 10 is kept, which takes about a tenth off the iterations and
+gave the same code and offset to five digits as the default in every run that compared the two
+(listed in the whole-IP transient notes). The wake run also ends 1.2 us after rdy in place of
+2.9 us, and the whole-IP benches simulate Magic's extraction of the core with the fingers of each
+device merged into one instance (layout/merge_fingers.py), which keeps every device and
+capacitance and takes another fifth off.
 
 Code sweep of the record did not converge
 -----------------------------------------

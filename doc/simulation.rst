@@ -2,9 +2,11 @@ Whole-IP transient
 ==================
 
 The wake and power-down benches simulate the whole IP, with the controller as
-sg13g2_stdcell transistors, for 22 us and 32 us. They are the longest runs of the
-sign-off, and about 41 of them run in CI. Every figure here is from the schematic,
-from runs of 2026-12-25.
+sg13g2_stdcell transistors, for 20.3 us and 32 us. They are the longest runs of the
+sign-off, and 43 of them run in CI. In CI they simulate the core from its extracted
+layout. The tables below were measured on copies of the decks at the dates given: those
+of 2026-12-25 on the schematic core with the 84-cell controller of that day, and those of
+2026-12-26 on the extracted core with the present 89-cell controller.
 
 Settings
 --------
@@ -18,6 +20,8 @@ solver             klu         the default solver failed the powered-down operat
                                one ss_cold sample in 8 with the old deck (see below)
 reltol             1e-4        as before
 chgtol             1e-16       the flops' inner nodes hold under 1e-14 C
+trtol              10          a tenth fewer iterations with the same figures; 20 stopped
+                               at ss_cold and 50 flipped a decision
 maximum step       20 ns       between clock edges the truncation error limits the step
 clock              pulse       1 MHz, 2 ns edges, through two sg13g2_inv_1
 =================  ==========  ==============================================================
