@@ -18,13 +18,13 @@ class SpreadError(Exception):
     pass
 
 
-def read_figures(path):
+def read_figures(path, names=FIGURES):
     if not os.path.exists(path):
         raise SpreadError(f"{path}: no such log")
     with open(path, errors="replace") as log:
         text = log.read()
     figures = {}
-    for name in FIGURES:
+    for name in names:
         found = re.findall(rf"(?m)^{name} = (\S+)\s*$", text)
         if len(found) != 1:
             raise SpreadError(f"{path}: {name} printed {len(found)} times, expected once")

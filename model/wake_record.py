@@ -10,15 +10,14 @@ share of samples whose code differs.
 """
 
 import glob
-import math
 import os
 import random
-import re
 import statistics
 import sys
 
 from benches import levels as levels_bench
 from benches import measure
+from benches.spread import SpreadError, read_figures
 from model import trim, trim_yield
 
 FIGURES = ("code", "predicted_code", "code_difference", "error_mv", "level_mv", "predicted_mv", "residual_uv", "step_mv")
@@ -37,24 +36,10 @@ def sample_folder(folder, corner, number):
 
 
 def read_sample(path):
-    log = os.path.join(path, "post.log")
-    if not os.path.exists(log):
-        raise RecordError(f"{log}: no such log")
-    text = open(log).read()
-    figures = {}
-    for name in FIGURES:
-        found = re.findall(rf"(?m)^{name} = (\S+)\s*$", text)
-        if len(found) != 1:
-            raise RecordError(f"{log}: {name} printed {len(found)} times, expected once")
-        try:
-            figures[name] = float(found[0])
-        except ValueError:
-            raise RecordError(f"{log}: {name} is not a number")
-        if not math.isfinite(figures[name]):
-            raise RecordError(f"{log}: {name} is not finite")
     try:
+        figures = read_figures(os.path.join(path, "post.log"), FIGURES)
         figures["levels"] = levels_bench.read_levels(path)
-    except measure.MeasureError as error:
+    except (SpreadError, measure.MeasureError) as error:
         raise RecordError(str(error))
     return figures
 
