@@ -8,7 +8,7 @@ LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all netlists wake wake-record trim-spread trim-yield dac-linearity noise-spectrum plots crossings layout layout-rules layout-png flow flow-png test unit signoff clean
+.PHONY: all netlists extracted wake wake-record trim-spread trim-yield dac-linearity noise-spectrum plots crossings layout layout-rules layout-png flow flow-png test unit signoff clean
 
 all: netlists wake
 
@@ -32,11 +32,14 @@ build/trimdac.checked: circuits/gen_trimdac.py circuits/hoylen_trimdac.sp
 	cmp build/hoylen_trimdac.sp circuits/hoylen_trimdac.sp
 	touch $@
 
-# drawn core: redrawn every time, since it takes seconds and a fault patches its script.
-# The whole-IP benches simulate Magic's extraction with each device's fingers merged.
+# drawn core: redrawn every time, since it takes seconds and a fault patches its script
 layout:
 	mkdir -p build
 	$(KLAYOUT) -r layout/hoylen_core.py -rd output=build/hoylen_core.gds
+
+# the whole buffer's benches simulate Magic's extraction with each device's fingers merged.
+# Extraction also matches the layout against the schematic, so a layout fault stops here.
+extracted: layout
 	$(SIGNOFF) extract signoff/hoylen_core.toml hoylen_core
 	$(PYTHON) layout/merge_fingers.py build/extracted/hoylen_core.spice build/hoylen_core.merged.spice
 
@@ -58,7 +61,7 @@ flow-png: flow
 # one wake-up at tt with the deck's own load, reference and clock phase
 WAKE_RUN := --corner tt --samples 0 --at vref=0.3 --at cload=100p --at clk_phase=0.98u
 
-wake: netlists layout
+wake: netlists extracted
 	$(SIGNOFF) sim signoff/hoylen.toml wake $(WAKE_RUN) --out build/wake > build/wake.log
 	@awk -F ' = ' '$$1 == "code" { code = $$2 } $$1 == "offset_mv" { offset = $$2 } \
 		$$1 == "settle_us" { settle = $$2 } $$1 == "idd_ua" { idd = $$2 } \
@@ -71,7 +74,7 @@ wake: netlists layout
 WAKE_RECORD_SAMPLES ?= 40
 WAKE_RECORD_CORES ?= 6
 
-wake-record: netlists layout
+wake-record: netlists extracted
 	$(SIGNOFF) sim $(RECORDS) levels --corner ff_hot --samples $(WAKE_RECORD_SAMPLES) -j $(WAKE_RECORD_CORES) --out build/wake-record > build/wake-record.log
 	$(PYTHON) -m model.wake_record build/wake-record ff_hot $(WAKE_RECORD_SAMPLES) 1000
 
@@ -79,7 +82,7 @@ wake-record: netlists layout
 SPREAD_SAMPLES ?= 100
 SPREAD_CORES ?= 2
 
-trim-spread: netlists layout
+trim-spread: netlists extracted
 	$(SIGNOFF) sim signoff/hoylen.toml trim --samples $(SPREAD_SAMPLES) -j $(SPREAD_CORES) --out build/trim-spread
 	$(PYTHON) benches/spread.py build/trim-spread/spec/trim ss_cold $(SPREAD_SAMPLES)
 
@@ -89,7 +92,7 @@ DAC_SAMPLES ?= 40
 RECORD_CORES ?= 4
 RECORDS := signoff/records/hoylen_records.toml
 
-dac-linearity: netlists layout
+dac-linearity: netlists extracted
 	$(SIGNOFF) sim $(RECORDS) dac --corner tt,ss_cold,ff_hot --samples 0 -j $(RECORD_CORES) --out build/trim-yield/dac-nominal
 	$(SIGNOFF) sim $(RECORDS) dac --corner tt,ss_cold,ff_hot --samples $(DAC_SAMPLES) -j $(RECORD_CORES) --out build/trim-yield/dac
 
@@ -101,14 +104,14 @@ trim-yield: dac-linearity
 	$(PYTHON) -m model.trim_yield build/trim-yield $(RECORD_SAMPLES) $(DAC_SAMPLES) 1000
 
 # input noise from 1 Hz to 10 MHz at the three corners, the model beside the transistors
-noise-spectrum: netlists layout
+noise-spectrum: netlists extracted
 	$(SIGNOFF) sim $(RECORDS) spectrum --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/noise-spectrum
 
 # datasheet plots: the tt benches they need, then doc/plots.py with an interpreter that has
 # matplotlib. The dac plot also reads the tables that make trim-yield leaves.
 PLOT_PYTHON ?= python3
 
-plots: netlists layout noise-spectrum
+plots: netlists extracted noise-spectrum
 	test -d build/trim-yield/dac-nominal/spec/dac && test -d build/trim-yield/dac/spec/dac
 	$(SIGNOFF) sim signoff/hoylen.toml ac --corner tt --samples 0 --at cload=50p,100p,150p -j 3 --out build/plots/ac
 	$(SIGNOFF) sim signoff/hoylen.toml step --corner tt --samples 0 --out build/plots/step
@@ -124,7 +127,7 @@ CROSSINGS_CORES ?= 4
 # specification's step and range at tt alone, since both follow absolute temperature, so at a
 # crossing they read missed by design: the trim run counts as done when it printed its step
 # and range at each of the crossings, and its figures are a record, not a gate.
-crossings: netlists layout
+crossings: netlists extracted
 	status=0; \
 	$(SIGNOFF) sim signoff/crossings/hoylen_crossings.toml startup ac decision noise --corner $(CROSSINGS) --samples 0 -j $(CROSSINGS_CORES) --out build/crossings/blocks || status=1; \
 	$(SIGNOFF) sim signoff/crossings/hoylen_crossings.toml wake --corner $(CROSSINGS) --samples 0 --at cload=150p --at vref=0.3 --at clk_phase=0.98u -j $(CROSSINGS_CORES) --out build/crossings/wake || status=1; \
@@ -145,7 +148,7 @@ logic: build/hoylen_sar.v
 unit:
 	$(PYTHON) -m unittest discover -s tests -t . -v
 
-signoff: netlists layout
+signoff: netlists extracted
 	@test -n "$(CONFIGS)"
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending

@@ -2,7 +2,7 @@ hoylen powerdown: a wake-up and trim, then pd with the clock running
 .include $ROOT/circuits/hoylen_core.sp
 .include $ROOT/circuits/hoylen_analog.sp
 .include $ROOT/circuits/hoylen.sp
-.param cload=100p vref=0.3 t_en=0.1u t_pd=22u
+.param cload=100p vref=0.3 t_en=0.1u t_pd=19.5u
 
 vsupply vdd 0 {vdd}
 vrefsrc vrefs 0 {vref}
@@ -36,7 +36,7 @@ cc0 code0 0 10f
 .control
 set num_threads=1
 save rdy vsupply#branch
-tran 5n 32u 0 20n
+tran 5n 27.5u 0 20n
 rusage time traniter accept rejected
 
 let vdd_level = time*0 + supply
