@@ -16,8 +16,7 @@ xload vrep lg ls vdd sg13_lv_pmos w=6u l=0.5u ng=3   $ three diode fingers, 15 u
 
 * the follower's level at balance, which holds vf while the output is parked, so that
 * cc2 carries its closed-loop charge when the loop closes
-xv2en v2cs trim_n vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2   $ a quarter of the stage3 cut-off
-xv2 v2rep v2rep v2cs vdd sg13_lv_pmos w=4u l=0.15u   $ one finger of the stage3 pmos at 5 uA
+xv2 v2rep v2rep vdd vdd sg13_lv_pmos w=4u l=0.15u   $ one finger of the stage3 pmos at 5 uA
 xv2ref v2rep vbn enable vss sg13_lv_nmos w=5u l=2u ng=5   $ five bias units, 5 uA
 xvf vdd v2rep vfrep vss sg13_lv_nmos w=10u l=0.3u   $ one follower finger
 xvfsink vfrep vbn enable vss sg13_lv_nmos w=6u l=2u ng=6   $ six bias units, a follower finger's 6 uA
@@ -31,5 +30,6 @@ xclamp vrep trim_n vss vss sg13_lv_nmos w=0.3u l=0.13u   $ decide input low whil
 * loop; vfrep then follows v2rep through xvf
 xlgoff lg trim vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xv2off v2rep trim vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xlsoff ls trim vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 
 .ends

@@ -69,7 +69,6 @@ replica.xref      5     2     5
 replica.xld       2     0.5   1
 replica.xloaden   3     0.13  1
 replica.xload     6     0.5   3
-replica.xv2en     10    0.13  2
 replica.xv2       4     0.15  1
 replica.xv2ref    5     2     5
 replica.xvf       10    0.3   1
@@ -80,6 +79,7 @@ replica.xinvp     0.6   0.13  1
 replica.xclamp    0.3   0.13  1
 replica.xlgoff    0.3   0.13  1
 replica.xv2off    0.3   0.13  1
+replica.xlsoff    0.3   0.13  1
 comp.xcc2         26    26
 """
 
@@ -149,8 +149,7 @@ replica.xref      nmos    rlg    vbn    renable
 replica.xld       pmos    rlg    rlg    vdd
 replica.xloaden   pmos    rls    rtrimn vdd
 replica.xload     pmos    vrep   rlg    rls
-replica.xv2en     pmos    rv2cs  rtrimn vdd
-replica.xv2       pmos    v2rep  v2rep  rv2cs
+replica.xv2       pmos    v2rep  v2rep  vdd
 replica.xv2ref    nmos    v2rep  vbn    renable
 replica.xvf       nmos    vdd    v2rep  vfrep
 replica.xvfsink   nmos    vfrep  vbn    renable
@@ -160,6 +159,7 @@ replica.xinvp     pmos    rtrimn trim   vdd
 replica.xclamp    nmos    vrep   rtrimn vss
 replica.xlgoff    pmos    rlg    trim   vdd
 replica.xv2off    pmos    v2rep  trim   vdd
+replica.xlsoff    pmos    rls    trim   vdd
 comp.xcc2         cmim    vf     c2
 """
 
@@ -179,7 +179,7 @@ ROWS = [
     ("pmos", ["stage2.xload/3", "stage2.xload/3", "stage3.xcsen", "stage3.xloaden"]),
     ("pmos", ["stage3.xload/2", "stage3.xload/2", "stage3.xcs", "stage3.xld"]),
     ("pmos", ["stage3.xcll", "stage3.xpdp", "stage2.xpdp", "stage2.xclamp", "stage3.xnorp1", "stage3.xnorp2", "stage3.xparkp", "stage3.xfolen"]),
-    ("pmos", ["replica.xcsen", "replica.xcs", "replica.xld", "replica.xloaden", "replica.xload", "replica.xv2en", "replica.xv2", "replica.xinvp", "replica.xlgoff", "replica.xv2off"]),
+    ("pmos", ["replica.xcsen", "replica.xcs", "replica.xld", "replica.xloaden", "replica.xload", "replica.xv2", "replica.xinvp", "replica.xlgoff", "replica.xv2off", "replica.xlsoff"]),
 ]
 
 PORTS = "vdd vss pd eq trim inp inn vout vrep v1 d1 vbn vbp".split()
