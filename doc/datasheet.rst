@@ -136,9 +136,9 @@ at their best case). The core (three stages, follower, Miller capacitors and the
 simulated from its extracted layout in every row below that comes from transistors, and the
 bias, input switch, trim DAC, comparator and controller from their schematics. The column
 "Source" says so: extracted core, schematic bias (the start-up bench, which loads the bias alone
-with copies of its mirrors), or model. Every figure is from the run ``signoff run
-signoff/hoylen.toml`` of 2026-12-25 (started 23:30 UTC, by ``make test``), the model's from its
-model bench.
+with copies of its mirrors), or model. Every figure is from ``make test`` on a clean clone of the
+project at commit add9ddc (2026-12-26, started 11:10 UTC), whose ``signoff run
+signoff/hoylen.toml`` ended SIGNOFF PASS, the model's from its model bench in the same run.
 
 .. list-table::
    :header-rows: 1
@@ -154,23 +154,23 @@ model bench.
    * - DC open-loop gain (dB)
      - 100 pF
      - 75 or more
-     - 88.75
-     - 89.85
-     - 85.71
+     - 88.57
+     - 89.67
+     - 85.43
      - extracted core
    * - unity-gain frequency (MHz)
      - 100 pF
      - 2 or more
-     - 5.43
-     - 4.13
-     - 6.91
+     - 5.44
+     - 4.14
+     - 6.93
      - extracted core
    * - phase margin, worst crossing (deg)
      - 50 to 150 pF
      - 55 or more
-     - 67.9
-     - 73.1
-     - 62.7
+     - 67.1
+     - 72.2
+     - 61.9
      - extracted core
    * - ripple 3 us after a 1 mV step (uV)
      - 50 to 150 pF
@@ -182,37 +182,100 @@ model bench.
    * - offset after trim, worst of 8 samples (mV)
      - 100 pF, vref 0.3 V
      - 0.5 or less
-     - 0.218
-     - 0.126
-     - 0.320
+     - 0.187
+     - 0.150
+     - 0.216
      - extracted core
    * - offset after trim over the input range (mV)
      - vref 0.25, 0.3, 0.35 V
      - 0.5 or less
-     - 0.135
-     - 0.113
-     - 0.167
+     - 0.134
+     - 0.112
+     - 0.128
      - extracted core
    * - offset after trim, en 20 ns before a clock edge (mV)
      - 150 pF
      - 0.5 or less
-     - 0.130
-     - 0.104
-     - 0.164
+     - 0.127
+     - 0.103
+     - 0.122
      - extracted core
    * - wake-up time, en to vout within 0.1 % (us)
-     - 50 and 150 pF
+     - 100 pF; 50 and 150 pF at ss_cold
      - 20 or less
      - 18.98
      - 18.98
      - 18.98
      - extracted core
+   * - wake-up time, vout held at 0 V until loop close (us)
+     - 150 pF
+     - 20 or less
+     -
+     - 18.98
+     -
+     - extracted core
+   * - offset after trim, vout held at 0 V until loop close (mV)
+     - 150 pF
+     - 0.5 or less
+     -
+     - 0.104
+     -
+     - extracted core
+   * - offset after trim, vref from 100 kOhm with 10 pF (mV)
+     - 150 pF
+     - 0.5 or less
+     - 0.127
+     - 0.102
+     -
+     - extracted core
+   * - wake-up time, vref from 100 kOhm with 10 pF (us)
+     - 150 pF
+     - 20 or less
+     - 18.98
+     - 18.98
+     -
+     - extracted core
+   * - vref pin from its source, loop close to rdy (mV)
+     - 100 kOhm with 10 pF
+     - 2 or less
+     - 0.90
+     - 0.58
+     -
+     - extracted core
+   * - DC gain, vref 0.25 and 0.35 V (dB)
+     - 50 and 150 pF
+     - 75 or more
+     - 87.79
+     - 89.08
+     - 84.18
+     - extracted core
+   * - unity-gain frequency, vref 0.25 and 0.35 V (MHz)
+     - 50 and 150 pF
+     - 2 or more
+     - 5.39
+     - 4.09
+     - 6.85
+     - extracted core
+   * - phase margin, vref 0.25 and 0.35 V (deg)
+     - 50 and 150 pF
+     - 55 or more
+     - 67.0
+     - 72.1
+     - 61.6
+     - extracted core
    * - supply current, closed loop (uA)
      - 100 pF
      - 1200 or less at tt
-     - 410.4
-     - 278.4
-     - 582.6
+     - 386.3
+     - 260.2
+     - 553.1
+     - extracted core
+   * - supply current, highest 100 ns from en to rdy, worst of 8 samples (uA)
+     - 100 pF
+     - 1200 or less at tt
+     - 531
+     - 384
+     - 733
      - extracted core
    * - supply current, powered down (uA)
      - clock running
@@ -231,29 +294,29 @@ model bench.
    * - 100 mV step, settling to 0.1 % (ns)
      - 100 pF
      - 1000 or less (stretch)
-     - 186
-     - 252
-     - 155
+     - 196
+     - 260
+     - 163
      - extracted core
    * - trim step (mV)
      - code held
      - 0.356 to 0.394 at tt
      - 0.386
-     - 0.316 to 0.334
+     - 0.314 to 0.337
      - 0.467
      - extracted core
    * - trim range (mV)
      - code held
      - 12 or more at tt
      - 12.35
-     - 10.11 to 10.68
+     - 10.05 to 10.78
      - 14.93
      - extracted core
    * - bias start-up, supply ramp or pd (us)
      - 
      - 20 or less
      - 1.47
-     - 1.64
+     - 1.65
      - 1.23
      - schematic bias
    * - bias settled after pd falls (us)
@@ -263,29 +326,41 @@ model bench.
      - 0.47
      - 0.38
      - schematic bias
-   * - wrong decisions 20 uV from the trip point
-     - 150 pF
+   * - wrong decisions 20 uV from the trip point, 8 samples
+     - 150 pF, cmp into a flop input
      - none
-     - 
+     -
      - 0
-     - 
+     -
+     - extracted core
+   * - search landing against the closed-loop levels, 8 samples (uV)
+     - 150 pF
+     - -30 to 30 (stretch)
+     -
+     - -10.7 to 7.6
+     -
      - extracted core
    * - model unity-gain frequency against the transistors (%)
      - 100 pF
      - 15 or less
-     - 0.54
-     - 1.18
-     - 0.07
+     - 1.02
+     - 1.63
+     - 0.50
      - model
 
 The wake-up time is the same at every corner because it is set by the clock: the output settles
-well before rdy, which rises 18 clock periods after E0. The trim step and range follow absolute
-temperature and are held to the specification at tt. The ss_cold figures of both are the least
-and greatest of the 8 mismatch samples. The controller's own rows are met in the same run: no
-failure in 277 cases of the self-checking bench, no unknown output in the reset test, no
-violation in the routed layout, and 0.330 ns and 0.139 ns of worst slack at the slow and fast
-corners with a 5 % derate. The CI run of 2026-12-26 (00:29 UTC) gives the same figures to every
-digit and counts exactly 14 trim cycles in each wake-up at tt (row search_cycles).
+well before rdy, which rises 18 clock periods after E0; the wake-ups with en 20 ns before a clock
+edge give 18.02 us. The trim step and range follow absolute temperature and are held to the
+specification at tt. The ss_cold figures of both are the least and greatest of the 8 mismatch
+samples. The rows at vref 0.25 and 0.35 V give the worst of both loads and both references. The
+search landing is the trip point of code 32 in the search, found by bisection on the replica
+and referred to the input, against the closed-loop level of code 32 less half the mean step: the
+error with which the search lands where the closed loop sits. The
+controller's own rows are met in the same run: no failure in 277 cases of the self-checking
+bench on the RTL and on the synthesised netlist, no unknown output in the reset test, no
+violation in the routed layout (with the logic bench run on the routed netlist), and 0.336 ns
+and 0.140 ns of worst slack at the slow and fast corners with a 5 % derate. The wake-up at tt
+counts exactly 14 trim cycles (row search_cycles).
 
 Model
 -----
@@ -297,8 +372,9 @@ follower, Cc1, Cc2 and the load. The model bench takes these from block runs of 
 leaves at the corner, each stage held at the node voltages of the closed-loop buffer, and
 compares the result with the loop gain of the transistors, core extracted, in the same command.
 No transistor loop enters the fit. Its phase margin reads high, because
-the poles that the form leaves out (v2, the stage3 mirror near 370 MHz and the switch
-resistance) take 4 to 10 degrees at 100 pF.
+the poles that the form leaves out (v2, the stage3 mirror near 330 to 360 MHz and the switch
+resistance) take 3 to 10 degrees at 100 pF. The figures are from the model bench of the run
+named above.
 
 .. list-table::
    :header-rows: 1
@@ -308,33 +384,33 @@ resistance) take 4 to 10 degrees at 100 pF.
      - ss_cold
      - ff_hot
    * - unity-gain frequency, model / transistors (MHz)
-     - 5.40 / 5.43
-     - 4.08 / 4.13
-     - 6.92 / 6.92
+     - 5.38 / 5.44
+     - 4.07 / 4.14
+     - 6.90 / 6.93
    * - DC gain, model / transistors (dB)
-     - 88.77 / 88.75
-     - 89.85 / 89.85
-     - 85.92 / 85.71
+     - 88.58 / 88.57
+     - 89.68 / 89.68
+     - 85.62 / 85.43
    * - phase margin, model / transistors (deg)
-     - 80.6 / 73.6
-     - 81.7 / 78.0
-     - 79.5 / 69.5
+     - 79.8 / 73.2
+     - 80.9 / 77.5
+     - 78.7 / 69.0
    * - dominant pole (Hz)
-     - 201
-     - 134
-     - 359
+     - 205
+     - 136
+     - 371
    * - second and third pole (MHz)
-     - 25.5, 1356
-     - 20.9, 975
-     - 30.1, 1352
+     - 23.8, 1318
+     - 19.4, 949
+     - 28.2, 1291
    * - follower zero, right-half-plane zero (MHz)
-     - 110, 7768
-     - 78, 5831
-     - 145, 7681
+     - 109, 7114
+     - 78, 5304
+     - 143, 6977
    * - gm3 over gmf
+     - 7.2
      - 7.8
-     - 8.5
-     - 7.4
+     - 7.0
 
 Supply current
 --------------
@@ -347,26 +423,83 @@ Supply current
      - ss_cold
      - ff_hot
    * - closed loop (uA)
-     - 410.4
-     - 278.4
-     - 582.6
+     - 386.3
+     - 260.2
+     - 553.1
    * - search, mean over the 14 trim cycles (uA)
-     - 278.3
-     - 182.4
-     - 367.1
-   * - search, highest 100 ns average (uA)
-     - 529.9
-     - 380.2
-     - 703.2
+     - 121.1
+     - 81.8
+     - 173.2
+   * - highest 100 ns average from en to rdy (uA)
+     - 500.0
+     - 350.0
+     - 699.1
+   * - the same, worst of 8 mismatch samples (uA)
+     - 531.0
+     - 383.6
+     - 732.8
    * - powered down, clock running (uA)
      -
      -
      - 1.72
 
-The search draws less than the closed loop on average, because vout sits at a rail for most of
-it and the class-A output then carries little current. All figures are from the wake and
-power-down benches (vref 0.3 V, 100 pF) of the run named above. The power-down current is
-measured at ff_hot, its worst case, only.
+The output stage is parked while trim is high, so the search draws less than the closed loop: the
+first two stages, the bias, the trim current, the replica (15 uA) and the comparator. The highest
+100 ns average falls in the first 100 ns after loop close, where the output devices start from
+the level of v2 that the last decision left. The figures are from the wake and power-down
+benches (vref 0.3 V, 100 pF) of the run named above, the worst of 8 from its mismatch samples. The
+power-down current is measured at ff_hot, its worst case, only.
+
+Search and loop close
+---------------------
+
+Between pd falling and trim rising (E2), the loop runs closed on the code it holds while the
+bias and the stages start, and vout overshoots before the search parks it: from where its load
+held it (24 to 28 mV at tt, 13 to 14 mV at ff_hot and 284 to 304 mV at ss_cold in the benches'
+power-down start) it rises to 0.53 to 0.57 V at tt, 0.40 to 0.43 V at ff_hot and 0.83 to
+0.93 V at ss_cold, 0.24 to 0.60 us after pd falls, and is back within 3 mV of vref 0.45 to
+1.12 us after pd falls, before trim rises at about 3 us (the wake runs of the signoff run named
+above, 100 and 150 pF). rdy is low throughout.
+
+While trim is high, vout is held by its load where it was: the output devices and their drivers
+carry no current, and the replica drives only vrep. In the run named above vout steps down by
+about 1.5 mV as the output is parked and then drifts with the leakage of the parked stage: at loop
+close it lies 0.9 to 3.5 mV below vref at tt and ss_cold, and 18 to 30 mV below at ff_hot, where it
+drifts down by about 2 mV a microsecond.
+
+At loop close the output devices restart from the level of v2 that the last decision left. Where
+it left v2 high, vout overshoots by up to 22 mV at tt, 35 mV at ss_cold and 47 mV at ss_cold with
+50 pF, within 25 ns of loop close. Where it left v2 low, the output sinks hard for a few nanoseconds before the
+Miller loops pull v2 back: vout dips by up to 113 mV at tt (sample 2 of 8) and 133 mV at ff_hot
+(sample 2), at 100 pF, 7 ns after loop close, rebounds by up to 27 mV and is back within 10 mV of
+vref 71 ns after loop close at worst. A smaller load dips further. In every run vout is within 0.1 % of its final value
+0.51 to 0.65 us after loop close with the 1 kOhm reference source, 0.91 us (ss_cold) and
+1.04 us (tt) with 100 kOhm and 10 pF, and rdy rises 2 us after loop close. A load must therefore not use vout before rdy.
+
+With vout held at 0 V until loop close (ss_cold, 150 pF, row parked_low_wake_time), the output
+reaches vref in about 0.2 us, overshoots by 22 mV and is within 0.1 % 0.52 us after loop close.
+
+Reference input
+---------------
+
+vref drives the gates of the input pair and, while trim is high, inn through the input switch;
+no output current passes through the pin. From a source of 100 kOhm with 10 pF to ground (rows
+divider_offset, divider_wake_time and divider_vref_excursion):
+
+- as the bias and the input pair start after pd falls, the pin rises by 5.4 mV at tt, 0.38 us
+  after en, and 4.6 mV at ss_cold, 0.57 us after en, and stays above 5 mV for about 0.1 us at
+  tt; it is 0.4 to 0.5 mV above the source when trim rises, 3 us after en, and within 0.1 mV at
+  the first decision, 7 us after en. Both inputs are on vref during the search, so the rise is
+  common to both;
+- during the search the pin moves by +2.0 and -1.3 mV at tt, +1.5 and -0.9 mV at ss_cold, at the
+  clock and equalising edges;
+- from loop close to rdy it stays within 0.90 mV of the source at tt and 0.58 mV at ss_cold, and
+  it ends 0.03 to 0.04 mV below the source in closed loop, an input current of 0.3 to 0.4 nA.
+
+From the benches' 1 kOhm source with no capacitance, the same charges show as spikes of under
+2 ns at the two edges of trim: up to 28 mV (tt) and 37 mV (ff_hot) as trim rises, and 12 mV (tt)
+and 14 mV (ff_hot) at loop close. At tt the pin is within 1 mV of its source for all but 21 ns of
+the wake-up.
 
 Trim
 ----
@@ -459,7 +592,8 @@ extracted core with every other block from its schematic.
 
    Wake-up and trim at tt with vref 0.3 V into 100 pF (wake bench): vout and vref, their
    difference, and trim, rdy and the code bits, each drawn up from its low level at its label.
-   The search ends on code 100000 with 0.13 mV left.
+   While trim is high the output is parked and vout stays where its load holds it. The search
+   ends on code 100000 with 0.13 mV left.
 
 .. figure:: plot_noise.png
    :width: 80 %
@@ -477,15 +611,21 @@ Layout
 ------
 
 The core is drawn in KLayout from the kit's PCells (layout/hoylen_core.py), with a
-common-centroid input pair, and measures 117.2 by 83.5 um. It is clean in the kit's DRC and
-LVS in the CI run of 2026-12-26, 00:29 UTC, on a clean clone of the project.
+common-centroid input pair, dummies at the finger size of the device they match, the replica
+of the output stage in rows of its own, and the Miller capacitors with their switches. It
+measures 125.7 by 107.6 um and is clean in the kit's DRC and LVS in the run named above
+(``signoff run signoff/hoylen_core.toml`` in the same ``make test``), and in the project's own
+check of latch-up tie distance and wide-metal spacing (layout/rules.py). Its ports are labels on
+inner metal, with no pin shapes or boundary yet.
 
 .. image:: hoylen_core_layout.png
    :width: 60 %
 
 The controller is placed and routed by the kit's stock OpenROAD flow (flow/run.sh) in a core
-of 109.4 by 105.8 um, as the flow's power ring needs 100 um or more. The picture is drawn by
-``make flow-png``.
+of 109.4 by 105.8 um, as the flow's power ring needs 100 um or more. The flow places the
+synthesised 89-cell netlist that the benches simulate, with no violation and 0.336 ns and
+0.140 ns of worst slack, and the logic bench passes on its routed netlist. The picture is drawn
+by ``make flow-png`` (2026-12-26, 12:42 UTC).
 
 .. image:: hoylen_sar_layout.png
    :width: 50 %

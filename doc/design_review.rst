@@ -6,7 +6,8 @@ worst corner, and again after the first plan was fixed (rows 1 to 15). The first
 built and the plans for the corners and the drawn core were then reviewed the same way (rows 16
 to 25), and two cases were met while the core was drawn and extracted (rows 26 and 27). The
 design as built was then read again, with the waveforms of a CI run, together with the plan for
-the parked search and the class-AB mode (rows 28 to 44). Each finding below changed the plan or
+the parked search and the class-AB mode (rows 28 to 44), and once more on the waveforms of the
+parked design (rows 45 and 46). Each finding below changed the plan or
 the circuit, or is marked as belonging to a part that is not built yet. No limit was eased. The
 last column names the row or bench that now covers the case.
 
@@ -344,3 +345,28 @@ last column names the row or bench that now covers the case.
      - The cost of one wake run is recorded, and the new rows reuse the runs of the existing
        ones where they can.
      - CI time in the README
+   * - 45
+     - At loop close the output devices restart from the level of v2 that the last decision
+       left. In the mismatch samples whose last decision leaves v2 low, vout dips by up to
+       113 mV at tt and 133 mV at ff_hot (100 pF) 7 ns after loop close, rebounds by up to
+       27 mV and is back within 10 mV of vref after at most 71 ns (make test of 2026-12-26,
+       11:10 UTC, wake runs of offset_after_trim).
+     - a glitch on vout while rdy is low; no row of the specification judges it
+     - Not built: an equalising pulse across loop close, or v2 held at the replica's level as
+       the output is released, would start the output from balance. The datasheet gives the
+       glitch and says that vout is not to be used before rdy; the open item stands on the
+       pending list.
+     - wake_time and parked_low_wake_time (0.1 % before rdy); the datasheet, section "Search
+       and loop close"
+   * - 46
+     - Between pd falling and the first rise of trim the loop runs closed while the bias and the
+       stages start, and vout overshoots from where its load held it to 0.53 to 0.57 V at tt
+       and 0.83 to 0.93 V at ss_cold (vref 0.3 V, 100 and 150 pF), back within 3 mV of vref
+       after at most 1.12 us (the same run). The design before the output was parked did the
+       same (about 0.6 V at tt in its datasheet plot of 2026-12-26, 00:26 UTC).
+     - a large excursion on vout while rdy is low, at every wake-up from power-down; no row of
+       the specification judges it
+     - Not built: the output could stay parked from pd until the first loop close, which needs
+       a park signal from the controller in place of trim at stage3. The datasheet gives the
+       excursion; the open item stands on the pending list.
+     - the datasheet, section "Search and loop close"

@@ -458,3 +458,38 @@ matrix, far from the previous point's solution.
 Fix: the codes are stepped in a second transient, started from power-down like the wake-up,
 with the controller held in reset and its clock stopped, and each level is the average over the
 last 0.2 us of its 0.5 us.
+
+Planted faults ran on stale or failing builds
+---------------------------------------------
+
+Seen in the first CI run of the parked design: the controller fault's logic bench read the
+gate-level netlist of the unpatched RTL, and the Cc2 fault's copy stopped at the closed loop's
+operating point instead of reading a margin. In the next run the core's own configuration
+failed because the planted open drain of the input pair was built by a target that also
+extracted the layout, so the fault stopped in extraction before LVS could see it.
+
+Cause: the logic bench now also runs on the synthesised netlist, which the fault's build did not
+remake; the Cc2 patch still followed the layout tables of the core before the replica was added;
+and extraction was a part of drawing the core.
+
+Fix: the controller faults build with ``make netlists``, the Cc2 patch is written against the
+present layout tables and builds with ``make extracted``, and extraction is a target of its own
+(``make extracted``) that the whole-IP benches depend on, so that ``make layout`` draws the core
+alone and the open drain reaches LVS.
+
+Closed loop's operating point needed source stepping
+----------------------------------------------------
+
+Seen in the ac and step benches after the replica was added: at tt the closed loop's operating
+point no longer converged by gmin stepping and fell back to source stepping, at both ends of the
+input range, where before it converged at once.
+
+Cause: with trim low the replica is off, and its gate and level nodes rested on the leakage of
+devices that are all off, so the matrix was near singular there.
+
+Fix: pull-ups hold the replica's load gate, its v2 level and its load's source at vdd while it is
+off, and the v2 level diode of the replica is fed from vdd directly. The operating point at tt
+then converges by gmin stepping at 0.25, 0.3 and 0.35 V. At ss_cold the ac bench's operating
+points on the extracted core still converge only by source stepping or the transient fallback;
+the model bench's loop of the same extraction converges there by gmin stepping and gives the same
+gain and unity-gain frequency to four digits. The whole-IP transient notes list the case.

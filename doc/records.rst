@@ -5,15 +5,23 @@ Some make targets are too long for CI. Their results are recorded here with the 
 of the run that made them. Every transistor figure is from ngspice, with the core extracted from
 the layout and every other block from its schematic, and each figure of the model says so.
 
+The trim spread, the trim DAC, the trim yield and the noise spectrum records were run on
+2026-12-25, before the output stage was parked during the search and the decision moved to the
+replica. Their benches hold the loop closed, where the change adds series switches in the
+output branches and the replica, which is off; the signoff run of 2026-12-26 (``make test``,
+11:10 UTC) gives the same step and range at tt and ff_hot as these records to the digits
+printed, and the ss_cold samples a range of 10.05 to 10.78 mV. They have not been run again on
+the present design.
+
 Crossings of the specification's ranges
 ---------------------------------------
 
-Run: ``make crossings`` of 2026-12-26, 00:12 to 00:20 UTC (483 s, four ngspice runs at a
-time), on the present design with the 89-cell controller. It gave the same figures, to the
-digits printed below, as the run of 2026-12-25, 20:20 UTC on the design as committed at 18:49
-UTC with the 84-cell controller. It runs the shortest bench of each block
-(startup, ac, decision, trim), the noise bench, and one wake-up (150 pF, vref 0.3 V, en 20 ns
-before a clock edge) at four corners, with no mismatch sample:
+Run: ``make crossings`` of 2026-12-26, 12:08 to 12:37 UTC (four ngspice runs at a time, beside
+the ff_hot wake record), on the design with the output parked during the search (commit
+add9ddc). It runs the shortest bench of each block (startup, ac with the loop rows at vref 0.25,
+0.3 and 0.35 V, decision, trim), the noise bench, and the wake-ups at 150 pF and vref 0.3 V with
+the first clock edge 0.98 us after en: the plain wake-up, vref from 100 kOhm with 10 pF, and
+vout held at 0 V until loop close. It runs them at four corners, with no mismatch sample:
 
 - ss_cold: ss devices, 1.08 V, -20 C, passives at their worst case, the signoff corner, as a
   reference;
@@ -29,22 +37,22 @@ before a clock edge) at four corners, with no mismatch sample:
      - ff_hot_low
      - ss_cold_bcs
      - ff_hot_wcs
-   * - loop gain at DC (dB)
-     - 89.85
-     - 85.26
-     - 90.63
-     - 85.41
-   * - unity-gain frequency, worst of 50 to 150 pF (MHz)
-     - 4.09
+   * - loop gain at DC, vref 0.25 to 0.35 V (dB)
+     - 89.08 to 90.18
+     - 83.67 to 85.73
+     - 89.77 to 91.00
+     - 84.15 to 85.78
+   * - unity-gain frequency, worst of 50 to 150 pF and vref 0.25 to 0.35 V (MHz)
+     - 4.08
      - 6.33
-     - 5.95
+     - 5.96
      - 4.80
-   * - phase margin, worst of 50 to 150 pF (deg)
-     - 73.1
-     - 64.0
-     - 67.4
-     - 69.3
-   * - unity crossings of the loop gain, each load
+   * - phase margin, worst of the same runs (deg)
+     - 72.1
+     - 62.7
+     - 65.9
+     - 68.5
+   * - unity crossings of the loop gain, each run
      - 1
      - 1
      - 1
@@ -55,7 +63,7 @@ before a clock edge) at four corners, with no mismatch sample:
      - 0
      - 0
    * - bias settled after the supply ramp (us)
-     - 1.64
+     - 1.65
      - 1.31
      - 1.65
      - 1.25
@@ -69,6 +77,11 @@ before a clock edge) at four corners, with no mismatch sample:
      - 0
      - 0
      - 0
+   * - search landing against the closed-loop levels (uV)
+     - -3.7
+     - -13.6
+     - -3.3
+     - -12.6
    * - trim step (mV)
      - 0.321
      - 0.466
@@ -85,46 +98,84 @@ before a clock edge) at four corners, with no mismatch sample:
      - 45.0
      - 50.5, missed
    * - wake-up: offset after trim (mV)
-     - 0.105
-     - 0.093
+     - 0.104
      - 0.139
-     - 0.080
+     - 0.138
+     - 0.035
    * - wake-up: code
      - 32
      - 31
      - 32
      - 32
-   * - wake-up: rdy after en (us)
+   * - wake-up: rdy after en, and vout within 0.1 % (us)
      - 18.98
      - 18.98
      - 18.98
      - 18.98
    * - wake-up: supply current in closed loop (uA)
-     - 278
-     - 527
-     - 339
-     - 484
+     - 260
+     - 496
+     - 314
+     - 462
+   * - wake-up: highest 100 ns of supply current from en to rdy (uA)
+     - 350
+     - 616
+     - 416
+     - 591
+   * - vref from 100 kOhm and 10 pF: offset (mV)
+     - 0.102
+     - 0.139
+     - 0.136
+     - 0.033
+   * - vref from 100 kOhm and 10 pF: vref pin from its source, loop close to rdy (mV)
+     - 0.58
+     - 1.38
+     - 0.60
+     - 1.15
+   * - vout held at 0 V until loop close: offset (mV), wake time (us)
+     - 0.104, 18.98
+     - 0.139, 18.98
+     - 0.138, 18.98
+     - 0.035, 18.98
+   * - vout at loop close, from vref (mV)
+     - -1.3
+     - -17.9
+     - -1.1
+     - -18.0
+   * - vout after loop close: lowest and highest, from vref (mV)
+     - -4.4, +28.5
+     - -91.6, +25.6
+     - -3.8, +33.1
+     - -32.7, +2.7
+   * - vout as pd falls: highest (V)
+     - 0.83
+     - 0.43
+     - 0.84
+     - 0.41
 
-Every binding row of the specification that these benches give is met at every crossing. The
-stretch row input_noise misses by 1 % at ff_hot_wcs (50.5 nV/rtHz against 50): there the bias
-resistor at its worst case gives 3.57 uA in the bias core against 4.31 uA at ff_hot (startup
-bench), so the stage 1 pair has less gm at 85 C for the same noise currents; it is met at the three signoff corners (48.8
-nV/rtHz at worst, at ff_hot) and stays on the pending list for the crossing. The trim step
-and range follow absolute temperature, as at the signoff corners: the project holds them to the
-specification's values at tt only, and the trim run prints the rows trim_step, trim_range and
-trim_range_hot as missed at the cold and hot crossings, which is the expected reading, not a
-fault; the target therefore counts the trim run as done when it has printed a step and a range
-at each crossing, and gates on the other two runs. The decision bench also reads the comparator one clock period after the code changes
-(errors_one_cycle), and that reading is wrong in one of its two cases at every crossing; the
-controller gives every bit two periods and reads the comparator at the end of the second, which
-is what the row decision_overdrive holds, so the one-period reading is printed, not gated.
+Every binding row of the specification and of the project that these benches give is met at
+every crossing. The stretch row input_noise misses by 1 % at ff_hot_wcs (50.5 nV/rtHz against
+50): there the bias resistor at its worst case gives 3.57 uA in the bias core against 4.31 uA at
+ff_hot (startup bench), so the stage 1 pair has less gm at 85 C for the same noise currents; it
+is met at the three signoff corners (48.8 nV/rtHz at worst, at ff_hot) and stays on the pending
+list for the crossing. The trim step and range follow absolute temperature, as at the signoff
+corners: the project holds them to the specification's values at tt only, and the trim run
+prints the rows trim_step, trim_range and trim_range_hot as missed at the cold and hot
+crossings, which is the expected reading, not a fault; the target therefore counts the trim
+run as done when it has printed a step and a range at each crossing, and gates on the other
+runs. The decision bench also reads the comparator one clock period after the code changes
+(errors_one_cycle), and that reading is wrong in one of its two cases at three crossings and in
+both at ff_hot_wcs; the controller gives every bit two periods and reads the comparator at the
+end of the second, which is what the row decision_overdrive holds, so the one-period reading is
+printed, not gated. The last three rows of the table are read from the wake tables of the run
+(the lowest after loop close and the highest as pd falls are the open items loop-close-glitch
+and wake-overshoot of the pending list).
 
-An earlier run of this target (18:49 to 19:08 UTC, the same design, without the noise bench and
-with the trim run gated) gave the same figures to the digits printed. The first run of this
-target, on the design before the stage 2 input was widened and the stage
-1 shunt lengthened, missed decision_overdrive at ff_hot_low and ff_hot_wcs. The design failure
-notes give the cause and the fix ("Fast crossings missed the 20 uV decision"); the run above is
-on the mended design.
+The run of this target of 2026-12-26, 00:12 UTC, on the design before the output was parked,
+met the same rows at these crossings with the loop rows at vref 0.3 V alone. The first run of
+this target, on the design before the stage 2 input was widened and the stage 1 shunt
+lengthened, missed decision_overdrive at ff_hot_low and ff_hot_wcs. The design failure notes
+give the cause and the fix ("Fast crossings missed the 20 uV decision").
 
 Trim range against the untrimmed offset
 ---------------------------------------

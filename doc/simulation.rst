@@ -2,11 +2,13 @@ Whole-IP transient
 ==================
 
 The wake and power-down benches simulate the whole IP, with the controller as
-sg13g2_stdcell transistors, for 20.3 us and 32 us. They are the longest runs of the
-sign-off, and 43 of them run in CI. In CI they simulate the core from its extracted
-layout. The tables below were measured on copies of the decks at the dates given: those
-of 2026-12-25 on the schematic core with the 84-cell controller of that day, and those of
-2026-12-26 on the extracted core with the present 89-cell controller.
+sg13g2_stdcell transistors, for 20.3 us and 27.5 us. They are the longest runs of the
+sign-off: 42 wake runs and one power-down run in the spec check, and one wake run in the
+planted faults, run in CI. In CI they simulate the core from its extracted layout, with the
+fingers of each device merged into one instance (layout/merge_fingers.py). The tables below
+were measured on copies of the decks at the dates given: those of 2026-12-25 on the
+schematic core with the 84-cell controller of that day, and those of 2026-12-26 on the
+extracted core with the present 89-cell controller.
 
 Settings
 --------
@@ -57,13 +59,35 @@ whole IP before: trap, sine clock, 5 ns steps, 98-cell controller    380 s      
 gear, klu                                                            473 s      483 s
 and a pulse clock into the two inverters                             448 s
 and 20 ns steps                                                      392 s
-and the 84-cell controller (present)                                 297 s      317 s
+and the 84-cell controller                                           297 s      317 s
 ===================================================================  =========  ================
 
-CPU times are ngspice's own analysis times, with two to four runs at a time on the
-shared machine. Every whole-IP run that finished gave code 31 and the same offset
-and supply current to the digits printed (0.1735 mV and 398.5 uA at tt before,
-0.1735 mV and 398.1 uA now); the settle time moved by 4 ns with the clock edge.
+The present deck (parked output, replica decision, 89-cell controller, extracted core, 20.3 us)
+was timed on 2026-12-26 from copies of the wake runs of the signoff run of 11:10 UTC (``make
+test`` on a clean clone at add9ddc), at tt with 100 pF and at ss_cold with 150 pF, vref 0.3 V,
+no mismatch, five at a time beside eight other ngspice runs on the 8 cores, so the times are
+longer than in CI and only their ratios count:
+
+=====================================================  ==========  ==========  ====================
+present deck, nominal, vref 0.3 V                      analysis    iterations  code, offset
+=====================================================  ==========  ==========  ====================
+tt, Magic's extraction (300 devices), trtol 10         667 s       48,897      32, 0.12874 mV
+tt, fingers merged (71 devices), trtol 10 (CI)         534 s       49,043      32, 0.12861 mV
+tt, fingers merged, default trtol                      595 s       53,988      32, 0.12861 mV
+ss_cold, fingers merged, trtol 10 (CI)                 597 s       51,100      32, 0.10416 mV
+ss_cold, fingers merged, default trtol                 645 s       56,139      32, 0.10416 mV
+=====================================================  ==========  ==========  ====================
+
+Merging the fingers takes a fifth off a wake run and moves the offset by 0.13 uV and the highest
+100 ns of supply current from 505.7 to 500.0 uA at tt; trtol 10 takes 7 to 10 % off and gives the
+same code, offset, wake time and supply current to the digits shown. trtol 20 stopped at
+ss_cold with "timestep too small" and trtol 50 moved one sample's code (design failures, "Looser
+step control corrupted the controller").
+
+In the first table, CPU times are ngspice's own analysis times, with two to four runs at
+a time on the shared machine. Every whole-IP run that finished gave code 31 and the same
+offset and supply current to the digits printed (0.1735 mV and 398.5 uA at tt before,
+0.1735 mV and 398.1 uA with the 84-cell controller); the settle time moved by 4 ns with the clock edge.
 
 In an earlier sign-off run of these decks (2026-12-25, before the last stage 1 and
 stage 2 sizes), four at a time, a wake run took 294 to 362 s at tt (15 runs), 292 to
@@ -130,3 +154,16 @@ way, while a stack with the pd switch at its top converges at once. With the swi
 moved to the top in the bias block, the whole IP still failed 4 of 40 seeds, and the
 bias took 0.75 us in place of 0.47 us to start at ss_cold, so the block was left as
 it is.
+
+Closed-loop operating point at ss_cold
+--------------------------------------
+
+In the ac bench at ss_cold, on the extracted core, gmin stepping fails and the operating point
+is found by source stepping or by ngspice's transient fallback, at every load and reference of
+the signoff run of 2026-12-26, 11:10 UTC; signoff notes it. At tt and ff_hot, and in the model
+bench's loop of the same extraction at ss_cold, gmin stepping converges. The two ss_cold loops
+agree to four digits (89.673 and 89.678 dB, 4.135 MHz at 100 pF), and the bench's transient
+after a 1 mV step settles with no ripple, so the fallback finds the same operating point. The
+replica's nodes, which rested on leakage while it is off, are pulled to vdd (design failures,
+"Closed loop's operating point needed source stepping"); what still holds gmin stepping back at
+ss_cold on the extraction has not been found.

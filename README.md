@@ -20,7 +20,7 @@ trim ────►│ + half step│     comp: Cc1 vout to v1, Cc2 vf to v1, t
                              sar: clk, en, pd, cmp in; trim, eq, code, rdy out
 ```
 
-The core (stage1, stage2, stage3 with the follower, Cc1 and Cc2 with their switches) is drawn in KLayout from the kit's PCells, with a common-centroid input pair, and every bench of the whole buffer simulates its extracted netlist. The bias, the input switch, the trim DAC, the comparator and the controller are simulated from their SPICE netlists. A Python model of the loop, fitted to block runs at each corner, predicts the unity-gain frequency within 1.2 %, and the controller is placed and routed by the kit's stock OpenROAD flow.
+The core (stage1, stage2, stage3 with the follower, Cc1 and Cc2 with their switches) is drawn in KLayout from the kit's PCells, with a common-centroid input pair, and every bench of the whole buffer simulates its extracted netlist. The bias, the input switch, the trim DAC, the comparator and the controller are simulated from their SPICE netlists. A Python model of the loop, fitted to block runs at each corner, predicts the unity-gain frequency within 1.7 %, and the controller is placed and routed by the kit's stock OpenROAD flow.
 
 The datasheet, with pins, modes, timing, the electrical table, supply current in each mode and the main curves, is doc/datasheet.rst.
 
@@ -28,52 +28,65 @@ The datasheet, with pins, modes, timing, the electrical table, supply current in
 
 ## Results
 
-Every figure below comes from the run `signoff run signoff/hoylen.toml` of 2026-12-25 (started 23:30 UTC by `make test`, 2,454 s on 8 cores), whose report is build/signoff/hoylen/report.json, with the core extracted from the layout and every other block from its schematic. Its spec check passed every row; its faults check failed on the first form of the trim fault, which is described under "Design failures" and fixed. The CI runs named below repeat the whole run on the fixed design, with the same figures to every digit of its values.csv and the new row search_cycles at 14, and end SIGNOFF PASS for both configurations. Where a row has several runs at a corner, the worst is given.
+Every figure below comes from `make test` on a clean clone of main at commit add9ddc (started 2026-12-26, 11:10 UTC; the spec check 3,211 s and the planted faults 236 s, on 8 cores shared with the ff_hot record), whose report is build/signoff/hoylen/report.json, with the core extracted from the layout and every other block from its schematic. Both configurations ended SIGNOFF PASS. Where a row has several runs at a corner, the worst is given.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| dc_gain | 75 dB or more | 88.75 dB | 89.85 dB | 85.71 dB | met |
-| unity_gain_frequency | 2 MHz or more | 5.43 MHz | 4.13 MHz | 6.91 MHz | met |
-| phase_margin, 50 to 150 pF | 55 deg or more | 67.9 deg | 73.1 deg | 62.7 deg | met, worst at 150 pF |
-| offset_after_trim, 8 samples | 0.5 mV or less | 0.218 mV | 0.126 mV | 0.320 mV | met |
+| dc_gain | 75 dB or more | 88.57 dB | 89.67 dB | 85.43 dB | met |
+| unity_gain_frequency | 2 MHz or more | 5.44 MHz | 4.14 MHz | 6.93 MHz | met |
+| phase_margin, 50 to 150 pF | 55 deg or more | 67.1 deg | 72.2 deg | 61.9 deg | met, worst at 150 pF |
+| offset_after_trim, 8 samples | 0.5 mV or less | 0.187 mV | 0.150 mV | 0.216 mV | met |
 | wake_time, 50 and 150 pF | 20 us or less | | 18.98 us | | met |
-| supply_current | 1200 uA or less | 410.4 uA | | | met |
+| supply_current | 1200 uA or less | 386.3 uA | | | met |
 | powerdown_current | 5 uA or less | | | 1.72 uA | met |
 | input_noise at 10 kHz (stretch) | 50 nV/rtHz or less | 47.8 | 46.8 | 48.8 | met |
-| step_settling (stretch) | 1000 ns or less | 186 ns | 252 ns | 155 ns | met |
-| function_typical, vref 0.25, 0.3, 0.35 V | 0.5 mV or less | 0.135 mV | | | met |
-| function_corners, vref 0.25, 0.3, 0.35 V | 0.5 mV or less | 0.135 mV | 0.113 mV | 0.167 mV | met |
-| bias_startup | 20 us or less | 1.47 us | 1.64 us | 1.23 us | met |
-| model_agreement, model against transistors | 15 % or less | 0.54 % | 1.18 % | 0.07 % | met (model) |
-| logic_bench, 277 cases | no failure | 0 | | | met |
+| step_settling (stretch) | 1000 ns or less | 196 ns | 260 ns | 163 ns | met |
+| function_typical, vref 0.25, 0.3, 0.35 V | 0.5 mV or less | 0.134 mV | | | met |
+| function_corners, vref 0.25, 0.3, 0.35 V | 0.5 mV or less | 0.134 mV | 0.112 mV | 0.128 mV | met |
+| bias_startup | 20 us or less | 1.47 us | 1.65 us | 1.23 us | met |
+| model_agreement, model against transistors | 15 % or less | 1.02 % | 1.63 % | 0.50 % | met (model) |
+| logic_bench, 277 cases on the RTL and on the synthesised netlist | no failure | 0 | | | met |
 | logic_reset, RTL and synthesised netlist | no unknown output | 0 | | | met |
-| flow_routed | no violation | 0 | | | met |
-| slack_slow, slack_fast, 5 % derate | 0 ns or more | 0.330 ns, 0.139 ns | | | met |
+| flow_routed, with the logic bench on the routed netlist | no violation | 0 | | | met |
+| slack_slow, slack_fast, 5 % derate | 0 ns or more | 0.336 ns, 0.140 ns | | | met |
 
 The project adds its own rows, judged in the same run:
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | bias_wake: bias settled after pd falls | 3 us or less | 0.38 us | 0.47 us | 0.38 us |
-| wake_early_edge: offset with en 20 ns before a clock edge, 150 pF | 0.5 mV or less | 0.130 mV | 0.104 mV | 0.164 mV |
-| decision_overdrive: wrong decisions 20 uV from the trip point, from the opposite rail, 150 pF | none | | 0 | |
+| wake_early_edge: offset with en 20 ns before a clock edge, 150 pF | 0.5 mV or less | 0.127 mV | 0.103 mV | 0.122 mV |
+| decision_overdrive: wrong decisions 20 uV from the trip point, from the opposite rail, 150 pF, 8 samples, cmp loaded by a flop input | none | | 0 | |
 | loop_settles: ripple 3 us after a 1 mV step, 50 to 150 pF | 50 uV or less | 0 | 0 | 0 |
-| search_cycles: trim cycles of a wake-up, vref 0.25, 0.3, 0.35 V | exactly 14 | 14 | | |
+| search_cycles: trim cycles of a wake-up, vref 0.3 V | exactly 14 | 14 | | |
+| search_current: highest 100 ns average of the supply from en to rdy, 8 samples | 1200 uA or less | 531 uA | | |
+| search_current_corners (stretch, printed) | 1200 uA or less | | 384 uA | 733 uA |
+| divider_offset: vref from 100 kOhm with 10 pF, 150 pF | 0.5 mV or less | 0.127 mV | 0.102 mV | |
+| divider_wake_time, the same wake-ups | 20 us or less | 18.98 us | 18.98 us | |
+| divider_vref_excursion: vref pin from its source, loop close to rdy | 2 mV or less | 0.90 mV | 0.58 mV | |
+| parked_low_wake_time: vout held at 0 V until loop close, 150 pF | 20 us or less | | 18.98 us | |
+| parked_low_offset, the same wake-up | 0.5 mV or less | | 0.104 mV | |
+| search_landing (stretch): where the search lands against the closed-loop levels, 8 samples | -30 to 30 uV | | -10.7 to 7.6 uV | |
+| dc_gain_range: vref 0.25 and 0.35 V, 50 and 150 pF | 75 dB or more | 87.79 dB | 89.08 dB | 84.18 dB |
+| unity_gain_frequency_range, the same runs | 2 MHz or more | 5.39 MHz | 4.09 MHz | 6.85 MHz |
+| phase_margin_range, the same runs | 55 deg or more | 67.0 deg | 72.1 deg | 61.6 deg |
 | trim_step, code held, closed loop | 0.356 to 0.394 mV | 0.386 mV | | |
 | trim_range, code held, closed loop | 12 mV or more | 12.35 mV | | |
-| trim_range_cold and trim_range_hot (stretch) | 12 mV or more | | 10.11 mV, missed | 14.93 mV |
+| trim_range_cold and trim_range_hot (stretch) | 12 mV or more | | 10.05 mV, missed | 14.93 mV |
 
-The model fits the three poles and two zeros of the reversed nested Miller loop to block runs of each stage at the corner and predicts 5.40, 4.08 and 6.92 MHz against the transistors' 5.43, 4.13 and 6.92 MHz, and 88.77, 89.85 and 85.92 dB of gain against 88.75, 89.85 and 85.71 dB. Its phase margin reads 4 to 10 degrees high, because the form leaves out the poles at v2, the stage3 mirror and the switches. The datasheet gives its poles and zeros.
+The model fits the three poles and two zeros of the reversed nested Miller loop to block runs of each stage at the corner and predicts 5.38, 4.07 and 6.90 MHz against the transistors' 5.44, 4.14 and 6.93 MHz, and 88.58, 89.68 and 85.62 dB of gain against 88.57, 89.68 and 85.43 dB. Its phase margin reads 3 to 10 degrees high, because the form leaves out the poles at v2, the stage3 mirror and the switches. The datasheet gives its poles and zeros.
 
-The trim step is a share of the bias current over gm1, so it follows absolute temperature. The same run gives 0.386 mV a step and 12.35 mV of range at tt, 0.316 to 0.334 mV and 10.11 to 10.68 mV over the 8 ss_cold samples, and 0.467 mV and 14.93 mV at ff_hot. The cold range therefore misses the specification's 12 mV by design. The stretch row says so without gating, and the pending list carries it. It still covers the untrimmed error with room to spare: `make trim-yield` (2026-12-25, 23:03 to 23:30 UTC) runs the trim bench over 100 mismatch samples at each corner (untrimmed sigma 0.90, 0.96 and 0.84 mV, smallest range 11.85, 9.79 and 14.41 mV), the DAC over all 64 codes in 40 samples a corner (largest DNL 0.37 of a step) and the model over 1,000 draws a corner, of which every one ends within 0.5 mV (worst 0.252, 0.194 and 0.263 mV). doc/ keeps these records under "Records outside CI", with `make noise-spectrum`, the input noise from 1 Hz to 10 MHz on the transistors and on the model.
+The trim step is a share of the bias current over gm1, so it follows absolute temperature. The same run gives 0.386 mV a step and 12.35 mV of range at tt, 0.314 to 0.337 mV and 10.05 to 10.78 mV over the 8 ss_cold samples, and 0.467 mV and 14.93 mV at ff_hot. The cold range therefore misses the specification's 12 mV by design. The stretch row says so without gating, and the pending list carries it. It still covers the untrimmed error with room to spare: `make trim-yield` (2026-12-25, 23:03 to 23:30 UTC, before the output was parked during the search; the trim and DAC benches hold the loop closed, where the change is a series switch in the output branches) runs the trim bench over 100 mismatch samples at each corner (untrimmed sigma 0.90, 0.96 and 0.84 mV, smallest range 11.85, 9.79 and 14.41 mV), the DAC over all 64 codes in 40 samples a corner (largest DNL 0.37 of a step) and the model over 1,000 draws a corner, of which every one ends within 0.5 mV (worst 0.252, 0.194 and 0.263 mV). `make wake-record` runs 40 wake-ups at ff_hot against the closed-loop levels of their own samples; its result is under "Records outside CI", with `make noise-spectrum`, the input noise from 1 Hz to 10 MHz on the transistors and on the model.
 
-signoff's table reads "met on the schematic" for every row of this configuration, and its values.csv names the netlist "schematic". The decks do simulate the extracted core: the run's notes list every block taken from a SPICE netlist, and hoylen_core is not among them, and its deck folders hold the extraction. The model's block runs use the schematic leaves of the core, and its transistor loop gain the extraction. The core's own configuration, signoff/hoylen_core.toml, passes DRC, LVS and its dc_gain row on the extraction (85.71 dB worst, at ff_hot, in its run of 2026-12-25, 20:19 UTC, on the same layout) and ends SIGNOFF PASS.
+signoff's table reads "met on the schematic" for every row of this configuration, and its values.csv names the netlist "schematic". The decks do simulate the extracted core: the run's notes list every block taken from a SPICE netlist, and hoylen_core is not among them, and its deck folders hold the extraction, with the fingers of each device merged into one instance. The model's block runs use the schematic leaves of the core, and its transistor loop gain the extraction. The core's own configuration, signoff/hoylen_core.toml, passes DRC, LVS and its dc_gain row on the extraction (85.43 dB worst, at ff_hot) in the same `make test`, and ends SIGNOFF PASS.
+
+At ss_cold the ac bench's operating points on the extracted core converge only by source stepping or by ngspice's transient fallback, at every load and reference, and signoff notes it. The model bench's loop of the same extracted core at ss_cold converges by gmin stepping and gives 89.678 dB and 4.135 MHz against the ac bench's 89.673 dB and 4.135 MHz at 100 pF, and the ac bench's own transient holds vout within its ripple limit after a 1 mV step (loop_settles), so the fallback lands on the same operating point.
 
 The wake time is set by the clock. rdy rises 18 clock periods after the first clock edge that sees en, and that edge comes at most one period after en, so the wake_time row holds for any clock of 950 kHz or faster (19 periods within 20 us). The output has settled to 0.1 % before rdy rises in every run. The search decisions are shown at 1 MHz only.
 
-Before the corners count as closed, each block's shortest bench was run once at the crossings of the specification's ranges, outside CI, by `make crossings`: ss devices at 1.08 V and -20 C with passives at their best case, ff devices at 1.08 V and 85 C, ff devices at 1.32 V and 85 C with passives at their worst case, and ss_cold for reference, the core extracted. Its run of 2026-12-26 (00:12 UTC, 483 s, with the present controller) met every binding row that those benches give: loop gain 85.3 to 90.6 dB, unity-gain frequency 4.09 to 6.39 MHz, phase margin 64.0 deg at worst (ff at 1.08 V, 150 pF) with one unity crossing at every load, bias settled 1.65 us after the supply ramp and 0.47 us after pd at worst, no wrong decision 20 uV from the trip point, and one wake-up at each crossing trimmed to 0.080 to 0.139 mV with rdy at 18.98 us and 278 to 527 uA in closed loop. The trim step there is 0.321 to 0.466 mV and the range 10.27 to 14.91 mV, following temperature as above. The stretch row input_noise reads 50.5 nV/rtHz at ff, 1.32 V, 85 C with the passives at their worst case, 1 % over, and stays on the pending list. doc/ keeps the full record under "Records outside CI", section "Crossings of the specification's ranges".
+Before the corners count as closed, each block's shortest bench was run once at the crossings of the specification's ranges, outside CI, by `make crossings`: ss devices at 1.08 V and -20 C with passives at their best case, ff devices at 1.08 V and 85 C, ff devices at 1.32 V and 85 C with passives at their worst case, and ss_cold for reference, the core extracted. Its run of 2026-12-26 (12:08 UTC, on commit add9ddc) met every binding row that those benches give: loop gain 83.7 to 91.0 dB and unity-gain frequency 4.08 to 6.41 MHz over vref 0.25 to 0.35 V, phase margin 62.7 deg at worst (ff at 1.08 V, 150 pF) with one unity crossing in every run, bias settled 1.65 us after the supply ramp and 0.47 us after pd at worst, no wrong decision 20 uV from the trip point, and the wake-ups (plain, vref from 100 kOhm with 10 pF, and vout held at 0 V until loop close) trimmed to 0.033 to 0.139 mV with rdy at 18.98 us, 260 to 496 uA in closed loop, at most 616 uA in any 100 ns from en to rdy, and the vref pin within 1.38 mV of its source from loop close to rdy. The trim step there is 0.321 to 0.466 mV and the range 10.27 to 14.91 mV, following temperature as above. The stretch row input_noise reads 50.5 nV/rtHz at ff, 1.32 V, 85 C with the passives at their worst case, 1 % over, and stays on the pending list. doc/ keeps the full record under "Records outside CI", section "Crossings of the specification's ranges".
 
-In the signoff run above, the spec check took 1,908 s and the planted faults 546 s. The powered-down operating point of the whole IP converges at ss_cold with KLU in every seed tried and fails one seed in 40 with the default solver, because inner nodes of the controller's flops in reset are held by leakage alone, so the wake and power-down decks run with KLU and the item stays open on the pending list. The notes on the whole-IP transient in doc/ give the solver settings. CI (.ci/run on a clean clone of main, commit ff38eb2, in a new folder beside the shared folder, started 2026-12-26, 01:23 UTC) took 2,551 s on 8 cores: the spec check 1,997 s and the four planted faults of signoff/hoylen.toml 523 s, which ended SIGNOFF PASS, and signoff/hoylen_core.toml (DRC, LVS, extraction, its dc_gain row and the layout fault), which ended SIGNOFF PASS. It compared the lock, and its values.csv equals that of the CI run of 00:29 UTC (commit 1d9f634, 2,937 s) to every digit. That is within the 60 minutes that CI is held to, and above the 30 that it aims at; the whole-IP wake runs take most of it.
+While trim is high the output stage is parked: its devices and their drivers carry no current, vout is held by its load, and a replica of the output stage on a small node vrep feeds the comparator. The search itself then draws 121 uA on average at tt in place of 278 uA, and the highest 100 ns average from en to rdy, 456 to 531 uA over the 8 tt samples, falls in the first 100 ns after loop close. At loop close the output devices restart from the level of v2 that the last decision left: in the samples whose last decision leaves v2 low, vout dips by up to 113 mV at tt and 133 mV at ff_hot (100 pF) for about 10 ns and is back within 10 mV after at most 71 ns, and within 0.1 % 0.5 to 0.65 us after loop close, 1.3 us or more before rdy rises. The datasheet gives these states, and the vref pin's, under "Search and loop close".
 
 ## Pins
 
@@ -109,7 +122,7 @@ An en that is high across a rising clock edge starts a full search and cancels a
 | tests/ | unit tests of the measurements, the model, the netlister, the flow's figures, the controller benches, the plots' readers and the layout rule script, their inputs in cases/, and in faults/ the planted faults |
 | doc/ | the datasheet, the design review table, design failures, whole-IP transient notes, the records of the make targets outside CI, plots.py, which draws the datasheet's plots, and the plots and layout pictures |
 
-Five faults are planted, each a patch applied to a copy by signoff: Cc2 returned to v2 in the schematic and the layout (caught by phase_margin, 8.3 degrees at 100 pF at tt on the extracted core), each bias resistor piece drawn at the length of the whole resistor (caught by unity_gain_frequency, 1.19 MHz at ss_cold, the model following at 1.19 MHz), one half of the input pair with its drain open in the layout (caught by LVS), bit 2 of the search decided on the wrong sign of cmp (caught by logic_bench, 272 failures of 277 cases) and trim never high (caught by search_cycles). A doubled bias resistor was tried first for the model fault and passes the loop rows, with 2.22 MHz at ss_cold, so the design has margin for half its bias current. The flow places its own synthesis of the same RTL, which is not compared with the simulated netlist.
+Five faults are planted, each a patch applied to a copy by signoff: Cc2 returned to v2 in the schematic and the layout (caught by phase_margin, which reads -26.0 deg at 100 pF and -125.7 deg at 50 pF at tt on the extracted core, with three unity crossings each), each bias resistor piece drawn at the length of the whole resistor (caught by unity_gain_frequency, 1.19 MHz at ss_cold), one half of the input pair with its drain open in the layout (caught by LVS), bit 2 of the search decided on the wrong sign of cmp (caught by logic_bench, 544 failures: 272 of the 277 cases on the RTL and 272 on the synthesised netlist) and trim never high (caught by search_cycles). A doubled bias resistor was tried first for the model fault and passes the loop rows, with 2.22 MHz at ss_cold, so the design has margin for half its bias current. The flow places the synthesised netlist that the benches simulate, and its bench runs the logic bench on the routed netlist.
 
 ## Building and testing
 
