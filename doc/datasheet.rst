@@ -445,8 +445,8 @@ Supply current
 
 The output stage is parked while trim is high, so the search draws less than the closed loop: the
 first two stages, the bias, the trim current, the replica (15 uA) and the comparator. The highest
-100 ns average falls in the first 100 ns after loop close, where the output devices start from
-the level of v2 that the last decision left. The figures are from the wake and power-down
+100 ns average starts within 10 ns of loop close in every wake run, where the output devices start
+from the level of v2 that the last decision left. The figures are from the wake and power-down
 benches (vref 0.3 V, 100 pF) of the run named above, the worst of 8 from its mismatch samples. The
 power-down current is measured at ff_hot, its worst case, only.
 
@@ -469,12 +469,13 @@ drifts down by about 2 mV a microsecond.
 
 At loop close the output devices restart from the level of v2 that the last decision left. Where
 it left v2 high, vout overshoots by up to 22 mV at tt, 35 mV at ss_cold and 47 mV at ss_cold with
-50 pF, within 25 ns of loop close. Where it left v2 low, the output sinks hard for a few nanoseconds before the
-Miller loops pull v2 back: vout dips by up to 113 mV at tt (sample 2 of 8) and 133 mV at ff_hot
+50 pF, within 25 ns of loop close. Where it left v2 low, the output sinks hard for a few
+nanoseconds before the Miller loops pull v2 back: vout dips by up to 113 mV at tt (sample 2 of 8) and 133 mV at ff_hot
 (sample 2), at 100 pF, 7 ns after loop close, rebounds by up to 27 mV and is back within 10 mV of
-vref 71 ns after loop close at worst. A smaller load dips further. In every run vout is within 0.1 % of its final value
-0.51 to 0.65 us after loop close with the 1 kOhm reference source, 0.91 us (ss_cold) and
-1.04 us (tt) with 100 kOhm and 10 pF, and rdy rises 2 us after loop close. A load must therefore not use vout before rdy.
+vref 71 ns after loop close at worst. A smaller load dips further. In every run vout is within
+0.1 % of its final value 0.51 to 0.65 us after loop close with the 1 kOhm reference source,
+0.91 us (ss_cold) and 1.04 us (tt) with 100 kOhm and 10 pF, and rdy rises 2 us after loop close.
+A load must therefore not use vout before rdy.
 
 With vout held at 0 V until loop close (ss_cold, 150 pF, row parked_low_wake_time), the output
 reaches vref in about 0.2 us, overshoots by 22 mV and is within 0.1 % 0.52 us after loop close.
@@ -488,11 +489,11 @@ divider_offset, divider_wake_time and divider_vref_excursion):
 
 - as the bias and the input pair start after pd falls, the pin rises by 5.4 mV at tt, 0.38 us
   after en, and 4.6 mV at ss_cold, 0.57 us after en, and stays above 5 mV for about 0.1 us at
-  tt; it is 0.4 to 0.5 mV above the source when trim rises, 3 us after en, and within 0.1 mV at
-  the first decision, 7 us after en. Both inputs are on vref during the search, so the rise is
-  common to both;
+  tt, while the loop runs closed before the search; it is 0.4 to 0.5 mV above the source when
+  trim rises, 3 us after en, and within 0.1 mV at the first decision, 7 us after en. Both inputs
+  are on vref during the search, so what remains of it is common to both;
 - during the search the pin moves by +2.0 and -1.3 mV at tt, +1.5 and -0.9 mV at ss_cold, at the
-  clock and equalising edges;
+  edges of trim, of the code and of the equalising pulse;
 - from loop close to rdy it stays within 0.90 mV of the source at tt and 0.58 mV at ss_cold, and
   it ends 0.03 to 0.04 mV below the source in closed loop, an input current of 0.3 to 0.4 nA.
 

@@ -255,8 +255,10 @@ last column names the row or bench that now covers the case.
        crossing at -206 deg read +26 deg. The unit tests shared that fold.
      - a binding row could pass an unstable loop
      - The margin is taken from the phase kept continuous from DC and may go negative. The tests
-       compare it with a reference computed from the poles, without unwrapping.
-     - the measurement's unit tests; cc2_to_v2, which now reads -26.3 deg at 100 pF and tt
+       compare it with a reference computed from the poles, without unwrapping. A loop of
+       1e5/((1+s/30 Hz)(1+s/400 kHz)^3) reads -74.75 deg, its margin by hand (unity at
+       569.5 kHz, phase -254.75 deg); the review had given -75.6 deg for it.
+     - the measurement's unit tests; cc2_to_v2, which now reads -26.0 deg at 100 pF and tt
    * - 32
      - The model's tests had known answers for the gain and the first two poles at a small
        gm3/gmf only, so a factor of 2 in the third pole, either zero, the gm3/gmf term or the

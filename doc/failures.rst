@@ -4,7 +4,8 @@ Design failures
 Each entry is a failure met in simulation, with its cause and the fix that is now in the design.
 Figures name their bench and corner, and whether they come from the schematic or from the
 extracted core. The runs of the entries up to "Planted trim fault erred instead of failing"
-were made on 2026-12-25, those of the entries after it on 2026-12-26, all on the schematic. A
+were made on 2026-12-25, those of the entries after it on 2026-12-26, on the schematic unless
+the entry names the extracted core or a CI run. A
 "loop-close deck" is a copy of the analog part of the ac bench with the code held and trim
 falling at 6 us after an equalising pulse, used to look at the loop closing alone.
 
