@@ -57,13 +57,16 @@ vforce forcectl 0 {force}
 .model forceswitch sw vt=0.5 vh=0.1 ron=1 roff=1e15
 strim trim 0 forcectl 0 forceswitch
 seq eq 0 forcectl 0 forceswitch
-bcode codesweep 0 v = max(0, min(63, floor((time - 6u)/0.5u)))
-bbit5 bit5 0 v = {vdd}*(floor(v(codesweep)/32 + 1e-3) - 2*floor(v(codesweep)/64 + 1e-3))
-bbit4 bit4 0 v = {vdd}*(floor(v(codesweep)/16 + 1e-3) - 2*floor(v(codesweep)/32 + 1e-3))
-bbit3 bit3 0 v = {vdd}*(floor(v(codesweep)/8 + 1e-3) - 2*floor(v(codesweep)/16 + 1e-3))
-bbit2 bit2 0 v = {vdd}*(floor(v(codesweep)/4 + 1e-3) - 2*floor(v(codesweep)/8 + 1e-3))
-bbit1 bit1 0 v = {vdd}*(floor(v(codesweep)/2 + 1e-3) - 2*floor(v(codesweep)/4 + 1e-3))
-bbit0 bit0 0 v = {vdd}*(floor(v(codesweep) + 1e-3) - 2*floor(v(codesweep)/2 + 1e-3))
+* each bit is a pulse with 2 ns edges, so that every code edge is a breakpoint: a code
+* typed as a function of time steps with no breakpoint, and the step control stopped on
+* "timestep too small" at such an edge in 2 of 40 ff_hot samples. Bit k is high for
+* 2^k codes out of every 2^(k+1), from code 0 at 6 us.
+vbit5 bit5 0 pulse(0 {vdd} {6u + 16u} 2n 2n {16u - 2n} 32u)
+vbit4 bit4 0 pulse(0 {vdd} {6u + 8u} 2n 2n {8u - 2n} 16u)
+vbit3 bit3 0 pulse(0 {vdd} {6u + 4u} 2n 2n {4u - 2n} 8u)
+vbit2 bit2 0 pulse(0 {vdd} {6u + 2u} 2n 2n {2u - 2n} 4u)
+vbit1 bit1 0 pulse(0 {vdd} {6u + 1u} 2n 2n {1u - 2n} 2u)
+vbit0 bit0 0 pulse(0 {vdd} {6u + 0.5u} 2n 2n {0.5u - 2n} 1u)
 sbit5 code5 bit5 forcectl 0 forceswitch
 sbit4 code4 bit4 forcectl 0 forceswitch
 sbit3 code3 bit3 forcectl 0 forceswitch

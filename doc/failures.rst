@@ -494,3 +494,20 @@ then converges by gmin stepping at 0.25, 0.3 and 0.35 V. At ss_cold the ac bench
 points on the extracted core still converge only by source stepping or the transient fallback;
 the model bench's loop of the same extraction converges there by gmin stepping and gives the same
 gain and unity-gain frequency to four digits. The whole-IP transient notes list the case.
+
+Code staircase of the record stopped in two samples
+---------------------------------------------------
+
+Seen in the ff_hot record of 2026-12-26 (``make wake-record``, extracted core): in mismatch samples
+22 and 38 of 40 the wake-up ran through, but the second transient, which steps the held code
+from 6 us, stopped with "timestep too small" at a code edge (8 us in sample 22). Run again with
+the default trtol in place of 10 for the staircase, sample 22 stopped at the same edge and
+sample 38 at another (13.5 us).
+
+Cause: the code was typed as a function of time (floor of time over the code period), so every
+code edge was a jump with no breakpoint, which the step control had to find by cutting the step;
+at some edges it failed, whatever the truncation tolerance.
+
+Fix: each bit of the forced code is a pulse source with 2 ns edges, so every code edge is a
+breakpoint, and the deck keeps trtol 10. Samples 22 and 38 were run again with that deck, and
+sample 1 too, to compare its levels with those of its first run (the record gives the figures).
