@@ -310,6 +310,83 @@ Every draw ends within 0.5 mV. The worst errors lie above half a step by the DNL
 where the search ends. No draw falls outside the trim range, whose smallest value at each corner
 is more than ten times the sigma of the untrimmed error.
 
+Wake-ups at ff_hot against their own levels
+-------------------------------------------
+
+Run: ``make wake-record`` of 2026-12-26, 11:10 to 14:00 UTC, on commit add9ddc (four ngspice runs
+at a time, beside the signoff run and the crossings), with samples 22 and 38 run again from 14:00
+to 14:12 UTC (below). The levels bench of the records configuration runs one wake-up at ff_hot
+(vref 0.3 V, 100 pF) in each of 40 fixed-seed mismatch samples, as the wake bench does, and then,
+in the same sample, holds the controller in reset, forces each of the 64 codes for 0.5 us in
+closed loop and takes each code's level as the error averaged over the last 0.2 us of its step.
+benches/levels.py compares the wake-up's code with the code that an ideal search on those
+levels (model/trim.py, with the half-step unit) would end on, and model/wake_record.py sums the
+40 samples up and runs the trim yield on their levels.
+
+In samples 22 and 38 the second transient stopped at a code edge (design failures, "Code
+staircase of the record stopped in two samples"), so the target's sim step failed. The bench
+was mended, the two samples were run again from their own run folders with the mended deck and
+the same seeds, and the record script was then run on all 40 samples. Sample 1, run again the
+same way, gave levels within 0.2 uV of its first run at every code and the same code and error.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure, 40 samples at ff_hot, extracted core
+     - value
+   * - worst error after the wake-up
+     - 0.239 mV (sample 32)
+   * - worst error at the ideal code
+     - 0.232 mV
+   * - wake-up codes that differ from the ideal search
+     - 2 of 40 (samples 32 and 40, each one code below)
+   * - residual: the wake-up's error less the level of its code
+     - 3.0 uV mean, 3.5 uV sigma (-6.2 to 10.4 uV)
+   * - landing error that gives the same share of differing codes, as a sigma
+     - 25 uV
+   * - trim step, code 0 to 63, least to greatest of the 40 samples
+     - 0.447 to 0.477 mV
+
+In both differing samples the decision of bit 0 sat on a near tie: the level of code 32 plus
+half a step, where that decision trips, was 6.6 uV (sample 32) and 0.8 uV (sample 40) below
+zero, so the ideal search ends on code 33 (errors +0.230 and +0.231 mV) and the wake-up on code
+32 (-0.239 and -0.230 mV). The error after trim is the same to within 9 uV either way. The residual rises by about 1.8 uV a code, from -6.2 uV
+at code 28 to 10.4 uV at code 37: the closed loop after a wake-up and the same code held in the
+staircase differ by that much, well under a step; what makes the difference grow with the code
+was not looked into. The worst error over the 40 samples, 0.239 mV, is within the 0.45 mV that
+was aimed at, and 0.261 mV below the limit. No DNL or temperature change was needed.
+
+The model then draws 1,000 parts: each takes its error at code 32 from the normal spread of the
+40 samples' levels at code 32 (mean -0.131 mV, sigma 0.815 mV) and the 64 levels of one of the
+40 samples, and runs the search. The record's two terms are added in turn: the residual as a
+normal spread with the mean and sigma above, and the landing error as a zero-mean normal error
+of 25 uV on every decision.
+
+.. list-table::
+   :header-rows: 1
+
+   * - model over 1,000 draws on the record's levels
+     - within 0.5 mV
+     - median (mV)
+     - worst (mV)
+   * - without terms
+     - 100 %
+     - 0.118
+     - 0.316
+   * - with the residual
+     - 100 %
+     - 0.115
+     - 0.314
+   * - with the residual and the landing error
+     - 100 %
+     - 0.115
+     - 0.308
+
+The model's worst, 0.31 mV, lies above the worst of the 40 transistor samples (0.239 mV) with
+or without the terms, because its draws spread the start error over more parts than 40 samples
+reach; the terms move it by less than 10 uV. The signoff run's 8 ff_hot samples give 0.216 mV
+at worst (row offset_after_trim).
+
 Input noise spectrum
 --------------------
 
