@@ -549,10 +549,16 @@ absolute temperature and the specification's 0.375 mV a step holds at room tempe
      - 0.194
      - 0.263
      - model, trim-yield record
+   * - worst error after a wake-up over 40 mismatch samples (mV)
+     -
+     -
+     - 0.239
+     - extracted core, ff_hot wake record
 
 The cold range is short of 12 mV by design and still covers the untrimmed error with more than
 ten sigma to spare. The records are kept in "Records outside CI", sections "Trim DAC over every
-code" and "Trim yield", with the runs that made them.
+code", "Trim yield" and "Wake-ups at ff_hot against their own levels", with the runs that made
+them; the first two were run before the output was parked during the search.
 
 Noise
 -----

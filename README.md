@@ -76,7 +76,7 @@ The project adds its own rows, judged in the same run:
 
 The model fits the three poles and two zeros of the reversed nested Miller loop to block runs of each stage at the corner and predicts 5.38, 4.07 and 6.90 MHz against the transistors' 5.44, 4.14 and 6.93 MHz, and 88.58, 89.68 and 85.62 dB of gain against 88.57, 89.68 and 85.43 dB. Its phase margin reads 3 to 10 degrees high, because the form leaves out the poles at v2, the stage3 mirror and the switches. The datasheet gives its poles and zeros.
 
-The trim step is a share of the bias current over gm1, so it follows absolute temperature. The same run gives 0.386 mV a step and 12.35 mV of range at tt, 0.314 to 0.337 mV and 10.05 to 10.78 mV over the 8 ss_cold samples, and 0.467 mV and 14.93 mV at ff_hot. The cold range therefore misses the specification's 12 mV by design. The stretch row says so without gating, and the pending list carries it. It still covers the untrimmed error with room to spare: `make trim-yield` (2026-12-25, 23:03 to 23:30 UTC, before the output was parked during the search; the trim and DAC benches hold the loop closed, where the change adds series switches in the output branches and a replica that is off) runs the trim bench over 100 mismatch samples at each corner (untrimmed sigma 0.90, 0.96 and 0.84 mV, smallest range 11.85, 9.79 and 14.41 mV), the DAC over all 64 codes in 40 samples a corner (largest DNL 0.37 of a step) and the model over 1,000 draws a corner, of which every one ends within 0.5 mV (worst 0.252, 0.194 and 0.263 mV). `make wake-record` runs 40 wake-ups at ff_hot against the closed-loop levels of their own samples; its result is under "Records outside CI", with `make noise-spectrum`, the input noise from 1 Hz to 10 MHz on the transistors and on the model.
+The trim step is a share of the bias current over gm1, so it follows absolute temperature. The same run gives 0.386 mV a step and 12.35 mV of range at tt, 0.314 to 0.337 mV and 10.05 to 10.78 mV over the 8 ss_cold samples, and 0.467 mV and 14.93 mV at ff_hot. The cold range therefore misses the specification's 12 mV by design. The stretch row says so without gating, and the pending list carries it. It still covers the untrimmed error with room to spare: `make trim-yield` (2026-12-25, 23:03 to 23:30 UTC, before the output was parked during the search; the trim and DAC benches hold the loop closed, where the change adds series switches in the output branches and a replica that is off) runs the trim bench over 100 mismatch samples at each corner (untrimmed sigma 0.90, 0.96 and 0.84 mV, smallest range 11.85, 9.79 and 14.41 mV), the DAC over all 64 codes in 40 samples a corner (largest DNL 0.37 of a step) and the model over 1,000 draws a corner, of which every one ends within 0.5 mV (worst 0.252, 0.194 and 0.263 mV). `make wake-record` (2026-12-26, 11:10 to 14:12 UTC) runs 40 wake-ups at ff_hot against the closed-loop levels of their own samples: the worst error after trim is 0.239 mV, 38 wake-ups end on the code of an ideal search on their own levels and two end one code below it on a near tie, and the model on those levels gives 0.31 mV at worst over 1,000 draws. Its record is under "Records outside CI", with `make noise-spectrum`, the input noise from 1 Hz to 10 MHz on the transistors and on the model.
 
 signoff's table reads "met on the schematic" for every row of this configuration, and its values.csv names the netlist "schematic". The decks do simulate the extracted core: the run's notes list every block taken from a SPICE netlist, and hoylen_core is not among them, and its deck folders hold the extraction, with the fingers of each device merged into one instance. The model's block runs use the schematic leaves of the core, and its transistor loop gain the extraction. The core's own configuration, signoff/hoylen_core.toml, passes DRC, LVS and its dc_gain row on the extraction (85.43 dB worst, at ff_hot) in the same `make test`, and ends SIGNOFF PASS.
 
