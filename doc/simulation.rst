@@ -95,6 +95,10 @@ stage 2 sizes), four at a time, a wake run took 294 to 362 s at tt (15 runs), 29
 run at ff_hot 403 s. In the signoff run of 2026-12-25, 19:46 UTC, on the final sizes
 and eight runs at a time, a wake run took 314 to 354 s at tt (13 runs), 320 to 374 s
 at ss_cold (14 runs) and 288 to 340 s at ff_hot (12 runs), and the whole run 1780 s.
+In the CI run of 2026-12-26, 14:12 UTC (commit 3e4ed62, parked output, merged extraction,
+trtol 10, eight runs at a time and nothing else on the machine), a wake run took 292 to 360 s at
+tt (14 runs), 302 to 371 s at ss_cold (16 runs) and 296 to 325 s at ff_hot (12 runs), and the
+power-down run 328 s: 13,829 s of analysis time in all, of 15,317 CPU s for the whole of CI.
 
 The controller is synthesised for least area with ABC's deepsyn, from a fixed seed and
 a fixed number of steps, and mapped to the cells that the sign-off configuration

@@ -88,6 +88,8 @@ Before the corners count as closed, each block's shortest bench was run once at 
 
 While trim is high the output stage is parked: its devices and their drivers carry no current, vout is held by its load, and a replica of the output stage on a small node vrep feeds the comparator. The search itself then draws 121 uA on average at tt in place of 278 uA, and the highest 100 ns average from en to rdy, 456 to 531 uA over the 8 tt samples, falls in the first 100 ns after loop close. At loop close the output devices restart from the level of v2 that the last decision left: in the samples whose last decision leaves v2 low, vout dips by up to 113 mV at tt and 133 mV at ff_hot (100 pF) for about 10 ns and is back within 10 mV after at most 71 ns, and within 0.1 % 0.5 to 0.65 us after loop close, 1.3 us or more before rdy rises. The datasheet gives these states, and the vref pin's, under "Search and loop close".
 
+CI (`.ci/run` on a clean clone of main at commit 3e4ed62, in a new folder, started 2026-12-26, 14:12 UTC, alone on the 8 cores) passed in 2,381 s: the spec check of signoff/hoylen.toml 2,052 s and its four planted faults 257 s, both configurations SIGNOFF PASS, and its values.csv equal to that of the `make test` run above to every digit, for both configurations. It used 15,263 s of user and 54 s of system CPU time, 15,317 CPU s in all against about 16,800 before the whole-IP benches took the merged extraction and trtol 10. On a machine with 2 cores that is about 7,660 s, 128 minutes, if the runs keep both cores busy: over the 120 minutes that CI is held to there, so the pending list carries it (ci-two-cores). The 42 wake runs and the power-down run take about 13,800 s of it in ngspice's analysis time (a wake run 292 to 371 s), and the whole-IP transient notes in doc/ give what each lever took off a run. 40 minutes on 8 cores is within the 60 that CI is held to, and above the 30 that it aims at.
+
 ## Pins
 
 | pin | direction | function |
