@@ -1,3 +1,6 @@
+// Generated file, not written by hand: the routed netlist 6_final.v that flow/run.sh
+// (make flow) writes for the controller, kept as the known-good case of the routed logic
+// bench tests. It equals the 6_final.v of the flow run of 2026-12-26, 12:42 UTC (make flow-png).
 module hoylen_sar (clk,
     cmp,
     en,
