@@ -1,4 +1,4 @@
-.subckt hoylen_stage3 vdd vss pd trim v2 vout vf vfrep vbn vbp
+.subckt hoylen_stage3 vdd vss pd ab trim v2 vout vf vfrep lg vbn vbp
 
 * pmos common source and mirror
 xcsen cs park vdd vdd sg13_lv_pmos w=40u l=0.13u ng=8   $ series cut-off, about 5 % degeneration at 20 uA
@@ -6,8 +6,9 @@ xcs mir v2 cs vdd sg13_lv_pmos w=16u l=0.15u ng=4   $ 20 uA in weak inversion, s
 xmd mir mir vss vss sg13_lv_nmos w=4u l=0.3u ng=2   $ 20 uA, mirror pole above 200 MHz
 xout vout mir vss vss sg13_lv_nmos w=60u l=0.3u ng=30   $ 15 times the diode, 300 uA
 
-* class-a load
-xref lg vbn vss vss sg13_lv_nmos w=10u l=2u ng=10  $ 10 uA from the bias
+* class-a load. With ab = 1 the bias is cut off and the class-ab drive pulls the same diode.
+xrefen lg abb rd vss sg13_lv_nmos w=2u l=0.13u   $ series cut-off on the drain side, where its drop costs nothing
+xref rd vbn vss vss sg13_lv_nmos w=10u l=2u ng=10  $ 10 uA from the bias
 xld lg lg vdd vdd sg13_lv_pmos w=2u l=0.5u   $ local diode keeps the big load off vbp
 xloaden ls park vdd vdd sg13_lv_pmos w=60u l=0.13u ng=12   $ series cut-off, about 10 mV at 300 uA
 xload vout lg ls vdd sg13_lv_pmos w=60u l=0.5u ng=30   $ 30 times the diode, 300 uA
@@ -27,6 +28,10 @@ xparkn park run vss vss sg13_lv_nmos w=1u l=0.13u   $ drives about 200 fF of cut
 xparkp park run vdd vdd sg13_lv_pmos w=2u l=0.13u
 xclm mir park vss vss sg13_lv_nmos w=1u l=0.13u   $ mirror node low, output device off
 xclf vf park vfrep vss sg13_lv_nmos w=1u l=0.13u   $ vf held at the replica's level while the follower is off
+
+* mode
+xabn abb ab vss vss sg13_lv_nmos w=0.3u l=0.13u
+xabp abb ab vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 
 * power-down
 xpdn pdb pd vss vss sg13_lv_nmos w=0.3u l=0.13u
