@@ -24,7 +24,7 @@ rb0 0 b0 100
 
 xbias vdd 0 pd vbn vbp hoylen_bias
 xtrimdac vdd 0 pd trim vbp b5 b4 b3 b2 b1 b0 v1 d1 hoylen_trimdac
-xcore vdd 0 pd eq trim vref vfb vout vrep v1 d1 vbn vbp hoylen_core
+xcore vdd 0 pd 0 vdd eq trim vref vfb vout vrep v1 d1 vbn vbp hoylen_core
 
 * loop broken for ac only, by a series source in the vfb wire
 vprobe vout vfb dc 0 ac 1

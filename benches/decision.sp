@@ -32,7 +32,7 @@ rb0 lowi b0 100
 xbias vdd 0 pd vbn vbp hoylen_bias
 xinswitch vdd 0 vref vload inn trim hoylen_inswitch
 voffset inp vref 0
-xcore vdd 0 pd eq trim inp inn vout vrep v1 d1 vbn vbp hoylen_core
+xcore vdd 0 pd 0 vdd eq trim inp inn vout vrep v1 d1 vbn vbp hoylen_core
 xtrimdac vdd 0 pd trim vbp b5 b4 b3 b2 b1 b0 v1 d1 hoylen_trimdac
 xdecide vdd 0 vrep vref trim vbn cmp hoylen_decide
 

@@ -1,13 +1,17 @@
 hoylen step: 100 mV steps on vref, rising and falling, unity gain
 .include $ROOT/circuits/hoylen_core.sp
 .include $ROOT/circuits/hoylen_analog.sp
-.param cload=100p
+.param cload=100p ab=0
 
 vsupply vdd 0 {vdd}
 vrefsrc vrefs 0 pwl(0 0.25 2u 0.25 2.01u 0.35 7u 0.35 7.01u 0.25)
 rref vrefs vref 1k
 vpd pdi 0 0
 rpd pdi pd 100
+vab abi 0 {ab*vdd}
+rab abi ab 100
+varmed armedi 0 {vdd}
+rarmed armedi armed 100
 vtrim trimi 0 0
 rtrim trimi trim 100
 veq eqi 0 0
@@ -21,7 +25,7 @@ rb2 0 b2 100
 rb1 0 b1 100
 rb0 0 b0 100
 
-xdut vdd 0 pd trim eq b5 b4 b3 b2 b1 b0 vref vout vout cmp hoylen_analog
+xdut vdd 0 pd ab armed trim eq b5 b4 b3 b2 b1 b0 vref vout vout cmp hoylen_analog
 rwire vout vload 0.5
 cload vload 0 {cload}
 
