@@ -25,6 +25,7 @@ stage3.xcs        16    0.15  4
 stage3.xmd        4     0.3   2
 stage3.xout       60    0.3   30
 stage3.xref       10    2     10
+stage3.xrefen     2     0.13  1
 stage3.xld        2     0.5   1
 stage3.xloaden    60    0.13  12
 stage3.xload      60    0.5   30
@@ -42,25 +43,50 @@ stage3.xparkp     2     0.13  1
 stage3.xclm       1     0.13  1
 stage3.xclf       1     0.13  1
 stage3.xcll       1     0.13  1
+stage3.xabn       0.3   0.13  1
+stage3.xabp       0.6   0.13  1
 comp.xs1a         10    0.5   2
 comp.xs1b         10    0.5   2
 comp.xs2a         10    0.5   2
 comp.xs2b         10    0.5   2
+comp.xs3a         10    0.5   2
+comp.xs3b         10    0.5   2
 comp.xdummy1      10    0.5   2
 comp.xdummy2      10    0.5   2
 comp.xdummy3      10    0.5   2
 comp.xdummy4      10    0.5   2
+comp.xdummy5      10    0.5   2
+comp.xdummy6      10    0.5   2
 comp.xh1          1     0.13  1
 comp.xh2          1     0.13  1
 comp.xg1          1     0.13  1
 comp.xg2          1     0.13  1
+comp.xh3          1     0.13  1
+comp.xg3          1     0.13  1
+comp.xg4          2     0.13  1
 comp.xrs          5     2     5
 comp.xrd          2.35  2     1
 comp.xinn         1     0.13  1
 comp.xinp         2     0.13  1
 comp.xdn          1     0.13  1
 comp.xdp          2     0.13  1
+comp.xtn1         2     0.13  1
+comp.xtn2         2     0.13  1
+comp.xtp1         2     0.13  1
+comp.xtp2         2     0.13  1
+comp.xtin         1     0.13  1
+comp.xtip         2     0.13  1
+comp.xan1         0.6   0.13  1
+comp.xan2         0.6   0.13  1
+comp.xap1         0.6   0.13  1
+comp.xap2         0.6   0.13  1
+comp.xain         0.3   0.13  1
+comp.xaip         0.6   0.13  1
+comp.xabn         0.3   0.13  1
+comp.xabp         0.6   0.13  1
 comp.xcc1         52    52
+comp.xcc1b        93    93
+comp.xcc1c        93    93
 replica.xcsen     10    0.13  2
 replica.xcs       4     0.15  1
 replica.xmd       2     0.3   1
@@ -81,6 +107,38 @@ replica.xlgoff    0.3   0.13  1
 replica.xv2off    0.3   0.13  1
 replica.xlsoff    0.3   0.13  1
 comp.xcc2         26    26
+abdrive.xcut      20    0.13  4
+abdrive.xab       20    1     2
+abdrive.xqen      10    0.13  2
+abdrive.xq        4     0.15  1
+abdrive.xqref     24    10    12
+abdrive.xabr      10    1     1
+abdrive.xpr       4     1     1
+abdrive.xpm       4     1     1
+abdrive.xeref     24    10    12
+abdrive.xpc       1     2     1
+abdrive.xnd       1     1     1
+abdrive.xns       10    1     2
+abdrive.xren      4     0.13  1
+abdrive.xcer      20    20
+abdrive.xcvs      30    30
+abdrive.xeoff     0.3   0.13  1
+abdrive.xndoff    0.3   0.13  1
+abdrive.xlgoff    2     0.13  1
+abdrive.xtn       0.3   0.13  1
+abdrive.xtp       0.6   0.13  1
+abdrive.xa1n      0.6   0.13  1
+abdrive.xa2n      0.6   0.13  1
+abdrive.xa3n      0.6   0.13  1
+abdrive.xa1p      0.6   0.13  1
+abdrive.xa2p      0.6   0.13  1
+abdrive.xa3p      0.6   0.13  1
+abdrive.xrn       0.6   0.13  1
+abdrive.xrp       1.2   0.13  1
+abdrive.xc1n      0.6   0.13  1
+abdrive.xc2n      0.6   0.13  1
+abdrive.xc1p      0.6   0.13  1
+abdrive.xc2p      0.6   0.13  1
 """
 
 # instance        device  drain  gate   source (a capacitor: top plate, bottom plate)
@@ -104,7 +162,8 @@ stage3.xcsen      pmos    cs3    park3  vdd
 stage3.xcs        pmos    mir    v2     cs3
 stage3.xmd        nmos    mir    mir    vss
 stage3.xout       nmos    vout   mir    vss
-stage3.xref       nmos    lg     vbn    vss
+stage3.xrefen     nmos    lg     abb3   rd3
+stage3.xref       nmos    rd3    vbn    vss
 stage3.xld        pmos    lg     lg     vdd
 stage3.xloaden    pmos    ls3    park3  vdd
 stage3.xload      pmos    vout   lg     ls3
@@ -122,25 +181,50 @@ stage3.xparkp     pmos    park3  run3   vdd
 stage3.xclm       nmos    mir    park3  vss
 stage3.xclf       nmos    vf     park3  vfrep
 stage3.xcll       pmos    lg     pdb3   vdd
+stage3.xabn       nmos    abb3   ab     vss
+stage3.xabp       pmos    abb3   ab     vdd
 comp.xs1a         nmos    c1     trimb  m1
 comp.xs1b         nmos    m1     trimb  v1
 comp.xs2a         nmos    c2     trimb  m2
 comp.xs2b         nmos    m2     trimb  v1
+comp.xs3a         nmos    c1b    tab    m3
+comp.xs3b         nmos    m3     tab    v1
 comp.xdummy1      nmos    v1     trimd  v1
 comp.xdummy2      nmos    v1     trimd  v1
 comp.xdummy3      nmos    v1     trimd  v1
 comp.xdummy4      nmos    v1     trimd  v1
+comp.xdummy5      nmos    v1     tabb   v1
+comp.xdummy6      nmos    v1     tabb   v1
 comp.xh1          nmos    m1     trim   rep
 comp.xh2          nmos    m2     trim   rep
 comp.xg1          nmos    c1     trim   rep
 comp.xg2          nmos    c2     trim   rep
+comp.xh3          nmos    m3     tabb   rep
+comp.xg3          nmos    c1b    trimab rep
+comp.xg4          nmos    c1b    abb    vout
 comp.xrs          pmos    rep    vbp    vdd
 comp.xrd          nmos    rep    rep    vss
 comp.xinn         nmos    trimb  trim   vss
 comp.xinp         pmos    trimb  trim   vdd
 comp.xdn          nmos    trimd  trimb  vss
 comp.xdp          pmos    trimd  trimb  vdd
+comp.xtn1         nmos    tabb   ab     t1
+comp.xtn2         nmos    t1     trimb  vss
+comp.xtp1         pmos    tabb   ab     vdd
+comp.xtp2         pmos    tabb   trimb  vdd
+comp.xtin         nmos    tab    tabb   vss
+comp.xtip         pmos    tab    tabb   vdd
+comp.xan1         nmos    trimabb ab    t2
+comp.xan2         nmos    t2     trim   vss
+comp.xap1         pmos    trimabb ab    vdd
+comp.xap2         pmos    trimabb trim  vdd
+comp.xain         nmos    trimab trimabb vss
+comp.xaip         pmos    trimab trimabb vdd
+comp.xabn         nmos    abb    ab     vss
+comp.xabp         pmos    abb    ab     vdd
 comp.xcc1         cmim    vout   c1
+comp.xcc1b        cmim    vout   c1b
+comp.xcc1c        cmim    vout   c1b
 replica.xcsen     pmos    rcs    rtrimn vdd
 replica.xcs       pmos    rmir   v2     rcs
 replica.xmd       nmos    rmir   rmir   vss
@@ -161,30 +245,68 @@ replica.xlgoff    pmos    rlg    trim   vdd
 replica.xv2off    pmos    v2rep  trim   vdd
 replica.xlsoff    pmos    rls    trim   vdd
 comp.xcc2         cmim    vf     c2
+abdrive.xcut      nmos    lg     abrun  abld
+abdrive.xab       nmos    abld   v2     abvs
+abdrive.xqen      pmos    abqs   abrunn vdd
+abdrive.xq        pmos    abvq   abvq   abqs
+abdrive.xqref     nmos    abvq   vbn    abren
+abdrive.xabr      nmos    abpr   abvq   abvs
+abdrive.xpr       pmos    abpr   abpr   vdd
+abdrive.xpm       pmos    aber   abpr   vdd
+abdrive.xeref     nmos    aber   vbn    abren
+abdrive.xpc       pmos    abnd   aber   vdd
+abdrive.xnd       nmos    abnd   abnd   vss
+abdrive.xns       nmos    abvs   abnd   vss
+abdrive.xren      nmos    abren  abrun  vss
+abdrive.xcer      cmim    aber   vdd
+abdrive.xcvs      cmim    abvs   vss
+abdrive.xeoff     pmos    aber   abrun  vdd
+abdrive.xndoff    nmos    abnd   abrunn vss
+abdrive.xlgoff    pmos    lg     abclamp vdd
+abdrive.xtn       nmos    abtrimb trim  vss
+abdrive.xtp       pmos    abtrimb trim  vdd
+abdrive.xa1n      nmos    abrunn ab     aba1
+abdrive.xa2n      nmos    aba1   armed  aba2
+abdrive.xa3n      nmos    aba2   abtrimb vss
+abdrive.xa1p      pmos    abrunn ab     vdd
+abdrive.xa2p      pmos    abrunn armed  vdd
+abdrive.xa3p      pmos    abrunn abtrimb vdd
+abdrive.xrn       nmos    abrun  abrunn vss
+abdrive.xrp       pmos    abrun  abrunn vdd
+abdrive.xc1n      nmos    abclamp ab    abc1
+abdrive.xc2n      nmos    abc1   abrunn vss
+abdrive.xc1p      pmos    abclamp ab    vdd
+abdrive.xc2p      pmos    abclamp abrunn vdd
 """
 
 # rows from the bottom up; NAME/k is one of k equal parts of a device, and dummy:NAME is
 # one finger of NAME with every terminal on the row's rail
 ROWS = [
-    ("nmos", ["stage3.xout", "stage3.xmd", "stage3.xclm", "stage3.xclf", "stage3.xpdn", "stage2.xpdn", "stage3.xnorn1", "stage3.xnorn2", "stage3.xparkn"]),
-    ("nmos", ["stage3.xref", "comp.xg2", "comp.xh1", "comp.xh2", "comp.xg1", "replica.xrefen", "replica.xinvn", "replica.xclamp"]),
+    ("nmos", ["abdrive.xqref/2", "abdrive.xeref/2"]),
+    ("nmos", ["abdrive.xeref/2", "abdrive.xqref/2"]),
+    ("nmos", ["abdrive.xcut", "abdrive.xab", "abdrive.xabr", "abdrive.xns", "abdrive.xnd", "abdrive.xren", "abdrive.xndoff", "abdrive.xtn", "abdrive.xa1n", "abdrive.xa2n", "abdrive.xa3n", "abdrive.xrn", "abdrive.xc1n", "abdrive.xc2n"]),
+    ("nmos", ["stage3.xout", "stage3.xmd", "stage3.xclm", "stage3.xclf", "stage3.xpdn", "stage2.xpdn", "stage3.xnorn1", "stage3.xnorn2", "stage3.xparkn", "stage3.xabn"]),
+    ("nmos", ["stage3.xref", "stage3.xrefen", "comp.xg2", "comp.xh1", "comp.xh2", "comp.xg1", "comp.xh3", "comp.xg3", "comp.xg4", "replica.xrefen", "replica.xinvn", "replica.xclamp"]),
     ("nmos", ["replica.xmd", "replica.xout", "replica.xref", "replica.xv2ref", "replica.xvf", "replica.xvfsink"]),
     ("nmos", ["dummy:stage1.xmd", "stage1.xmd/2", "stage1.xmo/2", "dummy:stage1.xmo", "stage3.xsink/3"]),
     ("nmos", ["dummy:stage1.xmo", "stage1.xmo/2", "stage1.xmd/2", "dummy:stage1.xmd", "stage3.xsink/3"]),
-    ("nmos", ["stage3.xsink/3", "comp.xrd", "comp.xinn", "comp.xdn", "stage1.xeq", "stage1.xpd"]),
+    ("nmos", ["stage3.xsink/3", "comp.xrd", "comp.xinn", "comp.xdn", "stage1.xeq", "stage1.xpd", "comp.xtn1", "comp.xtn2", "comp.xtin", "comp.xan1", "comp.xan2", "comp.xain", "comp.xabn"]),
     ("nmos", ["stage1.xsh"]),
-    ("nmos", ["comp.xs1a", "comp.xs1b", "comp.xs2b", "comp.xs2a", "comp.xdummy1", "comp.xdummy2", "comp.xdummy3", "comp.xdummy4", "stage3.xfol", "stage2.xin"]),
+    ("nmos", ["comp.xs1a", "comp.xs1b", "comp.xs2b", "comp.xs2a", "comp.xs3a", "comp.xs3b", "comp.xdummy1", "comp.xdummy2", "comp.xdummy3", "comp.xdummy4", "comp.xdummy5", "comp.xdummy6", "stage3.xfol", "stage2.xin"]),
     ("pmos", ["dummy:stage1.xinp1", "stage1.xinp1", "stage1.xinn1", "dummy:stage1.xinn1", "stage1.xtail", "comp.xrs"]),
-    ("pmos", ["dummy:stage1.xinn2", "stage1.xinn2", "stage1.xinp2", "dummy:stage1.xinp2", "stage2.xload/3", "comp.xinp", "comp.xdp"]),
-    ("pmos", ["stage2.xload/3", "stage2.xload/3", "stage3.xcsen", "stage3.xloaden"]),
-    ("pmos", ["stage3.xload/2", "stage3.xload/2", "stage3.xcs", "stage3.xld"]),
-    ("pmos", ["stage3.xcll", "stage3.xpdp", "stage2.xpdp", "stage2.xclamp", "stage3.xnorp1", "stage3.xnorp2", "stage3.xparkp", "stage3.xfolen"]),
+    ("pmos", ["dummy:stage1.xinn2", "stage1.xinn2", "stage1.xinp2", "dummy:stage1.xinp2", "stage2.xload/3", "comp.xinp", "comp.xdp", "comp.xtp1", "comp.xtp2", "comp.xtip", "comp.xap1", "comp.xap2", "comp.xaip", "comp.xabp"]),
+    ("pmos", ["stage2.xload/3", "stage2.xload/3", "stage3.xcsen", "abdrive.xqen", "stage3.xloaden"]),
+    ("pmos", ["stage3.xload/2", "stage3.xload/2", "stage3.xcs", "abdrive.xq", "stage3.xld"]),
+    ("pmos", ["stage3.xcll", "stage3.xpdp", "stage2.xpdp", "stage2.xclamp", "stage3.xnorp1", "stage3.xnorp2", "stage3.xparkp", "stage3.xfolen", "stage3.xabp"]),
     ("pmos", ["replica.xcsen", "replica.xcs", "replica.xld", "replica.xloaden", "replica.xload", "replica.xv2", "replica.xinvp", "replica.xlgoff", "replica.xv2off", "replica.xlsoff"]),
+    ("pmos", ["abdrive.xpr", "abdrive.xpm", "abdrive.xpc", "abdrive.xeoff", "abdrive.xlgoff", "abdrive.xtp", "abdrive.xa1p", "abdrive.xa2p", "abdrive.xa3p", "abdrive.xrp", "abdrive.xc1p", "abdrive.xc2p"]),
 ]
 
-PORTS = "vdd vss pd eq trim inp inn vout vrep v1 d1 vbn vbp".split()
+PORTS = "vdd vss pd ab armed eq trim inp inn vout vrep v1 d1 vbn vbp".split()
 WIDTH = {"vdd": 0.6, "vss": 0.6, "vout": 0.6}   # the supplies and the 300 uA output
 TRACK = 0.2   # metal3, 0.25 apart
+COLUMN = ("comp.xcc1", "comp.xcc2", "abdrive.xcvs", "abdrive.xcer")
+BELOW = ("comp.xcc1b", "comp.xcc1c")
 
 ACTIV, POLY, CONT, PSD, NWELL = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0)
 METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}
@@ -454,7 +576,10 @@ def main():
     drawn, placed, tracks = {}, {}, {}
     rows = [(kind, slots(kind, entries, table, drawn, placed)) for kind, entries in ROWS]
     for name, device in table.items():
-        if device["kind"] != "cmim" and abs(drawn.get(name, 0) - device["w"]) > 1e-6:
+        if device["kind"] == "cmim":
+            if name not in COLUMN + BELOW:
+                raise LayoutError(f"{name} is placed in no capacitor group")
+        elif abs(drawn.get(name, 0) - device["w"]) > 1e-6:
             raise LayoutError(f"{name}: the rows draw {drawn.get(name, 0):g} um of its {device['w']:g} um")
     dummies(rows, table, placed)
     check_dummies(rows, table, placed, globals().get("circuits", "circuits"))
@@ -465,7 +590,7 @@ def main():
     for kind, row in rows:
         for net in dict.fromkeys([rail(kind)] + [net for _, mos, _ in row for net in mos.nets.values()]):
             counts[net] = counts.get(net, 0) + 1
-    spines = [net for net in counts if counts[net] > 1] + [net for name in ("comp.xcc1", "comp.xcc2") for net in table[name]["nets"]]
+    spines = [net for net in counts if counts[net] > 1] + [net for name in COLUMN + BELOW for net in table[name]["nets"]]
     centres, x = {}, right
     for net in dict.fromkeys(spines):
         width = WIDTH.get(net, WIRE)
@@ -515,35 +640,77 @@ def main():
             box(NWELL, -0.4, y - 0.4, right + 0.4, high + 0.4)
         y = max(high, level) + 0.6
 
-    # miller capacitors to the right, their plates brought out on metal5
+    # capacitors in a column to the right, their plates brought out on metal5
     plates = {}
     cap_left, bottom = right + 4.0, 0.0
-    for name in ("comp.xcc1", "comp.xcc2"):
+    for name in COLUMN:
         device = table[name]
         cell = pcell("cmim", w=device["w"], l=device["l"])
         top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(pya.DVector(cap_left + 0.6, bottom + 0.6))))
         upper, lower = device["nets"]
 
         # bottom plate: metal5 straight out of the plate
-        plates[lower] = middle = bottom + 0.6 + device["l"] * 0.3
+        middle = bottom + 0.6 + device["l"] * 0.3
+        plates.setdefault(lower, []).append(middle)
         box(METAL[5], centres[lower] - 0.5, middle - 0.5, cap_left, middle + 0.5)
 
         # top plate: topmetal1 out past the bottom plate, then down to metal5
-        plates[upper] = middle = bottom + 0.6 + device["l"] * 0.7
+        middle = bottom + 0.6 + device["l"] * 0.7
+        plates.setdefault(upper, []).append(middle)
         box(METAL[6], cap_left - 2.0, middle - 1.0, cap_left + 1.6, middle + 1.0)
         box(TOPVIA1, cap_left - 1.21, middle - 0.21, cap_left - 0.79, middle + 0.21)
         box(METAL[5], centres[upper] - 0.5, middle - 0.5, cap_left - 0.6, middle + 0.5)
         bottom += device["l"] + 4.2
 
+    # cc1b's parts below the rows, two across, their plates joined to each neighbour and
+    # led straight up to the spines from the top right part
+    upper, lower = table[BELOW[0]]["nets"]
+    if any(table[name]["nets"] != [upper, lower] for name in BELOW):
+        raise LayoutError(f"{', '.join(BELOW)} do not share both plates")
+    if len({(table[name]["w"], table[name]["l"]) for name in BELOW}) != 1:
+        raise LayoutError(f"{', '.join(BELOW)} differ in size")
+    near, far = sorted((centres[upper], centres[lower]))
+    if far - near < 2.0:
+        raise LayoutError(f"the {upper} and {lower} spines are {far - near:.2f} um apart, too close to lead both down")
+    across, down = table[BELOW[0]]["w"] + 1.2, table[BELOW[0]]["l"] + 1.2
+    edge, start = -4.0, min(near - 3.0, cap_left + table[COLUMN[0]]["w"] + 1.2 - across)
+    if far + 3.0 > start + across:
+        raise LayoutError(f"the {upper} and {lower} spines do not both stand over {BELOW[0]}")
+    pieces = {}
+    for index, name in enumerate(BELOW):
+        column, row = index % 2, index // 2
+        left, low = start - column * (across + 3.0), edge - down - row * (down + 3.0)
+        cell = pcell("cmim", w=table[name]["w"], l=table[name]["l"])
+        top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(pya.DVector(left + 0.6, low + 0.6))))
+        pieces[column, row] = (left, low)
+    for (column, row), (left, low) in pieces.items():
+        if (column + 1, row) in pieces:
+            middle = low + down / 2
+            box(METAL[5], left - 4.0, middle - 5.0, left + 1.0, middle + 5.0)
+            box(METAL[6], left - 6.0, middle - 5.0, left + 3.0, middle + 5.0)
+        if (column, row + 1) in pieces:
+            middle = left + across / 2
+            box(METAL[5], middle - 5.0, low - 4.0, middle + 5.0, low + 1.0)
+            box(METAL[6], middle - 5.0, low - 6.0, middle + 5.0, low + 3.0)
+
+    centre = centres[lower]
+    box(METAL[5], centre - 0.5, edge - 1.0, centre + 0.5, -1.0)
+    plates.setdefault(lower, []).append(-1.5)
+    centre = centres[upper]
+    box(METAL[6], centre - 1.0, edge - 1.6, centre + 1.0, edge + 2.0)
+    box(TOPVIA1, centre - 0.21, edge + 0.79, centre + 0.21, edge + 1.21)
+    box(METAL[5], centre - 0.5, edge + 0.6, centre + 0.5, -1.0)
+    plates.setdefault(upper, []).append(-1.5)
+
     # spines
     for net, centre in centres.items():
         width = WIDTH.get(net, WIRE)
-        heights = [track["y"] for track in tracks.get(net, [])] + ([plates[net]] if net in plates else [])
+        heights = [track["y"] for track in tracks.get(net, [])] + plates.get(net, [])
         box(METAL[4], centre - width / 2, min(heights) - 0.5, centre + width / 2, max(heights) + 0.5)
         for track in tracks.get(net, []):
             via(3, centre, track["y"])
-        if net in plates:
-            via(4, centre, plates[net])
+        for height in plates.get(net, []):
+            via(4, centre, height)
 
     # port labels
     for port in PORTS:
