@@ -619,11 +619,15 @@ Layout
 
 The core is drawn in KLayout from the kit's PCells (layout/hoylen_core.py), with a
 common-centroid input pair, dummies at the finger size of the device they match, the replica
-of the output stage in rows of its own, and the Miller capacitors with their switches. It
-measures 125.7 by 107.6 um and is clean in the kit's DRC and LVS in the run named above
-(``signoff run signoff/hoylen_core.toml`` in the same ``make test``), and in the project's own
-check of latch-up tie distance and wide-metal spacing (layout/rules.py). Its ports are labels on
-inner metal, with no pin shapes or boundary yet.
+of the output stage in rows of its own, the class-AB drive in rows of its own with its two long
+reference devices side by side, and the Miller capacitors with their switches. Cc1b is placed
+below the rows, and Cc1, Cc2 and the two capacitors of the class-AB drive in a column beside
+them. The core measures 191.4 by 240.9 um. In ``signoff run signoff/hoylen_core.toml`` its LVS
+matches the schematic and its DC gain on the extraction is 88.55, 89.68 and 85.31 dB at tt,
+ss_cold and ff_hot, and the project's own check of latch-up tie distance and wide-metal spacing
+(layout/rules.py) passes. The kit's DRC flags the two 93 by 93 um parts of Cc1b, which are larger
+than its largest MIM device (MIM.g, 5,625 um²). Its ports are labels on inner metal, with no pin
+shapes or boundary yet.
 
 .. image:: hoylen_core_layout.png
    :width: 60 %

@@ -511,3 +511,19 @@ at some edges it failed, whatever the truncation tolerance.
 Fix: each bit of the forced code is a pulse source with 2 ns edges, so every code edge is a
 breakpoint, and the deck keeps trtol 10. Samples 22 and 38 were run again with that deck, and
 sample 1 too, to compare its levels with those of its first run (the record gives the figures).
+
+Cc1b's parts over the largest MIM device
+----------------------------------------
+
+Seen in the first layout of the class-AB core (``signoff run signoff/hoylen_core.toml``,
+2026-12-26): LVS matched, and the kit's DRC flagged both 93 by 93 um parts of Cc1b under MIM.g,
+which allows at most 5,625 um² of MIM in one device.
+
+Cause: each part is 8,649 um². LVS merges parallel MIM devices by summing their area and their
+perimeter, each within 1 %, so the layout cannot cut a 93 um part into smaller ones. Two parts
+have the smallest perimeter for their area, so any split of the 26 pF into three or more drawn
+devices differs from the schematic's perimeter.
+
+Fix: open. Cc1b must be split in the schematic into parts of at most 75 by 75 um. A copy with
+four 66 by 66 um parts (26.1 pF) in the schematic and in the script's tables passed the kit's DRC
+and LVS, with the layout script placing the parts two across below the rows.
