@@ -171,9 +171,10 @@ def measure_noise(folder):
     return {"vn_10k_nv": density * 1e9}
 
 
-def measure_step(folder, start_rise=2e-6, start_fall=7e-6, stop=12e-6, band=1e-4):
+def measure_step(folder, start_rise=2e-6, band=1e-4):
     table = read_table(os.path.join(folder, "step.txt"))
     time, vout = column(table, "time"), column(table, "v(vout)")
+    start_fall, stop = column(table, "fall_time")[0], column(table, "stop_time")[0]
     edge = 5e-9
     rise_final = average(time, vout, start_fall - 0.5e-6, start_fall)
     fall_final = average(time, vout, stop - 0.5e-6, stop)
@@ -182,6 +183,47 @@ def measure_step(folder, start_rise=2e-6, start_fall=7e-6, stop=12e-6, band=1e-4
     rise = last_entry(time, vout, rise_final, band, start_rise + edge, start_fall) - start_rise - edge
     fall = last_entry(time, vout, fall_final, band, start_fall + edge, stop) - start_fall - edge
     return {"settle_ns": max(rise, fall) * 1e9, "rise_ns": rise * 1e9, "fall_ns": fall * 1e9}
+
+
+def measure_loadstep(folder, recovery=5e-6, before=0.5e-6):
+    """Largest move of vout from its unloaded level after each load edge, and its error
+    recovery after the edge, against the same level."""
+    table = read_table(os.path.join(folder, "loadstep.txt"))
+    time, vout = column(table, "time"), column(table, "v(vout)")
+    on, off = column(table, "on_time")[0], column(table, "off_time")[0]
+    if time[-1] < off + recovery:
+        raise MeasureError("the run ends before the output has had its recovery time")
+    if off - on < recovery:
+        raise MeasureError("the load is released before the output has had its recovery time")
+    level = average(time, vout, on - before, on)
+    away = max(largest_excursion(time, vout, level, on, on + recovery),
+               largest_excursion(time, vout, level, off, off + recovery))
+    back = max(abs(interpolate(time, vout, on + recovery) - level),
+               abs(interpolate(time, vout, off + recovery) - level))
+    return {"away_mv": away * 1e3, "back_mv": back * 1e3}
+
+
+def measure_abstart(folder, tail=2e-6, band=1e-3, current_band=0.01):
+    """Start of the class-AB drive: time from armed rising until vout is within 0.1 % and
+    the supply current within 1 % of their final values, and the supply current's
+    peak-to-peak ripple over the last 2 us against its mean."""
+    table = read_table(os.path.join(folder, "abstart.txt"))
+    time, vout = column(table, "time"), column(table, "v(vout)")
+    current = [-value for value in column(table, "i(vsupply)")]
+    armed = column(table, "arm_time")[0]
+    end = time[-1]
+    if end - armed < 2 * tail:
+        raise MeasureError("the run ends too soon after the drive starts")
+    vout_final = average(time, vout, end - tail, end)
+    current_final = average(time, current, end - tail, end)
+    if current_final <= 0:
+        raise MeasureError("no supply current at the end of the run")
+    settled = max(last_entry(time, vout, vout_final, band * vout_final, armed, end),
+                  last_entry(time, current, current_final, current_band * current_final, armed, end))
+    last = [value for when, value in zip(time, current) if when >= end - tail]
+    return {"start_us": (settled - armed) * 1e6,
+            "ripple_pct": (max(last) - min(last)) / current_final * 100,
+            "idd_ua": current_final * 1e6}
 
 
 SEARCH_CYCLES = 14
@@ -279,6 +321,7 @@ def measure_wake(folder, tail=1e-6, trim_column="v(xdut.trim)"):
         "idd_ua": average(time, current, end - tail, end) * 1e6,
         "code": code,
         "rdy_us": (rdy_up - start) * 1e6,
+        "ready_margin_us": (rdy_up - entry) * 1e6,
         "search_idd_ua": search_mean * 1e6,
         "search_peak_ua": peak * 1e6,
         "trim_cycles": round(cycles),
@@ -310,6 +353,8 @@ BENCHES = {
     "step": measure_step,
     "wake": measure_wake,
     "powerdown": measure_powerdown,
+    "loadstep": measure_loadstep,
+    "abstart": measure_abstart,
 }
 
 

@@ -3,7 +3,7 @@ hoylen wake: power-up from pd, trim search by the controller, closed loop
 .include $ROOT/circuits/hoylen_analog.sp
 .include $ROOT/circuits/hoylen.sp
 .param cload=100p vref=0.3 t_en=0.1u clk_phase=0.98u
-.param rsource=1k csource=1f hold=0 vhold=0
+.param rsource=1k csource=1f hold=0 vhold=0 ab=0
 
 vsupply vdd 0 {vdd}
 vrefsrc vrefs 0 {vref}
@@ -15,6 +15,9 @@ vpd pdi 0 pwl(0 {vdd} {t_en} {vdd} {t_en+2n} 0)
 rpd pdi pd 100
 ven eni 0 pwl(0 0 {t_en} 0 {t_en+2n} {vdd})
 ren eni en 100
+* ab is static, set before pd falls
+vab abi 0 {ab*vdd}
+rab abi ab 100
 * 1 MHz clock with 2 ns edges, buffered by two inverters. The pulse puts a breakpoint
 * at each end of every edge, so the step control meets the edge with a short step
 * instead of rejecting long ones. The inverters come before the IP in the deck and
@@ -27,7 +30,7 @@ xclk1 clkb clkpulse clkvdd 0 sg13g2_inv_1
 xclk2 clk clkb clkvdd 0 sg13g2_inv_1
 .csparam t_en={t_en} supply={vdd} reference={vref}
 
-xdut vdd 0 vref vload vout clk en pd rdy code5 code4 code3 code2 code1 code0 hoylen
+xdut vdd 0 vref vload vout clk en pd ab rdy code5 code4 code3 code2 code1 code0 hoylen
 rwire vout vload 0.5
 cload vload 0 {cload}
 crdy rdy 0 10f

@@ -1,23 +1,29 @@
 .subckt hoylen_abdrive vdd vss ab armed trim v2 lg vbn
 
 * complementary drive into the stage3 diode at lg
-xcut lg run ld vss sg13_lv_nmos w=20u l=0.13u ng=4   $ series cut-off, under 10 mV at 40 uA
-xab ld v2 vs vss sg13_lv_nmos w=20u l=1u ng=2   $ 10 uA at balance, twice the replica, long for headroom at ss_cold
+* xab works into a diode near vdd and its current is mirrored twice onto lg. Straight onto
+* lg, xab would sit in triode at ff_hot, where lg is within 50 mV of vs at balance.
+xab pa v2 vs vss sg13_lv_nmos w=10u l=1u   $ 7.5 uA at balance, a copy of the replica
+xpa pa pa vdd vdd sg13_lv_pmos w=4u l=0.5u   $ as xpr
+xpb na pa vdd vdd sg13_lv_pmos w=4u l=0.5u
+xna na na vss vss sg13_lv_nmos w=4u l=0.5u
+xnb lg1 na vss vss sg13_lv_nmos w=4u l=0.5u   $ pulls lg to 0.2 V at full drive
+xcut lg run lg1 vss sg13_lv_nmos w=20u l=0.13u ng=4   $ series cut-off, under 10 mV at 40 uA
 
 * quiescent control
 * vq is v2 at balance: one finger of the stage3 common source at its share of the quiescent
 * current. The replica xabr sits on the same source node vs as xab, and the loop through
-* xpm, xpc and xns moves vs until xabr carries the reference, so xab carries twice that
-* at v2 = vq. The reference comes from long devices on vbn, whose current holds within
+* xpm, xpc and xns moves vs until xabr carries the reference, so xab carries the same
+* at v2 = vq, and the two pmos outputs, 60 times the diode, carry 60 times that. The reference comes from long devices on vbn, whose current holds within
 * about 17 % over the corners where the bias unit itself moves by a third.
 xqen qs run_n vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2   $ the stage3 cut-off's drop
 xq vq vq qs vdd sg13_lv_pmos w=4u l=0.15u   $ one finger of the stage3 common source
 xqref vq vbn ren vss sg13_lv_nmos w=24u l=10u ng=12   $ 7.5 uA reference
 xabr pr vq vs vss sg13_lv_nmos w=10u l=1u   $ one finger of xab
-xpr pr pr vdd vdd sg13_lv_pmos w=4u l=1u   $ replica current
-xpm er pr vdd vdd sg13_lv_pmos w=4u l=1u
+xpr pr pr vdd vdd sg13_lv_pmos w=4u l=0.5u   $ one finger of xpa, so xabr and xab see the same drain voltage
+xpm er pr vdd vdd sg13_lv_pmos w=4u l=0.5u
 xeref er vbn ren vss sg13_lv_nmos w=24u l=10u ng=12   $ 7.5 uA reference
-xpc nd er vdd vdd sg13_lv_pmos w=1u l=2u   $ long to keep the loop gain near 100
+xpc nd er vdd vdd sg13_lv_pmos w=4u l=1u   $ sets the largest sink current, 200 uA into xns
 xnd nd nd vss vss sg13_lv_nmos w=1u l=1u
 xns vs nd vss vss sg13_lv_nmos w=10u l=1u ng=2   $ ten diodes, takes xab's full drive at 0.15 V
 xren ren run vss vss sg13_lv_nmos w=4u l=0.13u   $ both references

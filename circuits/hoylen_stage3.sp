@@ -13,6 +13,11 @@ xld lg lg vdd vdd sg13_lv_pmos w=2u l=0.5u   $ local diode keeps the big load of
 xloaden ls park vdd vdd sg13_lv_pmos w=60u l=0.13u ng=12   $ series cut-off, about 10 mV at 300 uA
 xload vout lg ls vdd sg13_lv_pmos w=60u l=0.5u ng=30   $ 30 times the diode, 300 uA
 
+* second pmos output, on while ab = 1, so that 10 nF slews at the rate that the stage1
+* tail gives cc1 and v2 does not saturate on a large step
+xloaden2 ls2 parkab vdd vdd sg13_lv_pmos w=60u l=0.13u ng=12   $ as xloaden
+xload2 vout lg ls2 vdd sg13_lv_pmos w=60u l=0.5u ng=30   $ as xload
+
 * follower into cc2
 xfolen fd park vdd vdd sg13_lv_pmos w=4u l=0.13u   $ series cut-off, about 10 mV at 24 uA
 xfol fd v2 vf vss sg13_lv_nmos w=40u l=0.3u ng=4   $ weak inversion for about 600 uS
@@ -26,6 +31,10 @@ xnorn1 run pd vss vss sg13_lv_nmos w=0.3u l=0.13u
 xnorn2 run trim vss vss sg13_lv_nmos w=0.3u l=0.13u
 xparkn park run vss vss sg13_lv_nmos w=1u l=0.13u   $ drives about 200 fF of cut-off gates
 xparkp park run vdd vdd sg13_lv_pmos w=2u l=0.13u
+xpabn1 parkab run pab vss sg13_lv_nmos w=2u l=0.13u
+xpabn2 pab ab vss vss sg13_lv_nmos w=2u l=0.13u
+xpabp1 parkab run vdd vdd sg13_lv_pmos w=2u l=0.13u
+xpabp2 parkab ab vdd vdd sg13_lv_pmos w=2u l=0.13u
 xclm mir park vss vss sg13_lv_nmos w=1u l=0.13u   $ mirror node low, output device off
 xclf vf park vfrep vss sg13_lv_nmos w=1u l=0.13u   $ vf held at the replica's level while the follower is off
 
