@@ -519,11 +519,23 @@ Seen in the first layout of the class-AB core (``signoff run signoff/hoylen_core
 2026-12-26): LVS matched, and the kit's DRC flagged both 93 by 93 um parts of Cc1b under MIM.g,
 which allows at most 5,625 um² of MIM in one device.
 
-Cause: each part is 8,649 um². LVS merges parallel MIM devices by summing their area and their
-perimeter, each within 1 %, so the layout cannot cut a 93 um part into smaller ones. Two parts
-have the smallest perimeter for their area, so any split of the 26 pF into three or more drawn
-devices differs from the schematic's perimeter.
+Cause: each part was 8,649 um². LVS merges parallel MIM devices by summing their area and their
+perimeter, each within 1 %, so the layout cannot cut a part into smaller ones. Two squares have
+the smallest perimeter for their area, so any split of the same capacitance into three or more
+drawn devices differs from the schematic's perimeter.
 
-Fix: open. Cc1b must be split in the schematic into parts of at most 75 by 75 um. A copy with
-four 66 by 66 um parts (26.1 pF) in the schematic and in the script's tables passed the kit's DRC
-and LVS, with the layout script placing the parts two across below the rows.
+Fix: Cc1b is two parts of 75 by 75 um (17 pF in all), the largest that MIM.g allows. A copy
+with four 66 by 66 um parts in the schematic and in the script's tables also passed DRC and LVS,
+with the layout script placing the parts two across below the rows.
+
+NWell notch between pmos rows
+-----------------------------
+
+Seen in the layout of the class-AB core once Cc1b was legal: the kit's DRC flagged NW.b (0.62 um
+least space or notch of one well) between two pmos rows.
+
+Cause: each pmos row's well ended 0.4 um above its devices, while the next row starts 0.6 um
+above the row's metal3 tracks. Where the tracks stood higher than the devices, the two wells
+were between 0 and 0.62 um apart.
+
+Fix: each pmos row's well runs over its tracks as well, so that it overlaps the next row's well.

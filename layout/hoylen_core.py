@@ -29,6 +29,8 @@ stage3.xrefen     2     0.13  1
 stage3.xld        2     0.5   1
 stage3.xloaden    60    0.13  12
 stage3.xload      60    0.5   30
+stage3.xloaden2   60    0.13  12
+stage3.xload2     60    0.5   30
 stage3.xfolen     4     0.13  1
 stage3.xfol       40    0.3   4
 stage3.xsink      24    2     24
@@ -40,6 +42,10 @@ stage3.xnorn1     0.3   0.13  1
 stage3.xnorn2     0.3   0.13  1
 stage3.xparkn     1     0.13  1
 stage3.xparkp     2     0.13  1
+stage3.xpabn1     2     0.13  1
+stage3.xpabn2     2     0.13  1
+stage3.xpabp1     2     0.13  1
+stage3.xpabp2     2     0.13  1
 stage3.xclm       1     0.13  1
 stage3.xclf       1     0.13  1
 stage3.xcll       1     0.13  1
@@ -85,8 +91,8 @@ comp.xaip         0.6   0.13  1
 comp.xabn         0.3   0.13  1
 comp.xabp         0.6   0.13  1
 comp.xcc1         52    52
-comp.xcc1b        93    93
-comp.xcc1c        93    93
+comp.xcc1b        75    75
+comp.xcc1c        75    75
 replica.xcsen     10    0.13  2
 replica.xcs       4     0.15  1
 replica.xmd       2     0.3   1
@@ -107,16 +113,20 @@ replica.xlgoff    0.3   0.13  1
 replica.xv2off    0.3   0.13  1
 replica.xlsoff    0.3   0.13  1
 comp.xcc2         26    26
+abdrive.xab       10    1     1
+abdrive.xpa       4     0.5   1
+abdrive.xpb       4     0.5   1
+abdrive.xna       4     0.5   1
+abdrive.xnb       4     0.5   1
 abdrive.xcut      20    0.13  4
-abdrive.xab       20    1     2
 abdrive.xqen      10    0.13  2
 abdrive.xq        4     0.15  1
 abdrive.xqref     24    10    12
 abdrive.xabr      10    1     1
-abdrive.xpr       4     1     1
-abdrive.xpm       4     1     1
+abdrive.xpr       4     0.5   1
+abdrive.xpm       4     0.5   1
 abdrive.xeref     24    10    12
-abdrive.xpc       1     2     1
+abdrive.xpc       4     1     1
 abdrive.xnd       1     1     1
 abdrive.xns       10    1     2
 abdrive.xren      4     0.13  1
@@ -167,6 +177,8 @@ stage3.xref       nmos    rd3    vbn    vss
 stage3.xld        pmos    lg     lg     vdd
 stage3.xloaden    pmos    ls3    park3  vdd
 stage3.xload      pmos    vout   lg     ls3
+stage3.xloaden2   pmos    ls3ab  park3ab vdd
+stage3.xload2     pmos    vout   lg     ls3ab
 stage3.xfolen     pmos    fd3    park3  vdd
 stage3.xfol       nmos    fd3    v2     vf
 stage3.xsink      nmos    vf     vbn    vss
@@ -178,6 +190,10 @@ stage3.xnorn1     nmos    run3   pd     vss
 stage3.xnorn2     nmos    run3   trim   vss
 stage3.xparkn     nmos    park3  run3   vss
 stage3.xparkp     pmos    park3  run3   vdd
+stage3.xpabn1     nmos    park3ab run3  pab3
+stage3.xpabn2     nmos    pab3   ab     vss
+stage3.xpabp1     pmos    park3ab run3  vdd
+stage3.xpabp2     pmos    park3ab ab    vdd
 stage3.xclm       nmos    mir    park3  vss
 stage3.xclf       nmos    vf     park3  vfrep
 stage3.xcll       pmos    lg     pdb3   vdd
@@ -245,8 +261,12 @@ replica.xlgoff    pmos    rlg    trim   vdd
 replica.xv2off    pmos    v2rep  trim   vdd
 replica.xlsoff    pmos    rls    trim   vdd
 comp.xcc2         cmim    vf     c2
-abdrive.xcut      nmos    lg     abrun  abld
-abdrive.xab       nmos    abld   v2     abvs
+abdrive.xab       nmos    abpa   v2     abvs
+abdrive.xpa       pmos    abpa   abpa   vdd
+abdrive.xpb       pmos    abna   abpa   vdd
+abdrive.xna       nmos    abna   abna   vss
+abdrive.xnb       nmos    ablg1  abna   vss
+abdrive.xcut      nmos    lg     abrun  ablg1
 abdrive.xqen      pmos    abqs   abrunn vdd
 abdrive.xq        pmos    abvq   abvq   abqs
 abdrive.xqref     nmos    abvq   vbn    abren
@@ -284,8 +304,8 @@ abdrive.xc2p      pmos    abclamp abrunn vdd
 ROWS = [
     ("nmos", ["abdrive.xqref/2", "abdrive.xeref/2"]),
     ("nmos", ["abdrive.xeref/2", "abdrive.xqref/2"]),
-    ("nmos", ["abdrive.xcut", "abdrive.xab", "abdrive.xabr", "abdrive.xns", "abdrive.xnd", "abdrive.xren", "abdrive.xndoff", "abdrive.xtn", "abdrive.xa1n", "abdrive.xa2n", "abdrive.xa3n", "abdrive.xrn", "abdrive.xc1n", "abdrive.xc2n"]),
-    ("nmos", ["stage3.xout", "stage3.xmd", "stage3.xclm", "stage3.xclf", "stage3.xpdn", "stage2.xpdn", "stage3.xnorn1", "stage3.xnorn2", "stage3.xparkn", "stage3.xabn"]),
+    ("nmos", ["abdrive.xab", "abdrive.xabr", "abdrive.xns", "abdrive.xnd", "abdrive.xna", "abdrive.xnb", "abdrive.xcut", "abdrive.xren", "abdrive.xndoff", "abdrive.xtn", "abdrive.xa1n", "abdrive.xa2n", "abdrive.xa3n", "abdrive.xrn", "abdrive.xc1n", "abdrive.xc2n"]),
+    ("nmos", ["stage3.xout", "stage3.xmd", "stage3.xclm", "stage3.xclf", "stage3.xpdn", "stage2.xpdn", "stage3.xnorn1", "stage3.xnorn2", "stage3.xparkn", "stage3.xabn", "stage3.xpabn1", "stage3.xpabn2"]),
     ("nmos", ["stage3.xref", "stage3.xrefen", "comp.xg2", "comp.xh1", "comp.xh2", "comp.xg1", "comp.xh3", "comp.xg3", "comp.xg4", "replica.xrefen", "replica.xinvn", "replica.xclamp"]),
     ("nmos", ["replica.xmd", "replica.xout", "replica.xref", "replica.xv2ref", "replica.xvf", "replica.xvfsink"]),
     ("nmos", ["dummy:stage1.xmd", "stage1.xmd/2", "stage1.xmo/2", "dummy:stage1.xmo", "stage3.xsink/3"]),
@@ -295,11 +315,11 @@ ROWS = [
     ("nmos", ["comp.xs1a", "comp.xs1b", "comp.xs2b", "comp.xs2a", "comp.xs3a", "comp.xs3b", "comp.xdummy1", "comp.xdummy2", "comp.xdummy3", "comp.xdummy4", "comp.xdummy5", "comp.xdummy6", "stage3.xfol", "stage2.xin"]),
     ("pmos", ["dummy:stage1.xinp1", "stage1.xinp1", "stage1.xinn1", "dummy:stage1.xinn1", "stage1.xtail", "comp.xrs"]),
     ("pmos", ["dummy:stage1.xinn2", "stage1.xinn2", "stage1.xinp2", "dummy:stage1.xinp2", "stage2.xload/3", "comp.xinp", "comp.xdp", "comp.xtp1", "comp.xtp2", "comp.xtip", "comp.xap1", "comp.xap2", "comp.xaip", "comp.xabp"]),
-    ("pmos", ["stage2.xload/3", "stage2.xload/3", "stage3.xcsen", "abdrive.xqen", "stage3.xloaden"]),
-    ("pmos", ["stage3.xload/2", "stage3.xload/2", "stage3.xcs", "abdrive.xq", "stage3.xld"]),
-    ("pmos", ["stage3.xcll", "stage3.xpdp", "stage2.xpdp", "stage2.xclamp", "stage3.xnorp1", "stage3.xnorp2", "stage3.xparkp", "stage3.xfolen", "stage3.xabp"]),
+    ("pmos", ["stage2.xload/3", "stage2.xload/3", "stage3.xcsen", "abdrive.xqen", "stage3.xloaden", "stage3.xloaden2"]),
+    ("pmos", ["stage3.xload/2", "stage3.xload/2", "stage3.xcs", "abdrive.xq", "stage3.xld", "stage3.xload2/2", "stage3.xload2/2"]),
+    ("pmos", ["stage3.xcll", "stage3.xpdp", "stage2.xpdp", "stage2.xclamp", "stage3.xnorp1", "stage3.xnorp2", "stage3.xparkp", "stage3.xfolen", "stage3.xabp", "stage3.xpabp1", "stage3.xpabp2"]),
     ("pmos", ["replica.xcsen", "replica.xcs", "replica.xld", "replica.xloaden", "replica.xload", "replica.xv2", "replica.xinvp", "replica.xlgoff", "replica.xv2off", "replica.xlsoff"]),
-    ("pmos", ["abdrive.xpr", "abdrive.xpm", "abdrive.xpc", "abdrive.xeoff", "abdrive.xlgoff", "abdrive.xtp", "abdrive.xa1p", "abdrive.xa2p", "abdrive.xa3p", "abdrive.xrp", "abdrive.xc1p", "abdrive.xc2p"]),
+    ("pmos", ["abdrive.xpa", "abdrive.xpr", "abdrive.xpm", "abdrive.xpb", "abdrive.xpc", "abdrive.xeoff", "abdrive.xlgoff", "abdrive.xtp", "abdrive.xa1p", "abdrive.xa2p", "abdrive.xa3p", "abdrive.xrp", "abdrive.xc1p", "abdrive.xc2p"]),
 ]
 
 PORTS = "vdd vss pd ab armed eq trim inp inn vout vrep v1 d1 vbn vbp".split()
@@ -636,8 +656,10 @@ def main():
             box(METAL[2], at - WIRE / 2, low, at + WIRE / 2, max(strap, centre, low + 0.35) + 0.15)
             via(1, at, strap)
             via(2, at, centre)
+        # the well runs over the row's tracks too, so that it meets the next row's well and
+        # leaves no notch under NW.b
         if kind == "pmos":
-            box(NWELL, -0.4, y - 0.4, right + 0.4, high + 0.4)
+            box(NWELL, -0.4, y - 0.4, right + 0.4, max(high, level) + 0.4)
         y = max(high, level) + 0.6
 
     # capacitors in a column to the right, their plates brought out on metal5
