@@ -622,11 +622,10 @@ common-centroid input pair, dummies at the finger size of the device they match,
 of the output stage in rows of its own, the class-AB drive in rows of its own with its two long
 reference devices side by side, and the Miller capacitors with their switches. Cc1b is placed
 below the rows, and Cc1, Cc2 and the two capacitors of the class-AB drive in a column beside
-them. The core measures 191.4 by 240.9 um. In ``signoff run signoff/hoylen_core.toml`` its LVS
-matches the schematic and its DC gain on the extraction is 88.55, 89.68 and 85.31 dB at tt,
-ss_cold and ff_hot, and the project's own check of latch-up tie distance and wide-metal spacing
-(layout/rules.py) passes. The kit's DRC flags the two 93 by 93 um parts of Cc1b, which are larger
-than its largest MIM device (MIM.g, 5,625 um²). Its ports are labels on inner metal, with no pin
+them. The core measures 185.4 by 225.2 um. ``signoff run signoff/hoylen_core.toml`` finds it
+clean in the kit's DRC and LVS, with a DC gain on the extraction of 88.55, 89.68 and 85.32 dB at
+tt, ss_cold and ff_hot, and the project's own check of latch-up tie distance and wide-metal
+spacing (layout/rules.py) passes. Its ports are labels on inner metal, with no pin
 shapes or boundary yet.
 
 .. image:: hoylen_core_layout.png
