@@ -3,6 +3,8 @@
 Every block is simulated on its own from the schematic leaves, with its input and output
 nodes held by sources at the voltages that the closed-loop buffer settles to. The held
 currents are read through current-controlled sources, which add no noise of their own.
+With ab = 1 stage3 is run with the class-AB drive on its load's gate, so gm3 is the sum of
+both output devices' transconductance, and cc1 includes Cc1b. Noise is run at ab = 0 only.
 """
 
 import math
@@ -14,10 +16,11 @@ from model import spice
 DECK = """hoylen model: block runs
 .include {header}
 .include {netlist}
-.param cload={cload} vref={vref}
+.param cload={cload} vref={vref} ab={ab}
 
 vsupply vdd 0 {{vdd}}
 vhi hi 0 {{vdd}}
+vab ab 0 {{ab*vdd}}
 vrefsrc vref 0 {{vref}}
 
 * bias point: the closed-loop buffer from the schematic leaves, code 100000
@@ -25,8 +28,9 @@ xbias vdd 0 0 vbn vbp hoylen_bias
 xinswitch vdd 0 vref vout inn 0 hoylen_inswitch
 xstage1 vdd 0 0 0 vref inn v1 d1 vbp hoylen_stage1
 xstage2 vdd 0 0 v1 v2 vbp hoylen_stage2
-xstage3 vdd 0 0 0 v2 vout vf vfrep vbn vbp hoylen_stage3
-xcomp vdd 0 0 v1 vout vf 0 vbp hoylen_comp
+xstage3 vdd 0 0 ab 0 v2 vout vf vfrep lg vbn vbp hoylen_stage3
+xabdrive vdd 0 ab hi 0 v2 lg vbn hoylen_abdrive
+xcomp vdd 0 0 ab v1 vout vf 0 vbp hoylen_comp
 xtrimdac vdd 0 0 0 vbp hi 0 0 0 0 0 v1 d1 hoylen_trimdac
 xreplica vdd 0 0 v2 vrep vfrep vbn hoylen_replica
 xdecide vdd 0 vrep vref 0 vbn cmp hoylen_decide
@@ -47,9 +51,10 @@ vin2 v1b 0 dc 0.4 ac 1
 vhold2 v2b 0 dc 0.6 ac 0
 hsense2 sense2 0 vhold2 1
 
-* stage3 and its follower
+* stage3 with its follower and the class-ab drive
 xbias3 vdd 0 0 vbn3 vbp3 hoylen_bias
-xblock3 vdd 0 0 0 v2c voutc vfc vfrep3 vbn3 vbp3 hoylen_stage3
+xblock3 vdd 0 0 ab 0 v2c voutc vfc vfrep3 lg3 vbn3 vbp3 hoylen_stage3
+xdrive3 vdd 0 ab hi 0 v2c lg3 vbn3 hoylen_abdrive
 vin3 v2c 0 dc 0.6 ac 1
 vhold3 voutc 0 dc 0.3 ac 0
 hsense3 sense3 0 vhold3 1
@@ -57,7 +62,7 @@ vholdf vfc 0 dc 0.2 ac 0
 
 * miller capacitors with their switches closed
 xbias4 vdd 0 0 vbn4 vbp4 hoylen_bias
-xblock4 vdd 0 0 v1d voutd vfd 0 vbp4 hoylen_comp
+xblock4 vdd 0 0 ab v1d voutd vfd 0 vbp4 hoylen_comp
 vhold4 v1d 0 dc 0.4
 vdrive4 voutd 0 dc 0.3 ac 1
 vdrivef vfd 0 dc 0.2 ac 0
@@ -102,6 +107,8 @@ let supply_ua = -i(vsupply)*1e6
 echo "held1_ua = $&stage1_ua"
 echo "held2_ua = $&stage2_ua"
 echo "held3_ua = $&stage3_ua"
+let output_ua = @n.xblock3.xout.nsg13_lv_nmos[ids]*1e6
+echo "quiescent_ua = $&output_ua"
 
 * forward: each input driven, outputs held; cc1 driven from the vout side
 ac dec 10 1 1g
@@ -142,7 +149,11 @@ let c2r = real(i(vhold4))
 let c2i = imag(i(vhold4))
 wrdata backward.txt o1r o1i o2r o2i o3r o3i ofr ofi c2r c2i
 
-* each stage's noise, referred to its own input
+{noise}.endc
+.end
+"""
+
+NOISE = """* each stage's noise, referred to its own input
 alter @vin1[acmag] = 1
 alter @vin2[acmag] = 1
 alter @vin3[acmag] = 1
@@ -160,11 +171,9 @@ wrdata noise2.txt inoise_spectrum
 noise v(sense3) vin3 dec 10 1 10meg
 setplot previous
 wrdata noise3.txt inoise_spectrum
-.endc
-.end
 """
 
-BIAS_NAMES = ["v1_v", "d1_v", "v2_v", "vf_v", "vout_v", "held1_ua", "held2_ua", "held3_ua"]
+BIAS_NAMES = ["v1_v", "d1_v", "v2_v", "vf_v", "vout_v", "held1_ua", "held2_ua", "held3_ua", "quiescent_ua"]
 
 
 @dataclass
@@ -189,10 +198,11 @@ def at_frequency(table, values, frequency):
     raise spice.SimulationError(f"the sweep stops below {frequency:g} Hz")
 
 
-def extract(folder, header, netlist, cload, vref):
+def extract(folder, header, netlist, cload, vref, ab=0):
     from model import rnmc
 
-    deck = DECK.format(header=header, netlist=netlist, cload=cload, vref=vref)
+    deck = DECK.format(header=header, netlist=netlist, cload=cload, vref=vref, ab=ab,
+                       noise="" if ab else NOISE)
     log = spice.run(deck, folder, "blocks")
     bias = spice.read_values(log, BIAS_NAMES)
     forward = spice.read_table(f"{folder}/forward.txt")
@@ -221,7 +231,7 @@ def extract(folder, header, netlist, cload, vref):
     mirror_pole = crossing(forward["frequency"], [abs(value) for value in g3], abs(g3[0]) / math.sqrt(2))
 
     noise = {}
-    for stage in (1, 2, 3):
+    for stage in () if ab else (1, 2, 3):
         table = spice.read_table(f"{folder}/noise{stage}.txt")
         noise[stage] = (table["frequency"], table["inoise_spectrum"])
     return Blocks(stages, c1, c2, mirror_pole, bias, noise)
