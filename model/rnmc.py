@@ -38,10 +38,13 @@ class Loop:
         self.a0 = s.gm1 * ro1 * s.gm2 * ro2 * s.gm3 * ro3
         self.wp1 = 1 / (ro1 * s.gm2 * ro2 * s.gm3 * ro3 * s.cc1)
 
-        # second and third pole
-        split = s.cload + s.cc1 + s.gm3 * rv * s.cc1
-        self.wp2 = s.gm3 * s.cc1 / (s.cc2 * split)
-        self.wp3 = s.gm2 * ro2 * split / (s.cc1 * s.cload * rv)
+        # second and third pole. Stage2's finite gain lets v1 move with v2, so the inner
+        # capacitor acts as cc2 + (cc1 + cc2)/a2; the cc1 cc2 term is the follower's share.
+        self.a2 = s.gm2 * ro2
+        self.inner = s.cc2 + (s.cc1 + s.cc2) / self.a2
+        split = self.inner * s.cload + s.cc1 * s.cc2 * (1 + self.gamma + 1 / self.a2)
+        self.wp2 = s.gm3 * s.cc1 / split
+        self.wp3 = self.a2 * split / (s.cc1 * s.cc2 * s.cload * rv)
 
         # follower zero, left half-plane, and the feedforward zero through cc1, right half-plane
         self.wz1 = 1 / (rv * s.cc2)

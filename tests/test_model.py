@@ -10,7 +10,8 @@ from model import blocks, noise, rnmc, spectrum, spice, trim, trim_yield
 
 
 def stages(**changes):
-    values = dict(gm1=100e-6, go1=1e-6, gm2=300e-6, go2=3e-6, gm3=5e-3, go3=50e-6,
+    # a stage2 gain of 1e5 keeps the inner capacitor at cc2
+    values = dict(gm1=100e-6, go1=1e-6, gm2=300e-6, go2=3e-9, gm3=5e-3, go3=50e-6,
                   gof=1e3, cc1=4e-12, cc2=1e-18, cload=100e-12)
     values.update(changes)
     return rnmc.Stages(**values)
@@ -23,7 +24,7 @@ class LoopTest(unittest.TestCase):
         expected = 100e-6 / 4e-12 / (2 * math.pi)
         self.assertAlmostEqual(loop.unity_frequency() / expected, 1.0, delta=0.001)
         self.assertAlmostEqual(loop.phase_margin(), 90.0, delta=0.1)
-        self.assertAlmostEqual(loop.gain_db(), 20 * math.log10(100 * 100 * 100), places=6)
+        self.assertAlmostEqual(loop.gain_db(), 20 * math.log10(100 * 1e5 * 100), places=6)
 
     def test_two_poles_with_known_margin(self):
         # p2 placed at gm1/cc1: unity at 0.786 of it, 51.8 degrees of margin
@@ -55,10 +56,31 @@ class LoopTest(unittest.TestCase):
         self.assertAlmostEqual(loop.phase_margin(), 180 + math.degrees(cmath.phase(loop.gain(unity))), delta=1e-6)
 
     def test_right_half_plane_zero_costs_phase(self):
+        # stage2's gain moves the second pole too, so the zero alone is moved here
         far = rnmc.Loop(stages())
-        near = rnmc.Loop(stages(go2=3e-3))
-        self.assertLess(near.wz2, far.wz2)
+        near = rnmc.Loop(stages())
+        near.wz2 = 10 * 100e-6 / 4e-12
         self.assertLess(near.phase_margin(), far.phase_margin() - 1.0)
+
+    def test_second_pole_with_finite_stage2_gain(self):
+        # a2 = 100 / 10 = 10, so the inner capacitor is 1 + (4 + 1) / 10 = 1.5 pF; gamma = 6
+        # p2 = 6m 4p / (1.5p 100p + 4p 1p (1 + 6 + 0.1)) = 24e-15 / 178.4e-24
+        # p3 = 10 178.4e-24 / (4p 1p 100p 1k)
+        loop = rnmc.Loop(stages(gm2=100e-6, go2=10e-6, gm3=6e-3, gof=1e-3, cc1=4e-12, cc2=1e-12))
+        self.assertAlmostEqual(loop.inner / 1.5e-12, 1.0, delta=1e-6)
+        self.assertAlmostEqual(loop.wp2 / 1.345291e8, 1.0, delta=1e-5)
+        self.assertAlmostEqual(loop.wp3 / 4.46e9, 1.0, delta=1e-5)
+
+    def test_second_pole_in_class_ab(self):
+        # a2 = 310 / 10 = 31, so the inner capacitor is 1 + (30 + 1) / 31 = 2 pF, twice cc2;
+        # gamma = 12m / 0.6m = 20
+        # p2 = 12m 30p / (2p 10n + 30p 1p (1 + 20 + 1/31)) = 3.6e-13 / 2.0630968e-20
+        # p3 = 31 2.0630968e-20 / (30p 1p 10n 1.6667k)
+        loop = rnmc.Loop(stages(gm2=310e-6, go2=10e-6, gm3=12e-3, go3=300e-6, gof=0.6e-3,
+                                cc1=30e-12, cc2=1e-12, cload=10e-9))
+        self.assertAlmostEqual(loop.inner / 2e-12, 1.0, delta=1e-6)
+        self.assertAlmostEqual(loop.wp2 / 1.744950e7, 1.0, delta=1e-5)
+        self.assertAlmostEqual(loop.wp3 / 1.279120e9, 1.0, delta=1e-5)
 
     def test_no_unity_crossing_fails(self):
         loop = rnmc.Loop(stages(gm1=1e-12))
@@ -91,6 +113,10 @@ TYPICAL = dict(gm1=140.78e-6, go1=3.4026e-6, gm2=319.73e-6, go2=8.7892e-6, gm3=5
                gof=701.62e-6, cc1=4.0643e-12, cc2=1.0182e-12, cload=100e-12)
 TYPICAL_C1 = 0.3368e-12
 TYPICAL_C2 = 0.4564e-12
+
+# the same at ab = 1 and 10 nF, from stages_ab.json
+TYPICAL_AB = dict(gm1=140.78e-6, go1=3.4014e-6, gm2=319.92e-6, go2=8.784e-6, gm3=12.112e-3, go3=370.46e-6,
+                  gof=690.0e-6, cc1=30.039e-12, cc2=1.0182e-12, cload=10e-9)
 
 
 def determinant(matrix):
@@ -150,29 +176,45 @@ def polynomial_roots(coefficients, radius):
     return sorted((x * radius for x in roots), key=abs)
 
 
+def exact_roots(values, radius):
+    poles = polynomial_roots(polynomial(lambda s: determinant(nodal(values, s)), radius), radius)
+    zeros = polynomial_roots(polynomial(
+        lambda s: to_output(nodal(values, s), [values["gm1"], 0, 0, 0]), radius), radius)
+    return poles, zeros
+
+
 class TypicalLoopTest(unittest.TestCase):
+    def compare(self, loop, poles, zeros, tolerances):
+        self.assertEqual((len(poles), len(zeros)), (3, 2))
+        for name, model_root, exact, tolerance in (
+                ("wp1", -loop.wp1, poles[0], tolerances[0]), ("wp2", -loop.wp2, poles[1], tolerances[1]),
+                ("wp3", -loop.wp3, poles[2], tolerances[2]), ("wz1", -loop.wz1, zeros[0], 1e-6),
+                ("wz2", loop.wz2, zeros[1], 1e-6)):
+            self.assertLess(abs(model_root / exact - 1), tolerance, msg=f"{name} {model_root:.4g} {exact:.4g}")
+
     def test_poles_and_zeros(self):
         # the model leaves out c1 and c2, so the reference does too
         loop = rnmc.Loop(rnmc.Stages(**TYPICAL))
         self.assertAlmostEqual(loop.gamma, 7.772, delta=0.01)
-        radius = 1e8
-        poles = polynomial_roots(polynomial(lambda s: determinant(nodal(TYPICAL, s)), radius), radius)
-        zeros = polynomial_roots(polynomial(
-            lambda s: to_output(nodal(TYPICAL, s), [TYPICAL["gm1"], 0, 0, 0]), radius), radius)
-        self.assertEqual((len(poles), len(zeros)), (3, 2))
+        poles, zeros = exact_roots(TYPICAL, 1e8)
 
-        # p2 and p3 are separated-pole approximations that leave out gof / cc2 beside p3, so
-        # they miss the exact roots by 7 to 8 % here
-        for name, model_root, exact, tolerance in (
-                ("wp1", -loop.wp1, poles[0], 0.03), ("wp2", -loop.wp2, poles[1], 0.10),
-                ("wp3", -loop.wp3, poles[2], 0.10), ("wz1", -loop.wz1, zeros[0], 1e-6),
-                ("wz2", loop.wz2, zeros[1], 1e-6)):
-            self.assertLess(abs(model_root / exact - 1), tolerance, msg=f"{name} {model_root:.4g} {exact:.4g}")
+        # p2 and p3 are separated-pole approximations, 3.1 and 1.6 % from the exact roots here.
+        # Without the stage2 gain term p2 reads 6.8 % high.
+        self.compare(loop, poles, zeros, (0.03, 0.04, 0.025))
 
         # the same roots in Hz from the cubic expanded by hand from the nodal equations, as a
         # check on the helpers above
         exact_hz = [abs(root) / (2 * math.pi) for root in poles + zeros]
         for figure, expected in zip(exact_hz, (197.7, 23.92e6, 1470.8e6, 109.67e6, 7768e6)):
+            self.assertAlmostEqual(figure / expected, 1.0, delta=1e-3)
+
+    def test_poles_and_zeros_in_class_ab(self):
+        # at 10 nF the stage2 term halves p2, and the model keeps it within 2 %
+        loop = rnmc.Loop(rnmc.Stages(**TYPICAL_AB))
+        poles, zeros = exact_roots(TYPICAL_AB, 1e7)
+        self.compare(loop, poles, zeros, (0.01, 0.02, 0.02))
+        exact_hz = [abs(root) / (2 * math.pi) for root in poles + zeros]
+        for figure, expected in zip(exact_hz, (15.067, 3.0539e6, 249.06e6, 107.85e6, 2337.2e6)):
             self.assertAlmostEqual(figure / expected, 1.0, delta=1e-3)
 
     def test_gain(self):
