@@ -6,7 +6,8 @@ import unittest
 
 from benches.spread import SpreadError
 from benches import dac
-from model import blocks, noise, rnmc, spectrum, spice, trim, trim_yield
+from benches.measure import MeasureError
+from model import bench, blocks, noise, rnmc, spectrum, spice, trim, trim_yield
 
 
 def stages(**changes):
@@ -222,6 +223,52 @@ class TypicalLoopTest(unittest.TestCase):
         exact = to_output(nodal(TYPICAL, 0.0), [TYPICAL["gm1"], 0, 0, 0]) / determinant(nodal(TYPICAL, 0.0))
         self.assertAlmostEqual(loop.a0 / abs(exact), 1.0, delta=1e-9)
         self.assertAlmostEqual(loop.gain_db(), 88.77, delta=0.01)
+
+
+class BenchTest(unittest.TestCase):
+    def loop_table(self, loop, wp2):
+        """Phase of loop with its second pole moved to wp2, in degrees from 1 Hz to 1 GHz."""
+        moved = rnmc.Loop(loop.stages)
+        moved.wp2 = wp2
+        frequencies = [10 ** (k / 50) for k in range(451)]
+        return frequencies, [math.degrees(cmath.phase(moved.gain(frequency))) for frequency in frequencies]
+
+    def test_implied_pole(self):
+        loop = rnmc.Loop(rnmc.Stages(**TYPICAL_AB))
+        for factor in (0.5, 1.0, 1.7):
+            frequencies, phases = self.loop_table(loop, loop.wp2 * factor)
+            implied = bench.implied_pole(loop, frequencies, phases)
+            self.assertAlmostEqual(implied / (loop.wp2 * factor / (2 * math.pi)), 1.0, delta=1e-3, msg=f"{factor}")
+
+    def test_implied_pole_without_lag_fails(self):
+        # the phase of the model's other singularities alone leaves nothing for a second pole
+        loop = rnmc.Loop(rnmc.Stages(**TYPICAL_AB))
+        frequencies, phases = self.loop_table(loop, 1e30)
+        with self.assertRaises(MeasureError):
+            bench.implied_pole(loop, frequencies, phases)
+
+    def test_implied_pole_garbled_table_fails(self):
+        loop = rnmc.Loop(rnmc.Stages(**TYPICAL_AB))
+        frequencies, phases = self.loop_table(loop, loop.wp2)
+        for columns in ((frequencies[:100], phases[:100]), (frequencies, phases[:-1]),
+                        (frequencies, [value + 180 for value in phases])):
+            with self.assertRaises(MeasureError):
+                bench.implied_pole(loop, *columns)
+
+    def test_class_ab_names(self):
+        self.assertEqual(bench.class_ab_name("ugf_error_pct"), "ugf_error_ab_pct")
+        self.assertEqual(bench.class_ab_name("transistor_pm_deg"), "transistor_pm_ab_deg")
+        self.assertEqual(bench.class_ab_name("gamma"), "gamma_ab")
+        self.assertEqual(bench.class_ab_name("transistor_crossings"), "transistor_crossings_ab")
+
+    def test_block_deck_of_each_mode(self):
+        decks = {ab: blocks.DECK.format(header="h", netlist="n", cload="10n", vref=0.3, ab=ab,
+                                        noise="" if ab else blocks.NOISE) for ab in (0, 1)}
+        self.assertIn(".param cload=10n vref=0.3 ab=1", decks[1])
+        self.assertIn("noise v(sense1)", decks[0])
+        self.assertNotIn("noise v(", decks[1])
+        for deck in decks.values():
+            self.assertIn("xdrive3 vdd 0 ab hi 0 v2c lg3 vbn3 hoylen_abdrive", deck)
 
 
 class TypicalNoiseTest(unittest.TestCase):
