@@ -367,50 +367,114 @@ Model
 
 The model (model/) is the loop gain in the form that Mita, Palumbo and Pennisi give for one
 voltage follower ("Design Guidelines for Reversed Nested Miller Compensation in Three-Stage
-Amplifiers", IEEE Transactions on Circuits and Systems II, 2003): a DC gain, three poles and two zeros from gm and output conductance of each stage, gmf of the
-follower, Cc1, Cc2 and the load. The model bench takes these from block runs of the schematic
-leaves at the corner, each stage held at the node voltages of the closed-loop buffer, and
-compares the result with the loop gain of the transistors, core extracted, in the same command.
-No transistor loop enters the fit. Its phase margin reads high, because
-the poles that the form leaves out (v2, the stage3 mirror near 330 to 360 MHz and the switch
-resistance) take 3 to 10 degrees at 100 pF. The figures are from the model bench of the run
-named above.
+Amplifiers", IEEE Transactions on Circuits and Systems II, 2003): a DC gain, three poles and two
+zeros from gm and output conductance of each stage, gmf of the follower, Cc1, Cc2 and the load.
+The model bench takes these from block runs of the schematic leaves at the corner, each stage held
+at the node voltages of the closed-loop buffer, and compares the result with the loop gain of the
+transistors in the same command. No transistor loop enters the fit.
+
+The second pole carries stage2's finite gain A2 = gm2/go2. v1 moves with v2 by 1/A2, so the
+inner capacitor acts as Cc2 + (Cc1 + Cc2)/A2, and with γ = gm3/gmf
+
+::
+
+   ω_p2 = gm3·Cc1 / ((Cc2 + (Cc1 + Cc2)/A2)·CL + Cc1·Cc2·(1 + γ + 1/A2))
+
+The third pole carries the same denominator, so that ω_p2·ω_p3 stays that of the nodal
+equations. The term lowers ω_p2 by about a tenth at 100 pF and by nearly half at 10 nF.
+
+In class AB the bench runs stage3 with the class-AB drive on its load's gate, so gm3 is the sum of
+both output devices' transconductance through their drives, Cc1 includes Cc1b, and the load is
+10 nF. The transistors' second pole in the table is the one that their phase implies at the
+model's p2, once the model's other poles and zeros are taken out. It lumps in everything that the
+form leaves out (v2, the stage3 mirror, the PMOS drive and the switches), so it reads below the
+model's p2. The model's phase margin reads within 4 degrees of the transistors' in both modes,
+and both modes' transistor loops cross unity once.
+
+The figures below are from the model bench on the schematic core (``signoff sim`` at each corner on
+2026-12-26, 16:16 UTC, commit f8015bb), because the core's extraction does not yet hold the
+class-AB parts. The extracted core gave 5.44, 4.14 and 6.93 MHz for the class-A loop (run named
+above), against 5.40, 4.10 and 6.92 MHz here.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure at 100 pF
+   * - Figure
      - tt
      - ss_cold
      - ff_hot
-   * - unity-gain frequency, model / transistors (MHz)
-     - 5.38 / 5.44
-     - 4.07 / 4.14
-     - 6.90 / 6.93
+   * - class A, 100 pF: unity-gain frequency, model / transistors (MHz)
+     - 5.355 / 5.405
+     - 4.048 / 4.100
+     - 6.842 / 6.920
+   * - model against transistors (%)
+     - 0.92
+     - 1.27
+     - 1.12
    * - DC gain, model / transistors (dB)
-     - 88.58 / 88.57
+     - 88.58 / 88.55
      - 89.68 / 89.68
-     - 85.62 / 85.43
+     - 85.60 / 85.31
    * - phase margin, model / transistors (deg)
-     - 79.8 / 73.2
-     - 80.9 / 77.5
-     - 78.7 / 69.0
+     - 78.5 / 76.5
+     - 79.6 / 80.1
+     - 76.9 / 73.2
    * - dominant pole (Hz)
      - 205
      - 136
-     - 371
-   * - second and third pole (MHz)
-     - 23.8, 1318
-     - 19.4, 949
-     - 28.2, 1291
-   * - follower zero, right-half-plane zero (MHz)
-     - 109, 7114
-     - 78, 5304
-     - 143, 6977
-   * - gm3 over gmf
-     - 7.2
-     - 7.8
-     - 7.0
+     - 372
+   * - second pole, model / transistors (MHz)
+     - 21.43 / 11.14
+     - 17.42 / 12.28
+     - 24.66 / 10.23
+   * - third pole, follower zero, right-half-plane zero (MHz)
+     - 1452, 109, 7054
+     - 1044, 78, 5238
+     - 1466, 143, 6920
+   * - A2, inner capacitor (pF), gm3 over gmf
+     - 36.4, 1.16, 7.1
+     - 35.0, 1.28, 7.7
+     - 27.9, 1.08, 6.9
+   * - class AB, 10 nF: unity-gain frequency, model / transistors (MHz)
+     - 0.725 / 0.749
+     - 0.553 / 0.567
+     - 0.847 / 0.901
+   * - model against transistors (%)
+     - 3.24
+     - 2.48
+     - 6.07
+   * - DC gain, model / transistors (dB)
+     - 93.85 / 93.81
+     - 95.49 / 95.44
+     - 87.36 / 87.06
+   * - phase margin, model / transistors (deg)
+     - 76.6 / 78.2
+     - 80.2 / 83.4
+     - 62.0 / 61.0
+   * - dominant pole (Hz)
+     - 15.1
+     - 9.4
+     - 41.1
+   * - second pole, model / transistors (MHz)
+     - 3.00 / 2.29
+     - 3.12 / 2.88
+     - 1.59 / 1.29
+   * - third pole, follower zero, right-half-plane zero (MHz)
+     - 252, 108, 2337
+     - 176, 77, 2173
+     - 288, 143, 1182
+   * - A2, inner capacitor (pF), gm3 over gmf
+     - 36.4, 1.87, 17.6
+     - 34.4, 2.11, 24.4
+     - 28.2, 1.91, 8.7
+   * - gm3 (mS), Cc1 with Cc1b (pF), quiescent output current (uA)
+     - 12.11, 30.0, 424
+     - 13.12, 33.0, 362
+     - 7.12, 27.0, 419
+
+At ff_hot v2 stands at 0.98 V, and the class-AB drive's common source (xab) is left with 44 mV
+from drain to source, in triode. The PMOS output then adds little to gm3 (7.1 mS against 12.1 mS
+at tt), and p2 falls to 1.6 MHz.
 
 Supply current
 --------------

@@ -511,3 +511,17 @@ at some edges it failed, whatever the truncation tolerance.
 Fix: each bit of the forced code is a pulse source with 2 ns edges, so every code edge is a
 breakpoint, and the deck keeps trtol 10. Samples 22 and 38 were run again with that deck, and
 sample 1 too, to compare its levels with those of its first run (the record gives the figures).
+
+Model's second pole read at -135 degrees
+----------------------------------------
+
+Seen in the model bench at tt on the schematic core (2026-12-26), while adding a check of where
+the transistors' phase puts the second pole: the frequency at which the loop phase passes -135
+degrees read 2.6 MHz for the transistors and 3.1 MHz for the model at ab = 1, 10 nF, but 18.3
+MHz for the transistors and 914 MHz for the model at ab = 0, 100 pF.
+
+Cause: in class A the follower zero (109 MHz) lies only five times above p2 (21 MHz), so the
+model's phase turns back near -132 degrees and passes -135 only at the third pole.
+
+Fix: the bench prints the second pole that the transistors' phase implies at the model's own p2,
+with the model's other poles and zeros taken out (transistor_p2_mhz and transistor_p2_ab_mhz).
