@@ -521,7 +521,7 @@ degrees read 2.6 MHz for the transistors and 3.1 MHz for the model at ab = 1, 10
 MHz for the transistors and 914 MHz for the model at ab = 0, 100 pF.
 
 Cause: in class A the follower zero (109 MHz) lies only five times above p2 (21 MHz), so the
-model's phase turns back near -132 degrees and passes -135 only at the third pole.
+model's phase turns back near -134 degrees and passes -135 only at the third pole.
 
 Fix: the bench prints the second pole that the transistors' phase implies at the model's own p2,
 with the model's other poles and zeros taken out (transistor_p2_mhz and transistor_p2_ab_mhz).
