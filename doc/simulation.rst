@@ -174,6 +174,6 @@ ss_cold on the extraction has not been found.
 
 In class AB (ab = 1, 10 nF) the model bench's operating points on the schematic core converge
 with the default solver at the three corners, so its decks carry no solver options. The loop
-converges by gmin stepping. The block deck needs source stepping at tt, in either mode, after
-both kinds of gmin stepping fail on the bias blocks' start-up nodes, and gmin stepping is enough
-at ss_cold and ff_hot.
+converges by gmin stepping. The block deck needs source stepping at tt in either mode, after both
+kinds of gmin stepping stop on singular matrices at the bias blocks' resistor nodes, and gmin
+stepping is enough at ss_cold and ff_hot.
