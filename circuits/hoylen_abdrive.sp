@@ -14,7 +14,8 @@ xcut lg run lg1 vss sg13_lv_nmos w=20u l=0.13u ng=4   $ series cut-off, under 10
 * vq is v2 at balance: one finger of the stage3 common source at its share of the quiescent
 * current. The replica xabr sits on the same source node vs as xab, and the loop through
 * xpm, xpc and xns moves vs until xabr carries the reference, so xab carries the same
-* at v2 = vq, and the two pmos outputs, 60 times the diode, carry 60 times that. The reference comes from long devices on vbn, whose current holds within
+* at v2 = vq, and the two pmos outputs, 60 times the diode, carry 60 times that. The
+* reference comes from long devices on vbn, whose current holds within
 * about 17 % over the corners where the bias unit itself moves by a third.
 xqen qs run_n vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2   $ the stage3 cut-off's drop
 xq vq vq qs vdd sg13_lv_pmos w=4u l=0.15u   $ one finger of the stage3 common source
