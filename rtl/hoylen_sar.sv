@@ -2,6 +2,7 @@ module hoylen_sar (
   input  logic       clk,
   input  logic       pd,
   input  logic       en,
+  input  logic       ab,
   input  logic       cmp,
   output logic       trim,
   output logic       eq,
@@ -9,12 +10,16 @@ module hoylen_sar (
   output logic       rdy
 );
 
+  // ab is not synchronised. It may change only while pd holds every flop in reset, and it
+  // is read at the done steps alone, so it is a steady level whenever a flop samples it.
+
   // while running, step holds the number of the next rising edge (E3 to E18),
   // E0 being the first edge that sees en high
   localparam logic [4:0] IDLE     = 5'd0;
   localparam logic [4:0] SETTLE   = 5'd3;
-  localparam logic [4:0] LAST_BIT = 5'd16;
-  localparam logic [4:0] DONE     = 5'd18;
+  localparam logic [4:0] LAST_BIT = 5'd15;
+  localparam logic [4:0] DONE     = 5'd17;
+  localparam logic [4:0] DONE_AB  = 5'd18;
   localparam logic [5:0] MID      = 6'b100000;
 
   logic       s1, s2, s3;
@@ -46,41 +51,42 @@ module hoylen_sar (
       step_next = SETTLE;
       code_next = MID;
     end else case (step)
-      5'd3, 5'd5, 5'd7, 5'd9, 5'd11, 5'd13, 5'd15, 5'd17:
+      5'd3, 5'd4, 5'd6, 5'd8, 5'd10, 5'd12, 5'd14, 5'd16:
         step_next = step + 5'd1;
-      5'd4: begin
-        step_next = 5'd5;
-        code_next = MID;
-      end
-      5'd6: begin
-        step_next = 5'd7;
+      5'd5: begin
+        step_next = 5'd6;
         code_next[5] = ~cmp;
         code_next[4] = 1'b1;
       end
-      5'd8: begin
-        step_next = 5'd9;
+      5'd7: begin
+        step_next = 5'd8;
         code_next[4] = ~cmp;
         code_next[3] = 1'b1;
       end
-      5'd10: begin
-        step_next = 5'd11;
+      5'd9: begin
+        step_next = 5'd10;
         code_next[3] = ~cmp;
         code_next[2] = 1'b1;
       end
-      5'd12: begin
-        step_next = 5'd13;
+      5'd11: begin
+        step_next = 5'd12;
         code_next[2] = ~cmp;
         code_next[1] = 1'b1;
       end
-      5'd14: begin
-        step_next = 5'd15;
+      5'd13: begin
+        step_next = 5'd14;
         code_next[1] = ~cmp;
         code_next[0] = 1'b1;
       end
       LAST_BIT: begin
-        step_next = 5'd17;
+        step_next = 5'd16;
         code_next[0] = ~cmp;
       end
+
+      // class AB holds rdy one cycle longer, for the larger load to settle
+      DONE:
+        if (ab)
+          step_next = DONE_AB;
 
       // idle, done and every spare value
       default:
@@ -99,7 +105,7 @@ module hoylen_sar (
       step <= step_next;
       code <= code_next;
       trim <= step_next >= SETTLE && step_next <= LAST_BIT;
-      eq_p <= step_next[0] && step_next >= 5'd5 && step_next <= 5'd15;
+      eq_p <= !step_next[0] && step_next >= 5'd4 && step_next <= 5'd14;
     end
 
   // eq ends at the falling edge
@@ -117,7 +123,7 @@ module hoylen_sar (
       rdy_stored <= 1'b0;
     else if (s1 && !s2)
       rdy_stored <= 1'b0;
-    else if (step == DONE && !(s2 && !s3))
+    else if (step == (ab ? DONE_AB : DONE) && !(s2 && !s3))
       rdy_stored <= 1'b1;
 
   // rdy drops with the raw en, ahead of the synchroniser, and s1 carries the mask on
