@@ -24,13 +24,14 @@ PERIOD_NS = 1000.0
 STEPS_MV = (0.32, 0.375, 0.45)
 COARSE_BITS = (5, 4, 3, 2)
 RESTART_EDGES = (4, 10, 14, 15, 16, 17, 18)
+AB_RESTART_EDGES = (15, 16, 17, 18, 19)
 GOLDEN = (math.sqrt(5) - 1) / 2
 
 Case = collections.namedtuple(
     "Case",
     "label kind reset start_mv step_mv expected en_delay_ns en_width_ns pd_at_ns pd_width_ns "
-    "again_ns",
-    defaults=(0.0,),
+    "again_ns ab",
+    defaults=(0.0, 0),
 )
 
 
@@ -90,7 +91,7 @@ def model_cases():
     return cases
 
 
-def sequence_cases():
+def sequence_cases(restart_edges=RESTART_EDGES):
     """Short en, en between edges, and pd during a search, in an order that sets up each one."""
     step_mv = 0.375
     low = 2.3 * step_mv
@@ -131,11 +132,34 @@ def sequence_cases():
         Case("pd_restart_en_held", "pd_restart", False, high, step_mv, high_code,
              250.0, 0.0, 9300.0, 400.0),
         search("after_pd_restart", low, 450.0, 0.0),
-    ] + [restart(edge) for edge in RESTART_EDGES]
+    ] + [restart(edge) for edge in restart_edges]
+
+
+def class_ab_cases():
+    """The same searches at ab = 1, which changes only while pd is high, and back to ab = 0."""
+    step_mv = 0.375
+    high = -5.6 * step_mv
+    low = 2.3 * step_mv
+
+    # the first search runs at ab = 0 and pd falls on the new mode with en still high
+    cases = [Case("ab_pd_restart_from_class_a", "pd_restart", False, high, step_mv,
+                  expected_code(high, step_mv), 250.0, 0.0, 9300.0, 400.0, 0.0, 1)]
+
+    for index, (label, start_mv) in enumerate(start_offsets(step_mv)):
+        cases.append(Case(
+            f"ab_{label}", "search", index % 2 == 0, start_mv, step_mv,
+            expected_code(start_mv, step_mv), en_delay(index + 1), 0.0, 0.0, 0.0, 0.0, 1,
+        ))
+    cases += [case._replace(label=f"ab_{case.label}", ab=1)
+              for case in sequence_cases(AB_RESTART_EDGES)]
+
+    cases.append(Case("class_a_after_ab", "search", True, low, step_mv,
+                      expected_code(low, step_mv), 600.0, 0.0, 0.0, 0.0))
+    return cases
 
 
 def build_cases():
-    return model_cases() + sequence_cases()
+    return model_cases() + sequence_cases() + class_ab_cases()
 
 
 def double_bits(value):
@@ -146,7 +170,8 @@ def case_line(case):
     return (
         f"{case.label} {case.kind} {int(case.reset)} {double_bits(case.start_mv)} "
         f"{double_bits(case.step_mv)} {case.expected} {case.en_delay_ns:.3f} "
-        f"{case.en_width_ns:.3f} {case.pd_at_ns:.3f} {case.pd_width_ns:.3f} {case.again_ns:.3f}\n"
+        f"{case.en_width_ns:.3f} {case.pd_at_ns:.3f} {case.pd_width_ns:.3f} {case.again_ns:.3f} "
+        f"{int(case.ab)}\n"
     )
 
 

@@ -9,15 +9,23 @@ module logic_tb;
   localparam int EVENTS = 64;
   localparam int MESSAGES = 60;
 
+  // edges counted from E0, the first to see en
+  localparam real TRIM_UP = 2.0;
+  localparam real TRIM_DOWN = 15.0;
+  localparam real FIRST_EQ = 3.0;
+  localparam real DONE = 17.0;
+  localparam real DONE_AB = 18.0;
+
   logic clk = 1'b0;
   logic pd;
   logic en;
+  logic ab;
   logic cmp;
   logic trim, eq, rdy;
   logic [5:0] code;
 
   hoylen_sar dut (
-    .clk(clk), .pd(pd), .en(en), .cmp(cmp),
+    .clk(clk), .pd(pd), .en(en), .ab(ab), .cmp(cmp),
     .trim(trim), .eq(eq), .code(code), .rdy(rdy)
   );
 
@@ -37,7 +45,7 @@ module logic_tb;
   int failures = 0;
   int cases = 0;
   int case_number = 0;
-  reg [8*24:1] label;
+  reg [8*40:1] label;
 
   task automatic fail(input string what);
     failures++;
@@ -132,62 +140,94 @@ module logic_tb;
 
   // expected event times, built by each check
   real want_up[EVENTS], want_down[EVENTS];
-  int wants;
+  int want_ups, want_downs;
 
-  task automatic want(input real up, input real down);
-    want_up[wants] = up;
-    want_down[wants] = down;
-    wants++;
+  task automatic clear_wants;
+    want_ups = 0;
+    want_downs = 0;
   endtask
 
-  task automatic compare(input string name, input bit of_eq);
+  task automatic want_rise(input real up);
+    want_up[want_ups] = up;
+    want_ups++;
+  endtask
+
+  task automatic want_fall(input real down);
+    want_down[want_downs] = down;
+    want_downs++;
+  endtask
+
+  task automatic want(input real up, input real down);
+    want_rise(up);
+    want_fall(down);
+  endtask
+
+  function automatic real logged(input string name, input bit rising, input int i);
+    if (name == "trim")
+      return rising ? trim_up[i] : trim_down[i];
+    if (name == "eq")
+      return rising ? eq_up[i] : eq_down[i];
+    return rising ? rdy_up[i] : rdy_down[i];
+  endfunction
+
+  task automatic compare(input string name);
     int ups, downs;
-    real up, down;
-    ups = of_eq ? eq_ups : trim_ups;
-    downs = of_eq ? eq_downs : trim_downs;
-    if (ups != wants || downs != wants)
-      fail($sformatf("%0s rose %0d and fell %0d times, expected %0d", name, ups, downs, wants));
-    for (int i = 0; i < wants && i < ups && i < downs; i++) begin
-      up = of_eq ? eq_up[i] : trim_up[i];
-      down = of_eq ? eq_down[i] : trim_down[i];
-      if (!same_time(up, want_up[i]))
-        fail($sformatf("%0s rose at %0.3f ns, expected %0.3f ns", name, up, want_up[i]));
-      if (!same_time(down, want_down[i]))
-        fail($sformatf("%0s fell at %0.3f ns, expected %0.3f ns", name, down, want_down[i]));
+    real found;
+    ups = name == "trim" ? trim_ups : name == "eq" ? eq_ups : rdy_ups;
+    downs = name == "trim" ? trim_downs : name == "eq" ? eq_downs : rdy_downs;
+    if (ups != want_ups || downs != want_downs)
+      fail($sformatf("%0s rose %0d and fell %0d times, expected %0d and %0d", name, ups, downs,
+                     want_ups, want_downs));
+    for (int i = 0; i < want_ups && i < ups && i < EVENTS; i++) begin
+      found = logged(name, 1'b1, i);
+      if (!same_time(found, want_up[i]))
+        fail($sformatf("%0s rose at %0.3f ns, expected %0.3f ns", name, found, want_up[i]));
+    end
+    for (int i = 0; i < want_downs && i < downs && i < EVENTS; i++) begin
+      found = logged(name, 1'b0, i);
+      if (!same_time(found, want_down[i]))
+        fail($sformatf("%0s fell at %0.3f ns, expected %0.3f ns", name, found, want_down[i]));
     end
   endtask
 
   // search whose en was first seen at the edge e0, restarting one begun at first (the same
-  // edge for a plain search); rdy may fall only at low_from
-  task automatic check_search(input real first, input real e0, input real low_from,
-                              input logic [5:0] expected);
-    wants = 0;
+  // edge for a plain search) by an en that rose again at second; rdy may fall only at
+  // low_from and at second
+  task automatic check_search(input real first, input real e0, input real second,
+                              input real low_from, input logic [5:0] expected);
+    real done;
+    done = (ab === 1'b1 ? DONE_AB : DONE) * PERIOD;
+
+    clear_wants;
     if (first == e0)
-      want(e0 + 2 * PERIOD, e0 + 16 * PERIOD);
-    else if (e0 + 2 * PERIOD <= first + 16 * PERIOD)
-      want(first + 2 * PERIOD, e0 + 16 * PERIOD);
+      want(e0 + TRIM_UP * PERIOD, e0 + TRIM_DOWN * PERIOD);
+    else if (e0 + TRIM_UP * PERIOD <= first + TRIM_DOWN * PERIOD)
+      want(first + TRIM_UP * PERIOD, e0 + TRIM_DOWN * PERIOD);
     else begin
-      want(first + 2 * PERIOD, first + 16 * PERIOD);
-      want(e0 + 2 * PERIOD, e0 + 16 * PERIOD);
+      want(first + TRIM_UP * PERIOD, first + TRIM_DOWN * PERIOD);
+      want(e0 + TRIM_UP * PERIOD, e0 + TRIM_DOWN * PERIOD);
     end
-    compare("trim", 1'b0);
+    compare("trim");
 
-    wants = 0;
-    for (int i = 0; i < 6 && first + (4 + 2 * i) * PERIOD < e0 + 2 * PERIOD - SLACK; i++)
-      want(first + (4 + 2 * i) * PERIOD, first + (4.5 + 2 * i) * PERIOD);
+    clear_wants;
+    for (int i = 0; i < 6 && first + (FIRST_EQ + 2 * i) * PERIOD < e0 + TRIM_UP * PERIOD - SLACK; i++)
+      want(first + (FIRST_EQ + 2 * i) * PERIOD, first + (FIRST_EQ + 0.5 + 2 * i) * PERIOD);
     for (int i = 0; i < 6; i++)
-      want(e0 + (4 + 2 * i) * PERIOD, e0 + (4.5 + 2 * i) * PERIOD);
-    compare("eq", 1'b1);
+      want(e0 + (FIRST_EQ + 2 * i) * PERIOD, e0 + (FIRST_EQ + 0.5 + 2 * i) * PERIOD);
+    compare("eq");
 
-    if (rdy_ups != 1 || !same_time(rdy_up[0], e0 + 18 * PERIOD))
-      fail($sformatf("rdy rose %0d times, first at %0.3f ns, expected once at %0.3f ns",
-                     rdy_ups, rdy_up[0], e0 + 18 * PERIOD));
-    for (int i = 0; i < rdy_downs && i < EVENTS; i++)
-      if (!same_time(rdy_down[i], low_from))
-        fail($sformatf("rdy fell at %0.3f ns", rdy_down[i]));
+    // a restart after the first search's done edge sees rdy rise and fall with the second en
+    clear_wants;
+    if (low_from >= 0.0)
+      want_fall(low_from);
+    if (first != e0 && first + done < second - SLACK)
+      want(first + done, second);
+    want_rise(e0 + done);
+    compare("rdy");
 
     for (int i = 0; i < code_changes && i < EVENTS; i++)
-      if (code_change[i] < first + 2 * PERIOD - SLACK || code_change[i] > e0 + 16 * PERIOD + SLACK)
+      if (code_change[i] < first + TRIM_UP * PERIOD - SLACK
+          || code_change[i] > e0 + TRIM_DOWN * PERIOD + SLACK)
         fail($sformatf("code changed at %0.3f ns, outside the search", code_change[i]));
     if (code !== expected)
       fail($sformatf("code %0d, the model gives %0d", code, expected));
@@ -195,10 +235,10 @@ module logic_tb;
 
   // en rises en_delay after a rising edge and stays high for en_width, or until the search
   // is over if en_width is 0. pd rises pd_at after en, for pd_width, and a restart raises
-  // en again at again after its first rise.
+  // en again at again after its first rise. ab takes the case's level while pd is high.
   task automatic run_case(input reg [8*24:1] kind, input bit reset, input logic [5:0] expected,
                           input real en_delay, input real en_width, input real pd_at,
-                          input real pd_width, input real again);
+                          input real pd_width, input real again, input logic class_ab);
     real reference, en_rise, en_fall, e0, first, pd_rise, pd_fall, offset;
     logic rdy_before;
     logic [5:0] code_before;
@@ -207,8 +247,12 @@ module logic_tb;
       @(negedge clk);
       pd = 1'b1;
       expect_reset;
+      ab = class_ab;
       #(PERIOD);
       pd = 1'b0;
+    end else if (ab !== class_ab && kind != "pd_abort" && kind != "pd_restart") begin
+      $display("logic_tb: case %0d (%0s) changes ab without pd", case_number, label);
+      $fatal(1);
     end
 
     @(posedge clk);
@@ -236,6 +280,7 @@ module logic_tb;
       wait_until(pd_rise);
       pd = 1'b1;
       expect_reset;
+      ab = class_ab;
       expect_quiet(pd_rise);
       wait_until(pd_fall);
       pd = 1'b0;
@@ -256,7 +301,7 @@ module logic_tb;
         wait_until(e0 + 19.5 * PERIOD);
         en = 1'b0;
         wait_until(e0 + 23 * PERIOD);
-        check_search(e0, e0, -1.0, expected);
+        check_search(e0, e0, -1.0, -1.0, expected);
       end
 
     end else if (kind == "no_edge") begin
@@ -293,12 +338,12 @@ module logic_tb;
       en = 1'b1;
       first = e0;
       e0 = (1.0 + $floor(($realtime - reference) / PERIOD)) * PERIOD + reference;
-      if (en_fall > e0 - PERIOD || e0 - PERIOD < first + 2 * PERIOD)
+      if (en_fall > e0 - PERIOD || e0 - PERIOD < first + TRIM_UP * PERIOD)
         fail("restart needs en low at an edge after the first search started");
       wait_until(e0 + 19.5 * PERIOD);
       en = 1'b0;
       wait_until(e0 + 23 * PERIOD);
-      check_search(first, e0, rdy_before === 1'b1 ? en_rise : -1.0, expected);
+      check_search(first, e0, en_rise + again, rdy_before === 1'b1 ? en_rise : -1.0, expected);
 
     end else if (kind == "search") begin
       if (en_fall < e0)
@@ -306,7 +351,7 @@ module logic_tb;
       wait_until(en_fall);
       en = 1'b0;
       wait_until(e0 + 23 * PERIOD);
-      check_search(e0, e0, rdy_before === 1'b1 ? en_rise : -1.0, expected);
+      check_search(e0, e0, -1.0, rdy_before === 1'b1 ? en_rise : -1.0, expected);
 
     end else begin
       fail("unknown kind of case");
@@ -322,7 +367,7 @@ module logic_tb;
   reg [8*24:1] kind;
   bit reset;
   reg [63:0] start_bits, step_bits;
-  int expected;
+  int expected, class_ab;
   real en_delay, en_width, pd_at, pd_width, again;
 
   initial begin
@@ -330,6 +375,7 @@ module logic_tb;
     pd = 1'b0;
     #(PERIOD / 4);
     pd = 1'b1;
+    ab = 1'b0;
     #(SETTLE);
     watching = 1'b1;
     #(PERIOD);
@@ -346,14 +392,15 @@ module logic_tb;
     end
 
     while (!$feof(file)) begin
-      fields = $fscanf(file, "%s %s %d %h %h %d %f %f %f %f %f\n", label, kind, reset,
+      fields = $fscanf(file, "%s %s %d %h %h %d %f %f %f %f %f %d\n", label, kind, reset,
                        start_bits, step_bits, expected, en_delay, en_width, pd_at, pd_width,
-                       again);
-      if (fields == 11) begin
+                       again, class_ab);
+      if (fields == 12) begin
         case_number++;
         start_mv = $bitstoreal(start_bits);
         step_mv = $bitstoreal(step_bits);
-        run_case(kind, reset, expected[5:0], en_delay, en_width, pd_at, pd_width, again);
+        run_case(kind, reset, expected[5:0], en_delay, en_width, pd_at, pd_width, again,
+                 class_ab[0]);
         cases++;
       end else if (fields > 0) begin
         $display("logic_tb: line %0d of %0s has %0d fields", case_number + 1, path, fields);

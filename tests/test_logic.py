@@ -97,10 +97,55 @@ class ModelCases(unittest.TestCase):
     def test_case_line_round_trip(self):
         case = logic.Case("grid_3_step0.32", "search", True, -0.1 * 3, 0.32, 29, 100.0, 0.0, 0.0, 0.0)
         fields = logic.case_line(case).split()
-        self.assertEqual(len(fields), 11)
+        self.assertEqual(len(fields), 12)
         self.assertEqual(fields[2], "1")
         self.assertEqual(struct.unpack(">d", bytes.fromhex(fields[3]))[0], -0.1 * 3)
         self.assertEqual(fields[5], "29")
+        self.assertEqual(fields[11], "0")
+        self.assertEqual(logic.case_line(case._replace(ab=1)).split()[11], "1")
+
+    def test_labels_fit_the_bench(self):
+        labels = [case.label for case in logic.build_cases()]
+        self.assertEqual(len(labels), len(set(labels)))
+        for label in labels:
+            self.assertRegex(label, r"^\S{1,40}$")
+
+
+class ClassAbCases(unittest.TestCase):
+    def test_ab_changes_only_under_pd(self):
+        level = 0
+        for case in logic.build_cases():
+            if case.ab != level:
+                self.assertTrue(case.reset or case.kind in ("pd_abort", "pd_restart"), case.label)
+                level = case.ab
+        self.assertEqual(level, 0)
+
+    def test_class_a_cases_come_first_and_are_kept(self):
+        cases = logic.build_cases()
+        count = len(logic.model_cases()) + len(logic.sequence_cases())
+        self.assertEqual(count, 277)
+        self.assertTrue(all(case.ab == 0 for case in cases[:count]))
+        self.assertEqual(cases[:count], logic.model_cases() + logic.sequence_cases())
+
+    def test_searches_reach_every_code(self):
+        cases = [case for case in logic.class_ab_cases() if case.ab and case.kind == "search"]
+        self.assertTrue({case.expected for case in cases} >= set(range(trim.CODES)))
+        self.assertTrue(any(case.reset for case in cases))
+        self.assertTrue(any(not case.reset for case in cases))
+
+    def test_restarts_around_the_done_edge(self):
+        # rdy rises at edge 18 in class AB, and a restart at edge n takes over the step at n + 2
+        restarts = [case for case in logic.class_ab_cases() if case.kind == "restart"]
+        self.assertEqual([case.label for case in restarts],
+                         [f"ab_restart_at_edge_{edge}" for edge in logic.AB_RESTART_EDGES])
+        self.assertTrue(all(case.ab == 1 for case in restarts))
+        self.assertIn(16, logic.AB_RESTART_EDGES)
+        self.assertTrue(min(logic.AB_RESTART_EDGES) < 16 and max(logic.AB_RESTART_EDGES) > 18)
+
+    def test_mode_switches(self):
+        cases = logic.class_ab_cases()
+        self.assertEqual((cases[0].kind, cases[0].ab), ("pd_restart", 1))
+        self.assertEqual((cases[-1].kind, cases[-1].reset, cases[-1].ab), ("search", True, 0))
 
 
 class Summary(unittest.TestCase):
