@@ -8,12 +8,13 @@ module reset_tb;
   logic clk = 1'b0;
   logic pd;
   logic en;
+  logic ab;
   logic cmp;
   wire trim, eq, rdy;
   wire [5:0] code;
 
   hoylen_sar dut (
-    .clk(clk), .pd(pd), .en(en), .cmp(cmp),
+    .clk(clk), .pd(pd), .en(en), .ab(ab), .cmp(cmp),
     .trim(trim), .eq(eq), .code(code), .rdy(rdy)
   );
 
@@ -59,17 +60,34 @@ module reset_tb;
     end
   endtask
 
+  // one search with a fixed comparator, so that the outputs are seen in use
+  task automatic search(input string when);
+    searching = 1'b1;
+    en = 1'b1;
+    sample_edges(22, when);
+    searching = 1'b0;
+    en = 1'b0;
+    if (trim_rises != 1) begin
+      $display("reset_tb: trim rose %0d times in the search, expected once", trim_rises);
+      $fatal(1);
+    end
+    trim_rises = 0;
+    sample_edges(4, "after the search");
+  endtask
+
 `ifndef GATES
-  // every spare value of the step register, forced between edges
+  // every spare value of the step register, forced between edges. At ab = 0 the class AB
+  // done step is a spare value too.
   localparam logic [4:0] IDLE = 5'd0;
   localparam logic [4:0] SETTLE_STEP = 5'd3;
-  localparam logic [4:0] DONE = 5'd18;
+  localparam logic [4:0] DONE = 5'd17;
+  localparam logic [4:0] DONE_AB = 5'd18;
 
   logic [4:0] forced_step;
 
   task automatic force_spare_steps;
     for (int value = 0; value < 32; value++)
-      if (value != IDLE && (value < SETTLE_STEP || value > DONE)) begin
+      if (value != IDLE && (value < SETTLE_STEP || value > (ab ? DONE_AB : DONE))) begin
         @(negedge clk);
         forced_step = value[4:0];
         force dut.step = forced_step;
@@ -101,40 +119,47 @@ module reset_tb;
 `endif
 
   initial begin
-    // power-up with pd high, en and cmp undefined
+    // power-up with pd high, en, ab and cmp undefined
     pd = 1'bx;
     en = 1'bx;
+    ab = 1'bx;
     cmp = 1'bx;
     #(SETTLE);
     pd = 1'b1;
     #(SETTLE);
     sample("pd high before the first clock edge");
-    sample_edges(3, "pd high, en and cmp unknown");
+    sample_edges(3, "pd high, en, ab and cmp unknown");
 
-    // released mid-cycle with en low, cmp held low by the comparator while trim is low
+    // released mid-cycle with en and ab low, cmp held low by the comparator while trim is low
     @(negedge clk);
     #(PERIOD / 4);
     en = 1'b0;
+    ab = 1'b0;
     cmp = 1'b0;
     #(SETTLE);
-    sample("en and cmp low under pd");
+    sample("en, ab and cmp low under pd");
     pd = 1'b0;
     #(SETTLE);
     sample("pd just fallen");
     sample_edges(25, "idle after reset");
 
-    // one search with a fixed comparator, so that the outputs are seen in use
-    searching = 1'b1;
-    en = 1'b1;
-    sample_edges(22, "during a search");
-    searching = 1'b0;
-    en = 1'b0;
-    if (trim_rises != 1) begin
-      $display("reset_tb: trim rose %0d times in the search, expected once", trim_rises);
-      $fatal(1);
-    end
-    sample_edges(4, "after the search");
+    search("during a search at ab = 0");
+`ifndef GATES
+    force_spare_steps;
+`endif
 
+    // class AB, set under pd
+    @(negedge clk);
+    pd = 1'b1;
+    #(SETTLE);
+    ab = 1'b1;
+    sample("ab set under pd");
+    #(PERIOD / 4);
+    pd = 1'b0;
+    #(SETTLE);
+    sample("pd fallen at ab = 1");
+    sample_edges(3, "idle at ab = 1");
+    search("during a search at ab = 1");
 `ifndef GATES
     force_spare_steps;
 `endif
