@@ -17,6 +17,10 @@ set_max_delay 100 -ignore_clock_latency -from [get_ports en] -to [all_registers 
 set_max_delay 100 -ignore_clock_latency -from [get_ports pd] -to [all_registers -async_pins]
 set_false_path -hold -from [get_ports {en pd}]
 
+# ab changes only while pd holds every flop in reset, so none of its paths is timed
+set_input_delay -clock clk 0 [get_ports ab]
+set_false_path -from [get_ports ab]
+
 # en masks rdy through gates alone, and the output delay counts against this bound
 set_max_delay 300 -from [get_ports en] -to [get_ports rdy]
 
