@@ -184,7 +184,7 @@ def measure_step(folder, start_rise=2e-6, start_fall=7e-6, stop=12e-6, band=1e-4
     return {"settle_ns": max(rise, fall) * 1e9, "rise_ns": rise * 1e9, "fall_ns": fall * 1e9}
 
 
-SEARCH_CYCLES = 14
+SEARCH_CYCLES = 13
 CLOCK_PERIOD = 1e-6
 
 
