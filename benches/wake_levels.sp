@@ -2,7 +2,7 @@ hoylen levels: a wake-up, then the closed-loop error of every code in the same m
 .include $ROOT/circuits/hoylen_core.sp
 .include $ROOT/circuits/hoylen_analog.sp
 .param cload=100p vref=0.3 t_en=0.1u clk_phase=0.98u
-.param rsource=1k csource=1f hold=0 vhold=0 force=0
+.param rsource=1k csource=1f hold=0 vhold=0 force=0 ab=0
 
 vsupply vdd 0 {vdd}
 vrefsrc vrefs 0 {vref}
@@ -16,6 +16,8 @@ vpdsar pdsari 0 pwl(0 {vdd} {t_en} {vdd} {t_en+2n} {force ? vdd : 0})
 rpdsar pdsari pdsar 100
 ven eni 0 pwl(0 0 {t_en} 0 {t_en+2n} {vdd})
 ren eni en 100
+vab abi 0 {ab*vdd}
+rab abi ab 100
 * 1 MHz clock with 2 ns edges, buffered by two inverters. The pulse puts a breakpoint
 * at each end of every edge, so the step control meets the edge with a short step
 * instead of rejecting long ones. The inverters come before the IP in the deck and
@@ -31,7 +33,7 @@ xclk2 clk clkb clkvdd 0 sg13g2_inv_1
 * the two halves of hoylen in its own order, so that each sample draws the mismatch of
 * the wake bench's, with the controller's pd and outputs brought out for the force run
 xanalog vdd 0 pd trim eq code5 code4 code3 code2 code1 code0 vref vload vout cmp hoylen_analog
-xsar vdd 0 clk pdsar en cmp trim eq code5 code4 code3 code2 code1 code0 rdy hoylen_sar
+xsar vdd 0 clk pdsar en ab cmp trim eq code5 code4 code3 code2 code1 code0 rdy hoylen_sar
 rwire vout vload 0.5
 cload vload 0 {cload}
 crdy rdy 0 10f
