@@ -2,7 +2,7 @@ hoylen powerdown: a wake-up and trim, then pd with the clock running
 .include $ROOT/circuits/hoylen_core.sp
 .include $ROOT/circuits/hoylen_analog.sp
 .include $ROOT/circuits/hoylen.sp
-.param cload=100p vref=0.3 t_en=0.1u t_pd=19.5u
+.param cload=100p vref=0.3 t_en=0.1u t_pd=19.5u ab=0
 
 vsupply vdd 0 {vdd}
 vrefsrc vrefs 0 {vref}
@@ -12,6 +12,8 @@ vpd pdi 0 pwl(0 {vdd} {t_en} {vdd} {t_en+2n} 0 {t_pd} 0 {t_pd+2n} {vdd})
 rpd pdi pd 100
 ven eni 0 pwl(0 0 {t_en} 0 {t_en+2n} {vdd})
 ren eni en 100
+vab abi 0 {ab*vdd}
+rab abi ab 100
 * clock as in the wake bench, rising at 0.5 us
 vclk clkpulse 0 pulse(0 {vdd} 499n 2n 2n 498n 1u)
 vclksupply clkvdd 0 {vdd}
@@ -19,7 +21,7 @@ xclk1 clkb clkpulse clkvdd 0 sg13g2_inv_1
 xclk2 clk clkb clkvdd 0 sg13g2_inv_1
 .csparam t_pd={t_pd} supply={vdd}
 
-xdut vdd 0 vref vload vout clk en pd rdy code5 code4 code3 code2 code1 code0 hoylen
+xdut vdd 0 vref vload vout clk en pd ab rdy code5 code4 code3 code2 code1 code0 hoylen
 rwire vout vload 0.5
 cload vload 0 {cload}
 crdy rdy 0 10f

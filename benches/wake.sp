@@ -3,7 +3,7 @@ hoylen wake: power-up from pd, trim search by the controller, closed loop
 .include $ROOT/circuits/hoylen_analog.sp
 .include $ROOT/circuits/hoylen.sp
 .param cload=100p vref=0.3 t_en=0.1u clk_phase=0.98u
-.param rsource=1k csource=1f hold=0 vhold=0
+.param rsource=1k csource=1f hold=0 vhold=0 ab=0
 
 vsupply vdd 0 {vdd}
 vrefsrc vrefs 0 {vref}
@@ -15,6 +15,8 @@ vpd pdi 0 pwl(0 {vdd} {t_en} {vdd} {t_en+2n} 0)
 rpd pdi pd 100
 ven eni 0 pwl(0 0 {t_en} 0 {t_en+2n} {vdd})
 ren eni en 100
+vab abi 0 {ab*vdd}
+rab abi ab 100
 * 1 MHz clock with 2 ns edges, buffered by two inverters. The pulse puts a breakpoint
 * at each end of every edge, so the step control meets the edge with a short step
 * instead of rejecting long ones. The inverters come before the IP in the deck and
@@ -27,7 +29,7 @@ xclk1 clkb clkpulse clkvdd 0 sg13g2_inv_1
 xclk2 clk clkb clkvdd 0 sg13g2_inv_1
 .csparam t_en={t_en} supply={vdd} reference={vref}
 
-xdut vdd 0 vref vload vout clk en pd rdy code5 code4 code3 code2 code1 code0 hoylen
+xdut vdd 0 vref vload vout clk en pd ab rdy code5 code4 code3 code2 code1 code0 hoylen
 rwire vout vload 0.5
 cload vload 0 {cload}
 crdy rdy 0 10f
@@ -38,9 +40,10 @@ cc2 code2 0 10f
 cc1 code1 0 10f
 cc0 code0 0 10f
 
-* hold = 1 keeps the load at vhold until 10 ns before the loop closes at the sixteenth
-* clock edge after en, as a load that something else had moved while the output was parked
-.param t_release={first_edge + 16u - 10n}
+* hold = 1 keeps the load at vhold until 10 ns before the loop closes at E15, E0 being the
+* first clock edge that sees en, as a load that something else had moved while the output
+* was parked
+.param t_release={first_edge + 15u - 10n}
 vholdctl holdctl 0 pwl(0 {hold} {t_release} {hold} {t_release+1n} 0)
 vholdsrc holdsrc 0 {vhold}
 shold vload holdsrc holdctl 0 holdswitch

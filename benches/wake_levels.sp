@@ -44,9 +44,10 @@ cc2 code2 0 10f
 cc1 code1 0 10f
 cc0 code0 0 10f
 
-* hold = 1 keeps the load at vhold until 10 ns before the loop closes at the sixteenth
-* clock edge after en, as a load that something else had moved while the output was parked
-.param t_release={first_edge + 16u - 10n}
+* hold = 1 keeps the load at vhold until 10 ns before the loop closes at E15, E0 being the
+* first clock edge that sees en, as a load that something else had moved while the output
+* was parked
+.param t_release={first_edge + 15u - 10n}
 vholdctl holdctl 0 pwl(0 {hold} {t_release} {hold} {t_release+1n} 0)
 vholdsrc holdsrc 0 {vhold}
 shold vload holdsrc holdctl 0 holdswitch
