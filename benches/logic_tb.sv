@@ -21,12 +21,12 @@ module logic_tb;
   logic en;
   logic ab;
   logic cmp;
-  logic trim, eq, rdy;
+  logic trim, eq, armed, rdy;
   logic [5:0] code;
 
   hoylen_sar dut (
     .clk(clk), .pd(pd), .en(en), .ab(ab), .cmp(cmp),
-    .trim(trim), .eq(eq), .code(code), .rdy(rdy)
+    .trim(trim), .eq(eq), .armed(armed), .code(code), .rdy(rdy)
   );
 
   always #(PERIOD / 2) clk = ~clk;
@@ -93,6 +93,7 @@ module logic_tb;
   // every change of rdy is logged, zero-width glitches included
   always @(rdy)
     if (rdy === 1'b1) begin
+      if (armed !== 1'b1) fail("rdy rose with armed low");
       if (rdy_ups < EVENTS) rdy_up[rdy_ups] = $realtime;
       rdy_ups++;
     end else begin
@@ -108,16 +109,16 @@ module logic_tb;
   // no unknown output once the first reset is applied
   bit watching = 1'b0;
 
-  always @(trim, eq, rdy, code, watching)
-    if (watching && ^{trim, eq, rdy, code} === 1'bx)
+  always @(trim, eq, armed, rdy, code, watching)
+    if (watching && ^{trim, eq, armed, rdy, code} === 1'bx)
       fail("an output is unknown");
 
   // outputs just after pd rises
   task automatic expect_reset;
     #(SETTLE);
-    if (trim !== 1'b0 || eq !== 1'b0 || rdy !== 1'b0 || code !== MID)
-      fail($sformatf("pd did not reset the outputs at once (trim %b, eq %b, rdy %b, code %b)",
-                     trim, eq, rdy, code));
+    if (trim !== 1'b0 || eq !== 1'b0 || armed !== 1'b0 || rdy !== 1'b0 || code !== MID)
+      fail($sformatf("pd did not reset the outputs at once (trim %b, eq %b, armed %b, rdy %b, code %b)",
+                     trim, eq, armed, rdy, code));
   endtask
 
   task automatic wait_until(input real time_ns);

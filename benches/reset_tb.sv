@@ -10,12 +10,12 @@ module reset_tb;
   logic en;
   logic ab;
   logic cmp;
-  wire trim, eq, rdy;
+  wire trim, eq, armed, rdy;
   wire [5:0] code;
 
   hoylen_sar dut (
     .clk(clk), .pd(pd), .en(en), .ab(ab), .cmp(cmp),
-    .trim(trim), .eq(eq), .code(code), .rdy(rdy)
+    .trim(trim), .eq(eq), .armed(armed), .code(code), .rdy(rdy)
   );
 
   always #(PERIOD / 2) clk = ~clk;
@@ -39,13 +39,13 @@ module reset_tb;
 
   // one count for every output bit that is not 0 or 1
   task automatic sample(input string when);
-    logic [8:0] outputs;
-    outputs = {trim, eq, rdy, code};
+    logic [9:0] outputs;
+    outputs = {trim, eq, armed, rdy, code};
     samples++;
-    for (int i = 0; i < 9; i++)
+    for (int i = 0; i < 10; i++)
       if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) begin
         unknown_outputs++;
-        $display("unknown output bit %0d of {trim, eq, rdy, code} = %b, %0s", i, outputs, when);
+        $display("unknown output bit %0d of {trim, eq, armed, rdy, code} = %b, %0s", i, outputs, when);
       end
   endtask
 

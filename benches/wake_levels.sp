@@ -32,8 +32,8 @@ xclk2 clk clkb clkvdd 0 sg13g2_inv_1
 
 * the two halves of hoylen in its own order, so that each sample draws the mismatch of
 * the wake bench's, with the controller's pd and outputs brought out for the force run
-xanalog vdd 0 pd trim eq code5 code4 code3 code2 code1 code0 vref vload vout cmp hoylen_analog
-xsar vdd 0 clk pdsar en ab cmp trim eq code5 code4 code3 code2 code1 code0 rdy hoylen_sar
+xanalog vdd 0 pd ab armed trim eq code5 code4 code3 code2 code1 code0 vref vload vout cmp hoylen_analog
+xsar vdd 0 clk pdsar en ab cmp trim eq armed code5 code4 code3 code2 code1 code0 rdy hoylen_sar
 rwire vout vload 0.5
 cload vload 0 {cload}
 crdy rdy 0 10f

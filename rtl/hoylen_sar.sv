@@ -6,6 +6,7 @@ module hoylen_sar (
   input  logic       cmp,
   output logic       trim,
   output logic       eq,
+  output logic       armed,
   output logic [5:0] code,
   output logic       rdy
 );
@@ -107,6 +108,14 @@ module hoylen_sar (
       trim <= step_next >= SETTLE && step_next <= LAST_BIT;
       eq_p <= !step_next[0] && step_next >= 5'd4 && step_next <= 5'd14;
     end
+
+  // armed rises an edge after the first trim since pd and holds until pd. It lets the
+  // class-AB drive run once the search has parked the output, and not while the bias starts.
+  always_ff @(posedge clk or posedge pd)
+    if (pd)
+      armed <= 1'b0;
+    else if (trim)
+      armed <= 1'b1;
 
   // eq ends at the falling edge
   always_ff @(negedge clk or posedge pd)

@@ -388,26 +388,136 @@ class Noise(unittest.TestCase):
         self.assertAlmostEqual(figures["vn_10k_nv"], 50.0, delta=1e-6)
 
 
+def step_columns(rise_tau, fall_tau, fall=7e-6, stop=12e-6, spacing=1e-9):
+    columns = {"time": [], "v(vout)": [], "fall_time": [], "stop_time": []}
+    for k in range(int(round(stop / spacing)) + 1):
+        t = k * spacing
+        if t < 2.005e-6:
+            v = 0.25
+        elif t < fall + 5e-9:
+            v = 0.35 - 0.1 * math.exp(-(t - 2.005e-6) / rise_tau)
+        else:
+            v = 0.25 + 0.1 * math.exp(-(t - fall - 5e-9) / fall_tau)
+        columns["time"].append(t)
+        columns["v(vout)"].append(v)
+        columns["fall_time"].append(fall)
+        columns["stop_time"].append(stop)
+    return columns
+
+
 class Step(unittest.TestCase):
     def test_worse_edge_in_either_order(self):
         for rise_tau, fall_tau in ((80e-9, 120e-9), (120e-9, 80e-9)):
-            columns = {"time": [], "v(vout)": []}
-            for k in range(12001):
-                t = k * 1e-9
-                if t < 2.005e-6:
-                    v = 0.25
-                elif t < 7.005e-6:
-                    v = 0.35 - 0.1 * math.exp(-(t - 2.005e-6) / rise_tau)
-                else:
-                    v = 0.25 + 0.1 * math.exp(-(t - 7.005e-6) / fall_tau)
-                columns["time"].append(t)
-                columns["v(vout)"].append(v)
             with tempfile.TemporaryDirectory() as folder:
-                write_table(folder, "step.txt", columns)
+                write_table(folder, "step.txt", step_columns(rise_tau, fall_tau))
                 figures = measure.measure_step(folder)
             worst = max(rise_tau, fall_tau) * math.log(1000)
             self.assertAlmostEqual(figures["settle_ns"], worst * 1e9, delta=2.0)
             self.assertAlmostEqual(figures["rise_ns"], rise_tau * math.log(1000) * 1e9, delta=2.0)
+
+    def test_edges_read_from_the_table(self):
+        # the class-AB timing, falling edge at 12 us; a fall time of 7 us would read the
+        # rising step's tail as the falling edge
+        with tempfile.TemporaryDirectory() as folder:
+            write_table(folder, "step.txt", step_columns(400e-9, 250e-9, 12e-6, 22e-6, 4e-9))
+            figures = measure.measure_step(folder)
+        self.assertAlmostEqual(figures["rise_ns"], 400e-9 * math.log(1000) * 1e9, delta=8.0)
+        self.assertAlmostEqual(figures["fall_ns"], 250e-9 * math.log(1000) * 1e9, delta=8.0)
+
+    def test_missing_edge_times_fail(self):
+        columns = step_columns(80e-9, 80e-9)
+        del columns["fall_time"]
+        with tempfile.TemporaryDirectory() as folder:
+            write_table(folder, "step.txt", columns)
+            with self.assertRaises(measure.MeasureError):
+                measure.measure_step(folder)
+
+
+def load_columns(dip_on, dip_off, tau=0.4e-6, error=0.0, spacing=5e-9):
+    """vout at 0.3 V with an exponential dip of dip_on one sample after the load edge at 2 us
+    and a bump of dip_off one sample after the edge at 12 us, the first leaving error behind."""
+    columns = {"time": [], "v(vout)": [], "on_time": [], "off_time": []}
+    for k in range(int(round(22e-6 / spacing)) + 1):
+        t = k * spacing
+        v = 0.3
+        if t > 2.005e-6 - 1e-12:
+            v += -dip_on * math.exp(-(t - 2.005e-6) / tau) + error
+        if t > 12.005e-6 - 1e-12:
+            v += dip_off * math.exp(-(t - 12.005e-6) / tau) - error
+        columns["time"].append(t)
+        columns["v(vout)"].append(v)
+        columns["on_time"].append(2e-6)
+        columns["off_time"].append(12e-6)
+    return columns
+
+
+class LoadStep(unittest.TestCase):
+    def test_larger_move_in_either_order(self):
+        for on, off in ((6e-3, 3e-3), (3e-3, 6e-3)):
+            with tempfile.TemporaryDirectory() as folder:
+                write_table(folder, "loadstep.txt", load_columns(on, off))
+                figures = measure.measure_loadstep(folder)
+            self.assertAlmostEqual(figures["away_mv"], 6.0, delta=0.01)
+            self.assertLess(figures["back_mv"], 0.001)
+
+    def test_error_left_after_the_load_edge(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write_table(folder, "loadstep.txt", load_columns(5e-3, 5e-3, error=-0.5e-3))
+            figures = measure.measure_loadstep(folder)
+        self.assertAlmostEqual(figures["back_mv"], 0.5, delta=0.01)
+
+    def test_short_run_fails(self):
+        columns = load_columns(5e-3, 5e-3)
+        keep = [k for k, t in enumerate(columns["time"]) if t <= 15e-6]
+        short = {name: [values[k] for k in keep] for name, values in columns.items()}
+        with tempfile.TemporaryDirectory() as folder:
+            write_table(folder, "loadstep.txt", short)
+            with self.assertRaises(measure.MeasureError):
+                measure.measure_loadstep(folder)
+
+
+def start_columns(tau_vout, tau_current, ripple=0.0, spacing=5e-9):
+    columns = {"time": [], "v(vout)": [], "i(vsupply)": [], "arm_time": []}
+    for k in range(int(round(12e-6 / spacing)) + 1):
+        t = k * spacing
+        if t < 2e-6:
+            v, i = 0.01, 100e-6
+        else:
+            v = 0.3 - 0.29 * math.exp(-(t - 2e-6) / tau_vout)
+            i = 600e-6 - 500e-6 * math.exp(-(t - 2e-6) / tau_current)
+            i += ripple * 600e-6 * math.sin(2 * math.pi * t / 0.2e-6) / 2
+        columns["time"].append(t)
+        columns["v(vout)"].append(v)
+        columns["i(vsupply)"].append(-i)
+        columns["arm_time"].append(2e-6)
+    return columns
+
+
+class DriveStart(unittest.TestCase):
+    def test_slower_of_vout_and_current_in_either_order(self):
+        for tau_vout, tau_current in ((0.4e-6, 0.2e-6), (0.2e-6, 0.4e-6)):
+            with tempfile.TemporaryDirectory() as folder:
+                write_table(folder, "abstart.txt", start_columns(tau_vout, tau_current))
+                figures = measure.measure_abstart(folder)
+            vout_time = 0.4e-6 * math.log(0.29 / (0.3e-3)) if tau_vout > tau_current else 0.0
+            current_time = 0.4e-6 * math.log(500 / 6.0) if tau_current > tau_vout else 0.0
+            self.assertAlmostEqual(figures["start_us"], max(vout_time, current_time) * 1e6,
+                                   delta=0.01)
+            self.assertAlmostEqual(figures["idd_ua"], 600.0, delta=0.1)
+
+    def test_ripple_against_the_mean(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write_table(folder, "abstart.txt", start_columns(0.2e-6, 0.2e-6, ripple=0.004))
+            figures = measure.measure_abstart(folder)
+        self.assertAlmostEqual(figures["ripple_pct"], 0.4, delta=0.01)
+
+    def test_missing_arm_time_fails(self):
+        columns = start_columns(0.2e-6, 0.2e-6)
+        del columns["arm_time"]
+        with tempfile.TemporaryDirectory() as folder:
+            write_table(folder, "abstart.txt", columns)
+            with self.assertRaises(measure.MeasureError):
+                measure.measure_abstart(folder)
 
 
 if __name__ == "__main__":
