@@ -24,7 +24,7 @@ PERIOD_NS = 1000.0
 STEPS_MV = (0.32, 0.375, 0.45)
 COARSE_BITS = (5, 4, 3, 2)
 RESTART_EDGES = (4, 10, 14, 15, 16, 17, 18)
-AB_RESTART_EDGES = (15, 16, 17, 18, 19)
+AB_RESTART_EDGES = (15, 16, 17, 18, 19, 20)
 GOLDEN = (math.sqrt(5) - 1) / 2
 
 Case = collections.namedtuple(

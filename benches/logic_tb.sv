@@ -14,7 +14,7 @@ module logic_tb;
   localparam real TRIM_DOWN = 15.0;
   localparam real FIRST_EQ = 3.0;
   localparam real DONE = 17.0;
-  localparam real DONE_AB = 18.0;
+  localparam real DONE_AB = 19.0;
 
   logic clk = 1'b0;
   logic pd;

@@ -81,7 +81,7 @@ module reset_tb;
   localparam logic [4:0] IDLE = 5'd0;
   localparam logic [4:0] SETTLE_STEP = 5'd3;
   localparam logic [4:0] DONE = 5'd17;
-  localparam logic [4:0] DONE_AB = 5'd18;
+  localparam logic [4:0] DONE_AB = 5'd19;
 
   logic [4:0] forced_step;
 

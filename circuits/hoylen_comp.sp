@@ -5,8 +5,8 @@ xcc1 vout c1 cap_cmim w=52u l=52u   $ 4 pF sets the unity-gain frequency with gm
 xcc2 vf c2 cap_cmim w=26u l=26u   $ 1 pF puts the second pole near 14 MHz at 150 pF
 
 * class-ab addition, in parallel with cc1 while ab = 1
-xcc1b vout c1b cap_cmim w=75u l=75u   $ 8.4 pF, with the next 17 pF: 66 deg at 10 nF, ff_hot
-xcc1c vout c1b cap_cmim w=75u l=75u   $ 8.4 pF
+xcc1b vout c1b cap_cmim w=65u l=65u   $ 6.3 pF, with the next 12.7 pF: 61 deg at 10 nF, ff_hot
+xcc1c vout c1b cap_cmim w=65u l=65u   $ 6.3 pF
 
 * t-switches, closed while trim = 0
 xs1a c1 trimb m1 vss sg13_lv_nmos w=10u l=0.5u ng=2   $ 470 ohm each at ss_cold

@@ -91,8 +91,8 @@ comp.xaip         0.6   0.13  1
 comp.xabn         0.3   0.13  1
 comp.xabp         0.6   0.13  1
 comp.xcc1         52    52
-comp.xcc1b        75    75
-comp.xcc1c        75    75
+comp.xcc1b        65    65
+comp.xcc1c        65    65
 replica.xcsen     10    0.13  2
 replica.xcs       4     0.15  1
 replica.xmd       2     0.3   1
@@ -121,11 +121,11 @@ abdrive.xnb       4     0.5   1
 abdrive.xcut      20    0.13  4
 abdrive.xqen      10    0.13  2
 abdrive.xq        4     0.15  1
-abdrive.xqref     24    10    12
+abdrive.xqref     32    10    16
 abdrive.xabr      10    1     1
 abdrive.xpr       4     0.5   1
 abdrive.xpm       4     0.5   1
-abdrive.xeref     24    10    12
+abdrive.xeref     32    10    16
 abdrive.xpc       4     1     1
 abdrive.xnd       1     1     1
 abdrive.xns       10    1     2

@@ -14,13 +14,13 @@ module hoylen_sar (
   // ab is not synchronised. It may change only while pd holds every flop in reset, and it
   // is read at the done steps alone, so it is a steady level whenever a flop samples it.
 
-  // while running, step holds the number of the next rising edge (E3 to E18),
+  // while running, step holds the number of the next rising edge (E3 to E19),
   // E0 being the first edge that sees en high
   localparam logic [4:0] IDLE     = 5'd0;
   localparam logic [4:0] SETTLE   = 5'd3;
   localparam logic [4:0] LAST_BIT = 5'd15;
   localparam logic [4:0] DONE     = 5'd17;
-  localparam logic [4:0] DONE_AB  = 5'd18;
+  localparam logic [4:0] DONE_AB  = 5'd19;
   localparam logic [5:0] MID      = 6'b100000;
 
   logic       s1, s2, s3;
@@ -84,8 +84,11 @@ module hoylen_sar (
         code_next[0] = ~cmp;
       end
 
-      // class AB holds rdy one cycle longer, for the larger load to settle
+      // class AB holds rdy two cycles longer, for the larger load to settle
       DONE:
+        if (ab)
+          step_next = 5'd18;
+      5'd18:
         if (ab)
           step_next = DONE_AB;
 
