@@ -317,22 +317,31 @@ last column names the row or bench that now covers the case.
      - For the class-AB mode, the inner capacitor acts as Cc2 + (Cc1 + Cc2)/A2 at the finite
        stage2 gain, which leaves 46 deg at 10 nF and ff_hot with the planned Cc1.
      - blocks the class-AB rows
-     - Cc1 and the quiescent current sized together at ff_hot; the model carries the A2 term.
-     - not built yet (class-AB mode)
+     - Cc1 and the quiescent current sized together at ff_hot: Cc1b of 12.7 pF beside Cc1's
+       4 pF and about 700 uA of quiescent current at tt, held within 30 % by a replica control
+       whose reference comes from long devices on vbn. The model carries the A2 term.
+     - phase_margin_ab at 1 to 10 nF, quiescent_current_ab, model_agreement_ab
    * - 41
      - At ab = 1 the output cannot settle in the 2 us between loop close and rdy with the plates
        held at vss.
      - blocks the class-AB wake rows
-     - Plates held at the v1 replica while trim is high (built, row 28's circuit); the rest
-       belongs to the class-AB mode.
-     - parked_low_wake_time at ss_cold for class A; the class-AB rows are not built yet
+     - Plates held at the v1 replica while trim is high; the class-AB drive kept off until the
+       first search by the controller's armed; the search one settling cycle shorter in both
+       modes; rdy four edges after the last decision at ab = 1 against two at ab = 0. One cycle
+       a bit stays out of reach (wrong decisions at ss_cold and ff_hot). A second PMOS output
+       at ab = 1 keeps v2 off its rail on a large step, and the slew into 10 nF is then set by
+       the stage1 tail and Cc1, about 0.3 V/us at ss_cold.
+     - wake_time_ab and ready_after_settling_ab from a load held at 0 V and at vdd, 1 and 10 nF,
+       ss_cold; ready_after_settling for class A
    * - 42
      - A class-AB drive enabled by ab alone would be turned fully on in power-down, where stage2
        clamps v2 to vdd.
      - blocks power-down at ab = 1
-     - The stage3 common source has its own series cut-off while parked (built); the class-AB
-       drive is not built yet.
-     - search_current and powerdown_current for class A
+     - The class-AB drive runs only while ab, armed and not trim, through series cut-offs on
+       its output mirror and its references, and lg is clamped to vdd otherwise. The stage3
+       common source has its own series cut-off while parked.
+     - powerdown_current_ab at ff_hot, search_current_ab at tt; search_current and
+       powerdown_current for class A
    * - 43
      - Loop close still moved vref: about 12 fC from the vref switch as it opens and 14 to
        25 fC from the v1 step through the pair's gate-drain overlap.
