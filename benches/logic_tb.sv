@@ -11,9 +11,9 @@ module logic_tb;
 
   // edges counted from E0, the first to see en
   localparam real TRIM_UP = 2.0;
-  localparam real TRIM_DOWN = 15.0;
-  localparam real FIRST_EQ = 3.0;
-  localparam real DONE = 17.0;
+  localparam real TRIM_DOWN = 14.0;
+  localparam real FIRST_EQ = 2.0;
+  localparam real DONE = 16.0;
   localparam real DONE_AB = 19.0;
 
   logic clk = 1'b0;

@@ -226,7 +226,7 @@ def measure_abstart(folder, tail=2e-6, band=1e-3, current_band=0.01):
             "idd_ua": current_final * 1e6}
 
 
-SEARCH_CYCLES = 13
+SEARCH_CYCLES = 12
 CLOCK_PERIOD = 1e-6
 
 

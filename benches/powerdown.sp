@@ -2,7 +2,9 @@ hoylen powerdown: a wake-up and trim, then pd with the clock running
 .include $ROOT/circuits/hoylen_core.sp
 .include $ROOT/circuits/hoylen_analog.sp
 .include $ROOT/circuits/hoylen.sp
-.param cload=100p vref=0.3 t_en=0.1u t_pd=19.5u ab=0
+.param cload=100p vref=0.3 t_en=0.1u ab=0
+* pd after rdy, which rises at 16.5 us, or at 19.5 us with ab = 1
+.param t_pd={ab ? 21.5u : 19.5u}
 
 vsupply vdd 0 {vdd}
 vrefsrc vrefs 0 {vref}
@@ -20,7 +22,7 @@ vclk clkpulse 0 pulse(0 {vdd} 499n 2n 2n 498n 1u)
 vclksupply clkvdd 0 {vdd}
 xclk1 clkb clkpulse clkvdd 0 sg13g2_inv_1
 xclk2 clk clkb clkvdd 0 sg13g2_inv_1
-.csparam t_pd={t_pd} supply={vdd}
+.csparam t_pd={t_pd} supply={vdd} t_end={t_pd + 8u}
 
 xdut vdd 0 vref vload vout clk en pd ab rdy code5 code4 code3 code2 code1 code0 hoylen
 rwire vout vload 0.5
@@ -39,7 +41,7 @@ cc0 code0 0 10f
 .control
 set num_threads=1
 save rdy vsupply#branch
-tran 5n 27.5u 0 20n
+tran 5n $&t_end 0 20n
 rusage time traniter accept rejected
 
 let vdd_level = time*0 + supply

@@ -79,9 +79,9 @@ module reset_tb;
   // every spare value of the step register, forced between edges. At ab = 0 the class AB
   // done step is a spare value too.
   localparam logic [4:0] IDLE = 5'd0;
-  localparam logic [4:0] SETTLE_STEP = 5'd3;
+  localparam logic [4:0] SETTLE_STEP = 5'd4;
   localparam logic [4:0] DONE = 5'd17;
-  localparam logic [4:0] DONE_AB = 5'd19;
+  localparam logic [4:0] DONE_AB = 5'd20;
 
   logic [4:0] forced_step;
 

@@ -44,10 +44,10 @@ cc2 code2 0 10f
 cc1 code1 0 10f
 cc0 code0 0 10f
 
-* hold = 1 keeps the load at vhold until 10 ns before the loop closes at E15, E0 being the
+* hold = 1 keeps the load at vhold until 10 ns before the loop closes at E14, E0 being the
 * first clock edge that sees en, as a load that something else had moved while the output
 * was parked
-.param t_release={first_edge + 15u - 10n}
+.param t_release={first_edge + 14u - 10n}
 vholdctl holdctl 0 pwl(0 {hold} {t_release} {hold} {t_release+1n} 0)
 vholdsrc holdsrc 0 {vhold}
 shold vload holdsrc holdctl 0 holdswitch
@@ -86,7 +86,7 @@ set num_threads=1
 save vout vref rdy code5 code4 code3 code2 code1 code0 trim vsupply#branch
 * steps of up to 20 ns between clock edges, where the truncation error sets them anyway.
 * The run ends 1.2 us after rdy at the latest clock phase, for one clock period of average.
-tran 5n 20.3u 0 20n
+tran 5n 18.3u 0 20n
 rusage time traniter accept rejected
 
 let vdd_level = time*0 + supply

@@ -3,7 +3,7 @@
 * complementary drive into the stage3 diode at lg
 * xab works into a diode near vdd and its current is mirrored twice onto lg. Straight onto
 * lg, xab would sit in triode at ff_hot, where lg is within 50 mV of vs at balance.
-xab pa v2 vs vss sg13_lv_nmos w=10u l=1u   $ 10 uA at balance, a copy of the replica
+xab pa v2 vs vss sg13_lv_nmos w=10u l=1u   $ 12.5 uA at balance, a copy of the replica
 xpa pa pa vdd vdd sg13_lv_pmos w=4u l=0.5u   $ as xpr
 xpb na pa vdd vdd sg13_lv_pmos w=4u l=0.5u
 xna na na vss vss sg13_lv_nmos w=4u l=0.5u
@@ -19,11 +19,11 @@ xcut lg run lg1 vss sg13_lv_nmos w=20u l=0.13u ng=4   $ series cut-off, under 10
 * about 17 % over the corners where the bias unit itself moves by a third.
 xqen qs run_n vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2   $ the stage3 cut-off's drop
 xq vq vq qs vdd sg13_lv_pmos w=4u l=0.15u   $ one finger of the stage3 common source
-xqref vq vbn ren vss sg13_lv_nmos w=32u l=10u ng=16   $ 10 uA reference
+xqref vq vbn ren vss sg13_lv_nmos w=40u l=10u ng=20   $ 12.5 uA reference
 xabr pr vq vs vss sg13_lv_nmos w=10u l=1u   $ one finger of xab
 xpr pr pr vdd vdd sg13_lv_pmos w=4u l=0.5u   $ one finger of xpa, so xabr and xab see the same drain voltage
 xpm er pr vdd vdd sg13_lv_pmos w=4u l=0.5u
-xeref er vbn ren vss sg13_lv_nmos w=32u l=10u ng=16   $ 10 uA reference
+xeref er vbn ren vss sg13_lv_nmos w=40u l=10u ng=20   $ 12.5 uA reference
 xpc nd er vdd vdd sg13_lv_pmos w=4u l=1u   $ sets the largest sink current, 200 uA into xns
 xnd nd nd vss vss sg13_lv_nmos w=1u l=1u
 xns vs nd vss vss sg13_lv_nmos w=10u l=1u ng=2   $ ten diodes, takes xab's full drive at 0.15 V

@@ -47,6 +47,11 @@ xmcp vbp pdb vdd vdd sg13_lv_pmos w=0.5u l=0.5u           $ long to cut leakage
 xmcn vbn pd vss vss sg13_lv_nmos w=0.5u l=0.5u            $ long to cut leakage
 xmck kick pd vss vss sg13_lv_nmos w=0.5u l=0.5u           $ long to cut leakage
 
+* decoupling. The core's v2 and vf run beside vbp and vbn over its whole height, and a
+* bias line held by a 1 uA diode alone passes that coupling on to every tail and load.
+xcbp vbp vdd cap_cmim w=26u l=26u         $ 1 pF
+xcbn vbn vss cap_cmim w=26u l=26u         $ 1 pF
+
 cw_vbp vbp vss 20f        $ wire estimate
 cw_vbn vbn vss 20f        $ wire estimate
 cw_pgate pgate vss 10f    $ wire estimate

@@ -121,11 +121,11 @@ abdrive.xnb       4     0.5   1
 abdrive.xcut      20    0.13  4
 abdrive.xqen      10    0.13  2
 abdrive.xq        4     0.15  1
-abdrive.xqref     32    10    16
+abdrive.xqref     40    10    20
 abdrive.xabr      10    1     1
 abdrive.xpr       4     0.5   1
 abdrive.xpm       4     0.5   1
-abdrive.xeref     32    10    16
+abdrive.xeref     40    10    20
 abdrive.xpc       4     1     1
 abdrive.xnd       1     1     1
 abdrive.xns       10    1     2
@@ -578,6 +578,9 @@ def tap(kind, left, right, y):
         box(PSD, left - 0.1, y - 0.1, right + 0.1, y + 0.46)
 
 
+QUIET = {"vbn", "vbp", "v1", "v2", "vf", "d1", "inp", "inn"}
+
+
 def pack(spans):
     """Nets of a row on as few tracks as their spans allow: ({net: track}, [track width])."""
     ends, found = [], {}
@@ -642,8 +645,13 @@ def main():
             left, end = min(left, at, centres.get(net, at)), max(end, at, centres.get(net, at))
             spans[net] = (left, max(end, left + 0.6))
         lanes, widths = pack(spans)
+        # a bias or high-impedance signal track keeps 1 um from its neighbours, since tracks
+        # run the width of the core and 0.25 um gave up to 100 fF between v2 and vbp
+        quiet = {lanes[net] for net in spans if net in QUIET}
         levels, level = [], y + 0.2
-        for width in widths:
+        for lane, width in enumerate(widths):
+            if lane in quiet or lane - 1 in quiet:
+                level += 0.75
             levels.append(snap(level + width / 2))
             level += width + 0.25
         for net, (left, end) in spans.items():

@@ -14,13 +14,14 @@ module hoylen_sar (
   // ab is not synchronised. It may change only while pd holds every flop in reset, and it
   // is read at the done steps alone, so it is a steady level whenever a flop samples it.
 
-  // while running, step holds the number of the next rising edge (E3 to E19),
-  // E0 being the first edge that sees en high
+  // while running, step holds the number of the next rising edge plus one (E3 to E19 for
+  // steps 5 to 20), E0 being the first edge that sees en high. The search starts at step 4,
+  // with trim and the first equalising pulse together at E2.
   localparam logic [4:0] IDLE     = 5'd0;
-  localparam logic [4:0] SETTLE   = 5'd3;
+  localparam logic [4:0] FIRST    = 5'd4;
   localparam logic [4:0] LAST_BIT = 5'd15;
   localparam logic [4:0] DONE     = 5'd17;
-  localparam logic [4:0] DONE_AB  = 5'd19;
+  localparam logic [4:0] DONE_AB  = 5'd20;
   localparam logic [5:0] MID      = 6'b100000;
 
   logic       s1, s2, s3;
@@ -49,10 +50,10 @@ module hoylen_sar (
     code_next = code;
 
     if (s2 && !s3) begin
-      step_next = SETTLE;
+      step_next = FIRST;
       code_next = MID;
     end else case (step)
-      5'd3, 5'd4, 5'd6, 5'd8, 5'd10, 5'd12, 5'd14, 5'd16:
+      5'd4, 5'd6, 5'd8, 5'd10, 5'd12, 5'd14, 5'd16:
         step_next = step + 5'd1;
       5'd5: begin
         step_next = 5'd6;
@@ -84,13 +85,10 @@ module hoylen_sar (
         code_next[0] = ~cmp;
       end
 
-      // class AB holds rdy two cycles longer, for the larger load to settle
-      DONE:
+      // class AB holds rdy three cycles longer, for 10 nF to settle from either rail
+      DONE, 5'd18, 5'd19:
         if (ab)
-          step_next = 5'd18;
-      5'd18:
-        if (ab)
-          step_next = DONE_AB;
+          step_next = step + 5'd1;
 
       // idle, done and every spare value
       default:
@@ -108,7 +106,7 @@ module hoylen_sar (
     end else begin
       step <= step_next;
       code <= code_next;
-      trim <= step_next >= SETTLE && step_next <= LAST_BIT;
+      trim <= step_next >= FIRST && step_next <= LAST_BIT;
       eq_p <= !step_next[0] && step_next >= 5'd4 && step_next <= 5'd14;
     end
 

@@ -209,7 +209,7 @@ class Settling(unittest.TestCase):
             measure.average(time, values, 2.0, 4.0)
 
 
-def wake_columns(trim_high_us=13.0, rdy_us=19.0, offset=0.2e-3, tau=300e-9, supply=1.2,
+def wake_columns(trim_high_us=12.0, rdy_us=19.0, offset=0.2e-3, tau=300e-9, supply=1.2,
                  pulses=((5e-6, 5.1e-6, 3e-3),), dips=()):
     """A wake-up with the output parked at 0.29 V through the search.
 
@@ -261,17 +261,18 @@ class Wake(unittest.TestCase):
         self.assertEqual(figures["code"], 0b101101)
         self.assertAlmostEqual(figures["idd_ua"], 450.0, delta=0.1)
         self.assertAlmostEqual(figures["settle_us"], 19.0, delta=0.01)
-        self.assertAlmostEqual(figures["search_idd_ua"], 1000 + 2000 * 0.1 / 13, delta=2)
+        self.assertAlmostEqual(figures["search_idd_ua"], 1000 + 2000 * 0.1 / 12, delta=2)
         self.assertAlmostEqual(figures["search_peak_ua"], 3000, delta=5)
-        self.assertEqual(figures["trim_cycles"], 13)
+        self.assertEqual(figures["trim_cycles"], 12)
         self.assertAlmostEqual(figures["vout_at_close_v"], 0.29, delta=1e-6)
         self.assertAlmostEqual(figures["vref_excursion_mv"], 0.0, delta=1e-9)
 
     def test_slow_output_sets_the_time(self):
-        # band entry at 14.1 us + tau ln(0.5 / 0.3e-3), after rdy at 16.1 us
-        figures = self.run_wake(rdy_us=16.0, tau=400e-9)
-        entry = 14.1e-6 + 400e-9 * math.log(0.5 / (1e-3 * 0.3002))
+        # band entry at 13.1 us + tau ln(0.5 / 0.3e-3), after rdy at 15.1 us
+        figures = self.run_wake(rdy_us=15.0, tau=400e-9)
+        entry = 13.1e-6 + 400e-9 * math.log(0.5 / (1e-3 * 0.3002))
         self.assertAlmostEqual(figures["settle_us"], (entry - 0.1e-6) * 1e6, delta=0.02)
+        self.assertAlmostEqual(figures["ready_margin_us"], (15.1e-6 - entry) * 1e6, delta=0.02)
 
     def test_search_peak_runs_from_en_to_rdy(self):
         # a 2 mA pulse of 200 ns while the bias starts counts, one before en or after
@@ -298,16 +299,16 @@ class Wake(unittest.TestCase):
             self.run_wake(columns=columns)
 
     def test_short_search_gives_its_cycles_alone(self):
-        self.assertEqual(self.run_wake(trim_high_us=12.0), {"trim_cycles": 12})
+        self.assertEqual(self.run_wake(trim_high_us=11.0), {"trim_cycles": 11})
 
     def test_search_of_the_earlier_length_gives_its_cycles_alone(self):
-        self.assertEqual(self.run_wake(trim_high_us=14.0), {"trim_cycles": 14})
+        self.assertEqual(self.run_wake(trim_high_us=13.0), {"trim_cycles": 13})
 
     def test_trim_never_high_gives_no_offset(self):
         self.assertEqual(self.run_wake(trim_high_us=0.0), {"trim_cycles": 0})
 
     def test_missing_rdy_gives_no_offset(self):
-        self.assertEqual(self.run_wake(rdy_us=30.0), {"trim_cycles": 13})
+        self.assertEqual(self.run_wake(rdy_us=30.0), {"trim_cycles": 12})
 
     def test_run_ending_within_a_period_of_rdy_fails(self):
         # the table ends at 22 us, 1.1 us after rdy, short of the 1.2 us that a clock
