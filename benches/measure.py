@@ -309,6 +309,7 @@ def measure_wake(folder, tail=1e-6, trim_column="v(xdut.trim)"):
     # from en to rdy
     search_mean = average(time, current, trim_up, trim_down)
     peak = peak_average(time, current, start, rdy_up, 100e-9)
+    trim_peak = peak_average(time, current, trim_up, trim_down, 100e-9)
 
     code = 0
     for bit in range(6):
@@ -324,6 +325,7 @@ def measure_wake(folder, tail=1e-6, trim_column="v(xdut.trim)"):
         "ready_margin_us": (rdy_up - entry) * 1e6,
         "search_idd_ua": search_mean * 1e6,
         "search_peak_ua": peak * 1e6,
+        "trim_peak_ua": trim_peak * 1e6,
         "trim_cycles": round(cycles),
         "vout_at_close_v": vout[bisect.bisect_left(time, trim_down) - 1],
         "vref_excursion_mv": largest_excursion(

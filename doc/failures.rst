@@ -538,9 +538,10 @@ perimeter, each within 1 %, so the layout cannot cut a part into smaller ones. T
 the smallest perimeter for their area, so any split of the same capacitance into three or more
 drawn devices differs from the schematic's perimeter.
 
-Fix: Cc1b is two parts of 75 by 75 um (17 pF in all), the largest that MIM.g allows. A copy
+Fix: Cc1b became two parts of 75 by 75 um (17 pF in all), the largest that MIM.g allows. A copy
 with four 66 by 66 um parts in the schematic and in the script's tables also passed DRC and LVS,
-with the layout script placing the parts two across below the rows.
+with the layout script placing the parts two across below the rows. Cc1b is now two parts of
+65 by 65 um (12.7 pF), for the slew rate below.
 
 NWell notch between pmos rows
 -----------------------------
@@ -553,3 +554,73 @@ above the row's metal3 tracks. Where the tracks stood higher than the devices, t
 were between 0 and 0.62 um apart.
 
 Fix: each pmos row's well runs over its tracks as well, so that it overlaps the next row's well.
+
+Class-AB drive in triode at ff_hot
+----------------------------------
+
+Seen in hand runs of the ac bench's loop at ab = 1 on the schematic (2026-12-26): the quiescent
+output current was 300, 255 and 313 uA at tt, ss_cold and ff_hot, but a 100 mV step into 10 nF
+rose at 0.07 V/us at tt with v2 at vdd, and at ff_hot xab had 44 mV from drain to source at
+balance.
+
+Cause: xab pulled the stage3 diode at lg directly. Its source vs sits at v2 less an NMOS gate
+voltage and lg at vdd less a PMOS gate voltage, so at ff_hot lg was within 50 mV of vs, and
+at every corner lg could fall only some 100 mV before xab left saturation. The PMOS output then
+sourced at most 0.7 mA.
+
+Fix: xab works into a PMOS diode near vdd (xpa), and its current is mirrored twice (xpb, xna,
+xnb) onto lg, which can then be pulled to 0.2 V. xabr sees the same drain voltage through xpr,
+a finger of xpa, so the quiescent control still matches.
+
+Class-AB output slewed at the PMOS output's limit
+------------------------------------------------
+
+Seen in the drive's start bench and in the step bench at ab = 1 on the schematic (2026-12-26):
+with the drive mirrored onto lg, vout still rose into 10 nF at 0.17 V/us at tt with lg at
+0.17 V and v2 at vdd, and overshot the target by 105 mV at tt and 185 mV at ss_cold.
+
+Cause: one 60 um PMOS output gives about 1.7 mA at full drive, so the output, not the Miller
+capacitor, set the slew rate. v2 then saturated, v1 wound up, and the loop overshot while v1
+came back.
+
+Fix: a second PMOS output of the same size (xload2) is switched in while ab = 1 through its own
+cut-off, and the quiescent current now splits over both. The step into 10 nF then settles in
+1.1 to 1.5 us.
+
+Class-AB wake from vdd longer than the time before rdy
+------------------------------------------------------
+
+Seen in the wake bench at ss_cold, ab = 1, 10 nF, with the load held at vdd until loop close
+(schematic, 2026-12-26): vout was still 4 mV from its final value when the run ended, 4.2 us
+after loop close, and rdy had risen a cycle earlier. A loop-close deck of the analog part gave
+4.3 us from vdd with the quiescent current raised a further quarter.
+
+Cause: the input pair runs in weak inversion, so its tail current over gm1 is near 2nUT, and the
+slew rate of the Miller loop, the tail current over Cc1, is tied to its unity-gain frequency
+(0.25 V/us at ss_cold). The 0.78 V from vdd to vref take over 3 us, and the plates start from
+the replica's level of v1, so vout first stalls while v1 moves.
+
+Fix: Cc1b is 12.7 pF in place of 17 pF and the quiescent current a third higher, which keeps the
+phase margin at 10 nF, and the controller gives class AB five cycles from loop close to rdy. To
+keep the wake time, the search starts with trim and the first equalising pulse on the same
+edge, a cycle earlier in both modes, so rdy rises at E16 in class A and at E19 in class AB.
+
+Extracted core lost its phase margin
+------------------------------------
+
+Seen in the ac bench at ff_hot on the extracted class-AB core (2026-12-26): the class-A phase
+margin at 150 pF read 51.4 deg against 66.9 deg on the schematic, and the class-AB margin at
+10 nF 37.4 deg against 60.9 deg, while the core before the class-AB parts read 61.9 deg.
+
+Cause: the core grew to twice its height, and each row's metal3 tracks run from the devices to
+the spines at the right edge, 0.25 um apart. The extraction gave 64 fF from v2 to vbp, 94 fF
+from vf to vbn, 105 fF from v1 to d1 and 55 fF from v1 to inp. vbp and vbn are held by 1 uA
+diodes, so v2 and vf moved every tail and load on them. Turning the couplings of one net at a
+time into capacitance to vss found v2's worth 9 deg at ab = 1, and v2 to vbp alone worth 6 deg
+in class A.
+
+Fix: a metal3 track of v1, v2, vf, d1, inp, inn, vbn or vbp keeps 1 um from its neighbours
+(v2 to vbp 33 fF, vf to vbn 35 fF), and the bias decouples vbp and vbn with 1 pF each, which
+puts the bias wake-up at 2.1 us at ss_cold. The margins then read 61 deg in class A at 150 pF
+and 56.5 deg in class AB at 10 nF, both at ff_hot.
+

@@ -284,8 +284,16 @@ class Wake(unittest.TestCase):
         short = self.run_wake(pulses=((5e-6, 5.05e-6, 3e-3),))
         self.assertAlmostEqual(short["search_peak_ua"], 1000 + 2000 * 0.55, delta=5)
 
+    def test_trim_peak_counts_the_search_alone(self):
+        # trim is high from 1.1 to 13.1 us: a pulse while the bias starts and one at loop
+        # close count in search_peak_ua alone, one inside the search in both
+        figures = self.run_wake(pulses=((0.5e-6, 0.7e-6, 2e-3), (5e-6, 5.2e-6, 1.5e-3),
+                                        (13.2e-6, 13.4e-6, 3e-3)))
+        self.assertAlmostEqual(figures["search_peak_ua"], 3000, delta=5)
+        self.assertAlmostEqual(figures["trim_peak_ua"], 1500, delta=5)
+
     def test_vref_excursion_from_close_to_rdy(self):
-        # trim falls at 14.1 us and rdy rises at 19.1 us; the larger dip of either sign
+        # trim falls at 13.1 us and rdy rises at 19.1 us; the larger dip of either sign
         # inside that span is taken, and one before the loop closes is not
         dips = ((10e-6, 11e-6, -5e-3), (15.5e-6, 15.6e-6, -1.2e-3), (16e-6, 16.1e-6, 0.7e-3))
         self.assertAlmostEqual(self.run_wake(dips=dips)["vref_excursion_mv"], 1.2, delta=1e-6)
