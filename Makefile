@@ -59,7 +59,8 @@ flow-png: flow
 	$(KLAYOUT) -r layout/picture.py -rd gds=build/flow/results/ihp-sg13g2/hoylen_sar/base/6_final.gds -rd png=doc/hoylen_sar_layout.png
 
 # one wake-up at tt with the deck's own load, reference and clock phase
-WAKE_RUN := --corner tt --samples 0 --at vref=0.3 --at cload=100p --at clk_phase=0.98u
+WAKE_RUN := --corner tt --samples 0 --at vref=0.3 --at cload=100p --at clk_phase=0.98u \
+	--at ab=0 --at hold=0 --at rsource=1k --at csource=1f
 
 wake: netlists extracted
 	$(SIGNOFF) sim signoff/hoylen.toml wake $(WAKE_RUN) --out build/wake > build/wake.log
@@ -114,7 +115,9 @@ PLOT_PYTHON ?= python3
 plots: netlists extracted noise-spectrum
 	test -d build/trim-yield/dac-nominal/spec/dac && test -d build/trim-yield/dac/spec/dac
 	$(SIGNOFF) sim signoff/hoylen.toml ac --corner tt --samples 0 --at cload=50p,100p,150p -j 3 --out build/plots/ac
+	$(SIGNOFF) sim signoff/hoylen.toml ac --corner tt --samples 0 --at ab=1 --at cload=1n,10n -j 2 --out build/plots/ac_ab
 	$(SIGNOFF) sim signoff/hoylen.toml step --corner tt --samples 0 --out build/plots/step
+	$(SIGNOFF) sim signoff/hoylen.toml loadstep --corner tt --samples 0 --out build/plots/loadstep
 	$(SIGNOFF) sim signoff/hoylen.toml model --corner tt --samples 0 --out build/plots/model
 	$(SIGNOFF) sim signoff/hoylen.toml wake $(WAKE_RUN) --out build/plots/wake
 	PYTHONPATH=. $(PLOT_PYTHON) doc/plots.py

@@ -5,6 +5,7 @@ corner, netlist and the time of its run at its foot.
 """
 
 import datetime
+import glob
 import json
 import math
 import os
@@ -15,6 +16,7 @@ from benches.spread import SpreadError
 from model import rnmc, trim_yield
 
 LOADS = ("50p", "100p", "150p")
+AB_LOADS = ("1n", "10n")
 CORNERS = ("tt", "ss_cold", "ff_hot")
 OUTPUT = "doc"
 
@@ -81,6 +83,74 @@ def loop_gain(pyplot):
     return figure
 
 
+def run_folder(pattern):
+    """The one run folder that matches pattern."""
+    found = sorted(glob.glob(pattern))
+    if len(found) != 1:
+        raise PlotError(f"{pattern}: {len(found)} run folders, not one")
+    return found[0]
+
+
+def loop_gain_ab(pyplot):
+    figure, (magnitude_axis, phase_axis) = pyplot.subplots(2, 1, sharex=True, figsize=(6.4, 5.2))
+    for load in AB_LOADS:
+        path = os.path.join(run_folder(f"build/plots/ac_ab/spec/ac/tt_ab_1*_cload_{load}"), "ac.txt")
+        data = table(path)
+        _, unity, margin, _ = loop_margin(data["frequency"], data["mag"], data["phase"])
+        label = f"{load}F: {unity / 1e6:.2f} MHz, {margin:.1f} deg"
+        magnitude_axis.semilogx(data["frequency"], data["mag"], label=label)
+        phase_axis.semilogx(data["frequency"], data["phase"], label=label)
+
+    # the class-AB model fitted at the same corner, 10 nF
+    stages_path = "build/plots/model/spec/model/tt/stages_ab.json"
+    if not os.path.exists(stages_path):
+        raise PlotError(f"{stages_path}: no such file")
+    with open(stages_path) as file:
+        stages = json.load(file)
+    loop = rnmc.Loop(rnmc.Stages(**{name: stages[name] for name in rnmc.Stages.__dataclass_fields__}))
+    frequencies = [10 ** (k / 20) for k in range(0, 181)]
+    gains = [loop.gain(frequency) for frequency in frequencies]
+    phases = unwrap([math.degrees(math.atan2(gain.imag, gain.real)) for gain in gains])
+    label = f"model, 10nF: {loop.unity_frequency() / 1e6:.2f} MHz, {loop.phase_margin():.1f} deg"
+    magnitude_axis.semilogx(frequencies, [20 * math.log10(abs(gain)) for gain in gains], "k--", label=label)
+    phase_axis.semilogx(frequencies, phases, "k--", label=label)
+
+    magnitude_axis.axhline(0, color="0.6", linewidth=0.8)
+    phase_axis.axhline(-180, color="0.6", linewidth=0.8)
+    magnitude_axis.set_ylabel("loop gain (dB)")
+    phase_axis.set_ylabel("phase (deg)")
+    phase_axis.set_xlabel("frequency (Hz)")
+    magnitude_axis.set_ylim(-60, 110)
+    phase_axis.set_ylim(-270, 10)
+    magnitude_axis.legend(fontsize=7)
+    magnitude_axis.set_title("Loop gain of the class-AB follower, tt, extracted core")
+    for axis in (magnitude_axis, phase_axis):
+        axis.grid(True, which="both", linewidth=0.3)
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    footnote(figure, "ac bench, ab = 1; model bench at 10 nF, from schematic block runs", path)
+    return figure
+
+
+def load_step(pyplot):
+    path = "build/plots/loadstep/spec/loadstep/tt/loadstep.txt"
+    data = table(path)
+    time = [value * 1e6 for value in data["time"]]
+    vout = data["v(vout)"]
+    on, off = data["on_time"][0] * 1e6, data["off_time"][0] * 1e6
+    level = vout[max(k for k in range(len(time)) if time[k] <= on)]
+    figure, (rise, fall) = pyplot.subplots(1, 2, sharey=True, figsize=(6.4, 3.4))
+    for axis, edge, title in ((rise, on, "1 mA on"), (fall, off, "1 mA off")):
+        window = [k for k in range(len(time)) if edge - 0.5 <= time[k] <= edge + 5.0]
+        axis.plot([time[k] - edge for k in window], [(vout[k] - level) * 1e3 for k in window])
+        axis.set_xlabel("time after the edge (us)")
+        axis.set_title(f"{title}, 100 ns edge", fontsize=9)
+        axis.grid(True, linewidth=0.3)
+    rise.set_ylabel("vout - unloaded level (mV)")
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    footnote(figure, "load step bench, tt, ab = 1, 10 nF, extracted core", path)
+    return figure
+
+
 def unwrap(phases):
     result = [phases[0]]
     for phase in phases[1:]:
@@ -119,7 +189,7 @@ def step(pyplot):
 
 
 def wake(pyplot):
-    path = "build/plots/wake/spec/wake/tt_clk_phase_0.98u_cload_100p_vref_0.3/wake.txt"
+    path = os.path.join(run_folder("build/plots/wake/spec/wake/tt_*cload_100p*"), "wake.txt")
     data = table(path)
     time = [value * 1e6 for value in data["time"]]
     supply = data["vdd_level"][0]
@@ -213,7 +283,9 @@ def read_codes(path):
 
 PLOTS = {
     "loop_gain": loop_gain,
+    "loop_gain_ab": loop_gain_ab,
     "step": step,
+    "load_step": load_step,
     "wake": wake,
     "noise": noise,
     "dac_steps": dac_steps,
