@@ -2,8 +2,9 @@ Hoylen datasheet
 ================
 
 Hoylen is a precision reference buffer for IHP SG13G2. It buffers a divided reference of
-0.25 to 0.35 V onto 50 to 150 pF from a single 1.08 to 1.32 V supply, over -20 to 85 C, and
-trims its own input offset to 0.5 mV or less each time it wakes. Three plain gain stages give
+0.25 to 0.35 V onto 50 to 150 pF, or onto 1 to 10 nF in its class-AB mode, from a single 1.08
+to 1.32 V supply, over -20 to 85 C, and trims its own input offset to 0.5 mV or less each time
+it wakes. Three plain gain stages give
 the loop gain, and reversed nested Miller compensation keeps them stable, with a source follower
 in the inner loop in place of the right-half-plane zero. At wake-up both Miller capacitors are
 switched out, both inputs are tied to vref and the output stage is parked, so the first two
@@ -18,16 +19,18 @@ first stage from a 1 MHz clock. The loop then closes with the code held.
              ┌────────────┐ v1 ┌───────────┐ v2  ┌──────────────────────────┐
    inp ─────►│ stage1     │───►│ stage2    │──┬─►│ stage3                   │──► vout
    inn ─────►│ PMOS pair  │    │ NMOS CS   │  │  │ PMOS CS, NMOS mirror,    │
-             │ NMOS mirror│    │ inverting │  │  │ NMOS class-A output,     │
-             └──▲────▲────┘    └───────────┘  │  │ follower on v2: vf;      │
+             │ NMOS mirror│    │ inverting │  │  │ NMOS output, PMOS load   │
+             └──▲────▲────┘    └───────────┘  │  │ on lg; follower on v2: vf│
                ia    ib (v1, d1)              │  │ parked while trim is high│
-             ┌──┴────┴────┐                   │  └──────────────────────────┘
-   code ────►│ trimdac 6b │                   └─►[replica]──► vrep (on while trim is high)
-   trim ────►│ + half step│     comp: Cc1 vout to v1, Cc2 vf to v1, through T-switches that
-             └────────────┘           open while trim is high, plates held at a v1 replica
+             ┌──┴────┴────┐                   │  └────────────▲─────────────┘
+   code ────►│ trimdac 6b │                   ├─►[abdrive]────┘ lg (ab = 1: class AB)
+   trim ────►│ + half step│                   └─►[replica]──► vrep (on while trim is high)
+             └────────────┘     comp: Cc1 vout to v1, Cc2 vf to v1, Cc1b vout to v1 at ab = 1,
+                                      through T-switches that open while trim is high,
+                                      plates held at a v1 replica
                                 bias: weak-inversion beta multiplier, vbn and vbp
                                 decide: vrep against vref while trim is high, into cmp
-                                sar: clk, en, pd, cmp in; trim, eq, code, rdy out
+                                sar: clk, en, pd, ab, cmp in; trim, eq, armed, code, rdy out
 
 Pins
 ----
@@ -47,19 +50,24 @@ Pins
      - reference, 0.25 to 0.35 V
    * - vout
      - output
-     - buffer output, 50 to 150 pF
+     - buffer output, 50 to 150 pF at ab = 0, 1 to 10 nF at ab = 1
    * - vfb
      - input
      - feedback sense, tied to vout at the load
    * - clk
      - input
-     - trim clock, 1 MHz (950 kHz or faster keeps the wake-up within 20 us)
+     - trim clock, 1 MHz (850 kHz or faster keeps the class-A wake-up within 20 us; the
+       class-AB wake-up needs the full 1 MHz)
    * - en
      - input
      - a rising edge seen by a rising clock edge starts a wake-up trim
    * - pd
      - input
      - asynchronous power-down and controller reset; must be high while vdd rises
+   * - ab
+     - input
+     - output class: 0 for class A (50 to 150 pF), 1 for class AB (1 to 10 nF); static, and
+       changed only while pd is high
    * - rdy
      - output
      - trim done and loop closed
@@ -83,12 +91,37 @@ Modes
        controller reset to code 100000 with rdy low.
    * - 0
      - search
-     - For 14 clock cycles after a wake-up starts: Miller capacitors open, inn tied to vref,
+     - For 12 clock cycles after a wake-up starts: Miller capacitors open, inn tied to vref,
        trim, the replica and the comparator on, rdy low. The output devices and their drivers
        carry no current, so vout is held by its load where the closed loop left it.
    * - 0
      - closed loop
      - The buffer follows vref with the held code. rdy is high once a search has ended.
+
+The pin ab selects the output class. It is read as a level and may change only while pd is high.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 14 14 66
+
+   * - ab
+     - Output
+     - Load
+     - Behaviour
+   * - 0
+     - class A
+     - 50 to 150 pF
+     - The NMOS output is driven from v2 and the PMOS output is a current source from a
+       10 uA diode (about 280 uA at tt). Cc1 is 4 pF. Every row of the specification is judged
+       in this mode.
+   * - 1
+     - class AB
+     - 1 to 10 nF
+     - The class-A bias of lg is cut off, and abdrive pulls the same diode in phase with v2,
+       so two PMOS outputs source up to several milliamperes while the NMOS output sinks. A
+       replica loop holds the quiescent output current near 780 uA at tt. Cc1b (12.7 pF) is
+       switched in beside Cc1. The drive stays off from pd until the controller raises armed
+       at the first search, and it is off while trim is high, with lg clamped to vdd.
 
 Wake-up sequence
 ----------------
@@ -105,21 +138,26 @@ sees en high.
    * - E0
      - en is sampled.
    * - E2
-     - trim rises and the code is set to 100000. The bias and the trim current settle for two
-       cycles.
-   * - E4 to E16
+     - trim rises, the code is set to 100000 and the first equalising pulse starts. The bias has
+       settled by then (2.1 us after pd falls at worst, and E2 is at least 2 us after en).
+   * - E4 to E14
      - Bits 5 to 0 are decided, two cycles each, from bit 5 down. The equalising pulse eq shorts
        v1 to d1 in the clock's high half at the start of each bit, so every decision starts from
        balance. A bit is cleared when the replica's output vrep is above vref at the end of
        its second cycle.
-   * - E16
+   * - E14
      - trim falls. The vref switch opens before the vfb switch closes, the Miller capacitors
-       close onto v1 and the output is released.
-   * - E18
-     - rdy rises.
+       close onto v1 and the output is released. At ab = 1 the class-AB drive starts.
+   * - E16
+     - rdy rises at ab = 0.
+   * - E19
+     - rdy rises at ab = 1, five cycles after loop close, so that 10 nF can settle from either
+       rail.
 
-rdy therefore rises 18 clock periods after E0, that is 18 to 19 us after en at 1 MHz. The
-output is within 0.1 % of its final value before rdy rises in every run of the wake bench.
+rdy therefore rises 16 clock periods after E0 in class A, 16 to 17 us after en at 1 MHz, and
+19 periods after E0 in class AB, 19 to 20 us after en. The output is within 0.1 % of its final
+value before rdy rises in every run of the wake bench, in both modes (rows
+ready_after_settling and ready_after_settling_ab).
 
 rdy falls as soon as en rises. An en that is high across a rising clock edge starts a full
 search, and cancels any search still running, and rdy stays low from the rising edge of en until

@@ -61,6 +61,10 @@ def transistor_loop(folder, header, netlist, cload=CLOAD, ab=0):
             "table": table}
 
 
+class PoleLagError(MeasureError):
+    """The measured phase at p2 is not one pole's lag."""
+
+
 def implied_pole(loop, frequencies, phases):
     """Second pole that a measured loop phase implies at the model's own second pole.
 
@@ -76,7 +80,7 @@ def implied_pole(loop, frequencies, phases):
                           + math.atan(omega / loop.wz1) - math.atan(omega / loop.wz2))
     lag = others - measured
     if not 0 < lag < 90:
-        raise MeasureError(f"the measured phase leaves {lag:.1f} degrees for the second pole at {frequency:g} Hz")
+        raise PoleLagError(f"the measured phase leaves {lag:.1f} degrees for the second pole at {frequency:g} Hz")
     return frequency / math.tan(math.radians(lag))
 
 
@@ -88,6 +92,15 @@ def mode_figures(folder, header, netlist, cload, ab):
     table = transistors["table"]
     stages = fitted.stages
     model_ugf = loop.unity_frequency() / 1e6
+
+    # the implied pole is a reading aid with no row on it. Where the extracted core's phase
+    # at p2 holds more than one pole's lag, no single pole stands for it, so it is left out
+    # and the log says why.
+    try:
+        implied = {"transistor_p2_mhz": implied_pole(loop, table["frequency"], table["phase"]) / 1e6}
+    except PoleLagError as error:
+        print(f"model: transistor_p2_mhz{'_ab' if ab else ''} not given: {error}", file=sys.stderr)
+        implied = {}
     results = {
         "ugf_error_pct": abs(model_ugf - transistors["ugf_mhz"]) / transistors["ugf_mhz"] * 100,
         "model_ugf_mhz": model_ugf,
@@ -99,7 +112,6 @@ def mode_figures(folder, header, netlist, cload, ab):
         "transistor_crossings": transistors["crossings"],
         "p1_hz": loop.wp1 / (2 * math.pi),
         "p2_mhz": loop.wp2 / (2 * math.pi) / 1e6,
-        "transistor_p2_mhz": implied_pole(loop, table["frequency"], table["phase"]) / 1e6,
         "p3_mhz": loop.wp3 / (2 * math.pi) / 1e6,
         "z1_mhz": loop.wz1 / (2 * math.pi) / 1e6,
         "z2_mhz": loop.wz2 / (2 * math.pi) / 1e6,
@@ -116,6 +128,7 @@ def mode_figures(folder, header, netlist, cload, ab):
         "cc1_pf": stages.cc1 * 1e12,
         "cc2_pf": stages.cc2 * 1e12,
         "inner_pf": loop.inner * 1e12,
+        **implied,
     }
     return results, fitted
 
