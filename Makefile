@@ -133,8 +133,9 @@ CROSSINGS_CORES ?= 4
 crossings: netlists extracted
 	status=0; \
 	$(SIGNOFF) sim signoff/crossings/hoylen_crossings.toml startup ac decision noise abstart --corner $(CROSSINGS) --samples 0 -j $(CROSSINGS_CORES) --out build/crossings/blocks || status=1; \
-	$(SIGNOFF) sim signoff/crossings/hoylen_crossings.toml wake --corner $(CROSSINGS) --samples 0 --at cload=150p --at vref=0.3 --at clk_phase=0.98u -j $(CROSSINGS_CORES) --out build/crossings/wake || status=1; \
-	$(SIGNOFF) sim signoff/crossings/hoylen_crossings.toml wake --corner $(CROSSINGS) --samples 0 --at ab=1 --at cload=10n --at vref=0.3 --at clk_phase=0.98u --at hold=1 --at vhold=0 -j $(CROSSINGS_CORES) --out build/crossings/wake_ab || status=1; \
+	$(SIGNOFF) sim signoff/crossings/hoylen_crossings.toml wake --corner $(CROSSINGS) --samples 0 --at cload=150p --at vref=0.3 --at clk_phase=0.98u --at ab=0 -j $(CROSSINGS_CORES) --out build/crossings/wake || status=1; \
+	$(SIGNOFF) sim signoff/crossings/hoylen_crossings.toml wake --corner $(CROSSINGS) --samples 0 --at ab=1 --at cload=10n --at vref=0.3 --at clk_phase=0.98u --at hold=1 --at vhold=0 \
+	  --at rsource=1k --at csource=1f -j $(CROSSINGS_CORES) --out build/crossings/wake_ab || status=1; \
 	$(SIGNOFF) sim signoff/crossings/hoylen_crossings.toml trim --corner $(CROSSINGS) --samples 0 -j $(CROSSINGS_CORES) --out build/crossings/trim > build/crossings-trim.log 2>&1; \
 	cat build/crossings-trim.log; \
 	for corner in $$(echo $(CROSSINGS) | tr , ' '); do \

@@ -75,7 +75,7 @@ last column names the row or bench that now covers the case.
        nominal part can pass the offset rows.
      - risk of a false pass
      - The wake measurement gives its offset, time and currents only if rdy rose and trim was
-       high for exactly the fourteen search cycles, and always gives the number of trim cycles;
+       high for exactly the twelve search cycles, and always gives the number of trim cycles;
        settle_us runs to the later of rdy and the last band entry.
      - search_cycles, which the trim_never_high fault fails with no trim cycle, while its
        wake-ups give no offset for function_typical; wake (measurement tests)
@@ -111,7 +111,8 @@ last column names the row or bench that now covers the case.
      - One-cycle decisions leave about half a microsecond after the equalising pulse, which is
        too short for a 20 uV overdrive that starts from the opposite rail at 150 pF.
      - degrades margin
-     - Two cycles for every bit, which puts rdy at 18 to 19 us after en.
+     - Two cycles for every bit, which puts rdy at 18 to 19 us after en. The search later lost
+       its settling cycles (rdy at 16 to 17 us in class A, 19 to 20 us in class AB).
      - decision_overdrive (decision bench at ss_cold with 150 pF: one-cycle decisions miss one
        of the two cases, two-cycle decisions none)
    * - 14

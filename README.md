@@ -1,6 +1,6 @@
 # Hoylen
 
-Hoylen is a precision reference buffer for IHP SG13G2 that runs from a single 1.08 to 1.32 V supply and trims its own offset each time it wakes. It buffers a 0.25 to 0.35 V reference onto 50 to 150 pF. Three plain gain stages give the loop gain, and reversed nested Miller compensation (RNMC) keeps them stable, with a source follower in the inner loop in place of the right-half-plane zero. At wake-up the Miller capacitors are switched out, both inputs are tied to vref and the output stage is parked, so that vout is held by its load and draws no current. The first two stages and a small replica of the output stage then act as an open-loop comparator, and a successive-approximation controller on sg13g2_stdcell searches a 6-bit current trim in the first stage, from a 1 MHz clock.
+Hoylen is a precision reference buffer for IHP SG13G2 that runs from a single 1.08 to 1.32 V supply and trims its own offset each time it wakes. It buffers a 0.25 to 0.35 V reference onto 50 to 150 pF, or onto 1 to 10 nF with its class-AB output (pin ab). Three plain gain stages give the loop gain, and reversed nested Miller compensation (RNMC) keeps them stable, with a source follower in the inner loop in place of the right-half-plane zero. At wake-up the Miller capacitors are switched out, both inputs are tied to vref and the output stage is parked, so that vout is held by its load and draws no current. The first two stages and a small replica of the output stage then act as an open-loop comparator, and a successive-approximation controller on sg13g2_stdcell searches a 6-bit current trim in the first stage, from a 1 MHz clock.
 
 ```
 vref ──┬───────────────────────────────── inp
@@ -82,7 +82,7 @@ signoff's table reads "met on the schematic" for every row of this configuration
 
 At ss_cold the ac bench's operating points on the extracted core converge only by source stepping or by ngspice's transient fallback, at every load and reference, and signoff notes it. The model bench's loop of the same extracted core at ss_cold converges by gmin stepping and gives 89.678 dB and 4.135 MHz against the ac bench's 89.673 dB and 4.135 MHz at 100 pF, and the ac bench's own transient holds vout within its ripple limit after a 1 mV step (loop_settles), so the fallback lands on the same operating point.
 
-The wake time is set by the clock. rdy rises 18 clock periods after the first clock edge that sees en, and that edge comes at most one period after en, so the wake_time row holds for any clock of 950 kHz or faster (19 periods within 20 us). The output has settled to 0.1 % before rdy rises in every run. The search decisions are shown at 1 MHz only.
+The wake time is set by the clock. rdy rises 16 clock periods after the first clock edge that sees en in class A, and 19 in class AB, and that edge comes at most one period after en, so the class-A wake_time row holds for any clock of 850 kHz or faster (17 periods within 20 us), and the class-AB wake-up needs the full 1 MHz (20 periods within 20 us, 19.98 us in the bench, whose first edge follows en by 0.98 us). The output has settled to 0.1 % before rdy rises in every wake run, in both modes (rows ready_after_settling and ready_after_settling_ab). The search decisions are shown at 1 MHz only.
 
 Before the corners count as closed, each block's shortest bench was run once at the crossings of the specification's ranges, outside CI, by `make crossings`: ss devices at 1.08 V and -20 C with passives at their best case, ff devices at 1.08 V and 85 C, ff devices at 1.32 V and 85 C with passives at their worst case, and ss_cold for reference, the core extracted. Its run of 2026-12-26 (12:08 UTC, on commit add9ddc) met every binding row that those benches give: loop gain 83.7 to 91.0 dB and unity-gain frequency 4.08 to 6.41 MHz over vref 0.25 to 0.35 V, phase margin 62.7 deg at worst (ff at 1.08 V, 150 pF) with one unity crossing in every run, bias settled 1.65 us after the supply ramp and 0.47 us after pd at worst, no wrong decision 20 uV from the trip point, and the wake-ups (plain, vref from 100 kOhm with 10 pF, and vout held at 0 V until loop close) trimmed to 0.033 to 0.139 mV with rdy at 18.98 us, 260 to 496 uA in closed loop, at most 616 uA in any 100 ns from en to rdy, and the vref pin within 1.38 mV of its source from loop close to rdy. The trim step there is 0.321 to 0.466 mV and the range 10.27 to 14.91 mV, following temperature as above. The stretch row input_noise reads 50.5 nV/rtHz at ff, 1.32 V, 85 C with the passives at their worst case, 1 % over, and stays on the pending list. doc/ keeps the full record under "Records outside CI", section "Crossings of the specification's ranges".
 
@@ -96,17 +96,18 @@ CI (`.ci/run` on a clean clone of main at commit 3e4ed62, in a new folder, start
 |---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V |
 | vref | input | reference, 0.25 to 0.35 V |
-| vout | output | buffer output, 50 to 150 pF |
+| vout | output | buffer output, 50 to 150 pF at ab = 0, 1 to 10 nF at ab = 1 |
 | vfb | input | feedback sense, tied to vout at the load |
 | clk | input | 1 MHz |
 | en | input | a rising edge seen by a rising clock edge starts a wake-up trim |
 | pd | input | asynchronous power-down and controller reset; must be high until vdd is valid |
+| ab | input | output class, 0 for class A and 1 for class AB; static, changed only while pd is high |
 | rdy | output | trim done and loop closed; low from the moment en rises until the search that en starts has ended |
 | code5 to code0 | output | the trim code |
 
 With pd high the bias is off, every node that could float is clamped, vout is high impedance and the controller is reset to code 100000. With pd low the part trims after each rising edge of en and otherwise runs in closed loop with the held code. The controller has no power-on reset of its own, so pd must be held high while the supply rises; every unused controller state returns to idle at the next clock edge.
 
-en passes two synchroniser flops, and the search starts on the next clock edge. trim is then high for 14 cycles: two in which the bias and the trim current settle, and two for each of the six bits, from bit 5 down. The output devices and their drivers carry no current while trim is high, and the comparator reads the replica's output vrep against vref. The equalising pulse eq shorts v1 to d1 for the first half cycle of every bit, so each decision starts from balance. The loop closes after bit 0, with the vref switch open before the vfb switch closes, and rdy rises two cycles later, 18 to 19 us after en depending on the clock phase.
+en passes two synchroniser flops, and the search starts on the next clock edge. trim is then high for 12 cycles, two for each of the six bits, from bit 5 down. The output devices and their drivers carry no current while trim is high, and the comparator reads the replica's output vrep against vref. The equalising pulse eq shorts v1 to d1 for the first half cycle of every bit, so each decision starts from balance. The loop closes after bit 0, with the vref switch open before the vfb switch closes, and rdy rises two cycles later in class A, 16 to 17 us after en depending on the clock phase, and five cycles later in class AB, 19 to 20 us after en, so that 10 nF can settle from either rail first.
 
 An en that is high across a rising clock edge starts a full search and cancels any search still running, and rdy stays low from the rising edge of en until that search ends. An en pulse that no rising clock edge sees starts nothing, and rdy is then low only while en is high. pd overrides en at any time.
 
@@ -114,12 +115,12 @@ An en that is high across a rising clock edge starts a full search and cancels a
 
 | path | contents |
 |---|---|
-| circuits/ | one hand-written SPICE subcircuit a block (hoylen_bias, hoylen_inswitch, hoylen_stage1, hoylen_stage2, hoylen_stage3, hoylen_replica, hoylen_comp, hoylen_decide), the levels hoylen_core, hoylen_analog and hoylen, and hoylen_trimdac.sp, generated by gen_trimdac.py |
+| circuits/ | one hand-written SPICE subcircuit a block (hoylen_bias, hoylen_inswitch, hoylen_stage1, hoylen_stage2, hoylen_stage3, hoylen_abdrive, hoylen_replica, hoylen_comp, hoylen_decide), the levels hoylen_core, hoylen_analog and hoylen, and hoylen_trimdac.sp, generated by gen_trimdac.py |
 | layout/ | hoylen_core.py, which draws the core from the kit's PCells and checks its dummies; rules.py, the project's own check of LU.b and the wide-metal spacing; merge_fingers.py, which merges the fingers of each device in Magic's extraction of the core for the whole-IP benches; picture.py, which draws the layout pictures |
 | rtl/ | hoylen_sar.sv, the Yosys script (synthesis, a JSON view and a proof of the netlist against the RTL that models each flop's own clock edge) and json_spice.py, which writes the synthesised netlist as SPICE with the kit's port order |
 | flow/ | run.sh, which places and routes the synthesised netlist of the controller with the kit's stock OpenROAD flow, times it at the slow and fast corners with OpenSTA and runs the logic bench on the routed netlist, with its configuration, constraints and figure script |
 | model/ | the Python model: rnmc.py (loop gain, poles and zeros), blocks.py (block runs that give its parameters), noise.py, trim.py (the search), bench.py (the model bench), spectrum.py, trim_yield.py and wake_record.py (records) |
-| benches/ | ngspice decks (ac, noise, step, wake, powerdown, startup, decision, trim, core_ac, and wake_levels for the ff_hot record), measure.py, which takes the figures from the tables that the decks write, levels.py, which compares a wake-up with the levels of its own sample, spread.py, which sums up the trim spread, dac.py, the closed-loop error at every code, and the controller's Icarus benches (logic.py with logic_tb.sv on the RTL and the synthesised netlist, reset.py with reset_tb.sv) |
+| benches/ | ngspice decks (ac, noise, step, loadstep, abstart, wake, powerdown, startup, decision, trim, core_ac, and wake_levels for the ff_hot record), measure.py, which takes the figures from the tables that the decks write, levels.py, which compares a wake-up with the levels of its own sample, spread.py, which sums up the trim spread, dac.py, the closed-loop error at every code, and the controller's Icarus benches (logic.py with logic_tb.sv on the RTL and the synthesised netlist, reset.py with reset_tb.sv) |
 | signoff/ | hoylen.toml (the whole buffer) and hoylen_core.toml (the drawn core), the copies of the locked limits, the pending list, crossings/hoylen_crossings.toml with the extra corners of `make crossings`, and records/hoylen_records.toml with the benches of the records |
 | tests/ | unit tests of the measurements, the model, the netlister, the flow's figures, the controller benches, the plots' readers and the layout rule script, their inputs in cases/, and in faults/ the planted faults |
 | doc/ | the datasheet, the design review table, design failures, whole-IP transient notes, the records of the make targets outside CI, plots.py, which draws the datasheet's plots, and the plots and layout pictures |
