@@ -22,7 +22,7 @@ vclk clkpulse 0 pulse(0 {vdd} 499n 2n 2n 498n 1u)
 vclksupply clkvdd 0 {vdd}
 xclk1 clkb clkpulse clkvdd 0 sg13g2_inv_1
 xclk2 clk clkb clkvdd 0 sg13g2_inv_1
-.csparam t_pd={t_pd} supply={vdd} t_end={t_pd + 8u}
+.csparam t_pd={t_pd} supply={vdd} t_end={t_pd + 8.5u}
 
 xdut vdd 0 vref vload vout clk en pd ab rdy code5 code4 code3 code2 code1 code0 hoylen
 rwire vout vload 0.5

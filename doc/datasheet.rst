@@ -400,6 +400,51 @@ violation in the routed layout (with the logic bench run on the routed netlist),
 and 0.140 ns of worst slack at the slow and fast corners with a 5 % derate. The wake-up at tt
 counts exactly 14 trim cycles (row search_cycles).
 
+Class-AB mode
+-------------
+
+With ab = 1 the output stage drives 1 to 10 nF. The NMOS output keeps its drive from v2 through
+the stage3 PMOS common source and mirror. The class-A bias of lg is cut off, and abdrive takes
+its place: an NMOS common source on v2 (xab) works into a PMOS diode near vdd, and its current is
+mirrored twice onto lg, which can then be pulled to 0.2 V. Both PMOS outputs, xload and xload2,
+which is switched in only at ab = 1, are so driven in phase with the NMOS output, and the stage
+sources and sinks several milliamperes.
+
+Two complementary common sources on one node would set the quiescent current by
+vdd - Vtn - |Vtp|. A replica loop sets it instead. vq, a one-finger copy of the stage3 common
+source carrying its share of the quiescent current, stands for v2 at balance. xabr, a copy of
+xab on vq, shares xab's source node vs, and the loop through xpm, xpc and xns moves vs until
+xabr carries its reference, so that xab carries the same at v2 = vq. The references are long
+NMOS devices on vbn, whose current moves by less than a fifth over the corners where the bias
+unit moves by a third. What spread remains comes mostly from the drain voltage of the stage3
+common source, at which its short devices draw more than the diode-connected replica (a quarter
+more at ff_hot).
+
+Cc1b, 12.7 pF in two MIM parts, is switched in beside Cc1 through a T-switch like Cc1's. Its
+plate is held at the v1 replica while trim is high, and it is shorted to vout at ab = 0, so that
+it carries no charge and loads nothing in class A. With the finite stage2 gain the inner
+capacitor acts as Cc2 + (Cc1 + Cc2)/A2, about 1.6 times Cc2 in class AB, so Cc1b and the
+quiescent current were sized together at ff_hot, where the second pole is lowest.
+
+The drive runs while ab and armed are high and trim is low. The controller raises armed at the
+first search after pd falls, so the drive stays off while the bias starts. While it is off at
+ab = 1, lg is clamped to vdd and both PMOS outputs are off. rdy rises five cycles after loop
+close, and the output has settled to 0.1 % before then in every wake run.
+
+CLASSAB_TABLE
+
+The slew rate of the class-AB loop is the stage1 tail current over Cc1 + Cc1b, about 0.3 V/us at
+ss_cold. A load held at vdd until loop close therefore needs some 3.7 us to settle to 0.1 %, and
+one held at 0 V some 3.5 us, which the five cycles before rdy cover. A wake-up charges a
+discharged load at loop close, which draws about 2.5 mA for a microsecond into 10 nF (the
+highest 100 ns average from en to rdy); the search itself and the closed loop stay under
+1.2 mA at tt. While the output slews, the vref pin moves through its source resistance, by up
+to 34 mV through the bench's 1 kOhm, and it is back before rdy.
+
+.. image:: plot_loop_gain_ab.png
+
+.. image:: plot_load_step.png
+
 Model
 -----
 
