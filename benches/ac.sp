@@ -46,7 +46,7 @@ let ripple_uv = (vhigh - vlow)*1e6
 echo "ripple_uv = $&ripple_uv"
 echo "sink_vds_mv = $sink_vds"
 
-ac dec 50 1 1g
+ac dec 200 1 1g
 let loop = -v(vout)/v(vfb)
 let mag = db(loop)
 let phase = 180/pi*cph(loop)

@@ -624,3 +624,19 @@ Fix: a metal3 track of v1, v2, vf, d1, inp, inn, vbn or vbp keeps 1 um from its 
 puts the bias wake-up at 2.1 us at ss_cold. The margins then read 61 deg in class A at 150 pF
 and 56.5 deg in class AB at 10 nF, both at ff_hot.
 
+Planted faults that stopped being caught
+----------------------------------------
+
+Seen in the planted-fault runs of ``make test`` on the class-AB design (2026-12-26, 18:30 UTC):
+trim_never_high failed to build, and cc2_to_v2 gave an error in place of a failed
+phase_margin.
+
+Cause: with trim held low the controller's armed output is a constant as well, and the
+synthesis tied both outputs to one tie cell, which the SPICE writer refuses as a net with two
+port names. In cc2_to_v2 the loop at tt and 50 pF rises by 16 dB and turns by 153 deg between
+two points of the 50 a decade sweep near 18 MHz, so the margin could not be read.
+
+Fix: the synthesis gives every constant output its own tie cell (the netlist of the design is
+unchanged, as it has no constant output), and the ac bench sweeps 200 points a decade, where the
+faulty loop reads -134 deg at tt and 50 pF.
+
