@@ -138,8 +138,8 @@ sees en high.
    * - E0
      - en is sampled.
    * - E2
-     - trim rises, the code is set to 100000 and the first equalising pulse starts. The bias has
-       settled by then (2.1 us after pd falls at worst, and E2 is at least 2 us after en).
+     - trim rises, the code is set to 100000 and the first equalising pulse starts. The bias
+       settles within 2.1 us of pd falling at every corner, well before the first decision.
    * - E4 to E14
      - Bits 5 to 0 are decided, two cycles each, from bit 5 down. The equalising pulse eq shorts
        v1 to d1 in the clock's high half at the start of each bit, so every decision starts from
@@ -170,13 +170,14 @@ Electrical characteristics
 
 The three corners are tt (1.2 V, 27 C), ss_cold (ss devices, 1.08 V, -20 C, resistors and
 capacitors at their worst case) and ff_hot (ff devices, 1.32 V, 85 C, resistors and capacitors
-at their best case). The core (three stages, follower, Miller capacitors and their switches) is
+at their best case). The core (three stages, follower, class-AB drive, Miller capacitors and their switches) is
 simulated from its extracted layout in every row below that comes from transistors, and the
 bias, input switch, trim DAC, comparator and controller from their schematics. The column
 "Source" says so: extracted core, schematic bias (the start-up bench, which loads the bias alone
-with copies of its mirrors), or model. Every figure is from ``make test`` on a clean clone of the
-project at commit add9ddc (2026-12-26, started 11:10 UTC), whose ``signoff run
-signoff/hoylen.toml`` ended SIGNOFF PASS, the model's from its model bench in the same run.
+with copies of its mirrors), or model. Every figure is from the CI run (``.ci/run`` on a clean
+clone of the project at commit b7ced02, started 2026-12-26, 19:04 UTC), whose ``signoff run
+signoff/hoylen.toml`` ended SIGNOFF PASS, the model's from its model bench in the same run. All
+of them are at ab = 0; the class-AB figures follow under "Class-AB mode".
 
 .. list-table::
    :header-rows: 1
@@ -220,64 +221,64 @@ signoff/hoylen.toml`` ended SIGNOFF PASS, the model's from its model bench in th
    * - offset after trim, worst of 8 samples (mV)
      - 100 pF, vref 0.3 V
      - 0.5 or less
-     - 0.187
-     - 0.150
-     - 0.216
+     - 0.209
+     - 0.140
+     - 0.247
      - extracted core
    * - offset after trim over the input range (mV)
      - vref 0.25, 0.3, 0.35 V
      - 0.5 or less
-     - 0.134
-     - 0.112
-     - 0.128
+     - 0.127
+     - 0.106
+     - 0.081
      - extracted core
    * - offset after trim, en 20 ns before a clock edge (mV)
      - 150 pF
      - 0.5 or less
-     - 0.127
-     - 0.103
-     - 0.122
+     - 0.123
+     - 0.102
+     - 0.075
      - extracted core
    * - wake-up time, en to vout within 0.1 % (us)
      - 100 pF; 50 and 150 pF at ss_cold
      - 20 or less
-     - 18.98
-     - 18.98
-     - 18.98
+     - 16.98
+     - 16.98
+     - 16.98
      - extracted core
    * - wake-up time, vout held at 0 V until loop close (us)
      - 150 pF
      - 20 or less
      -
-     - 18.98
+     - 16.98
      -
      - extracted core
    * - offset after trim, vout held at 0 V until loop close (mV)
      - 150 pF
      - 0.5 or less
      -
-     - 0.104
+     - 0.100
      -
      - extracted core
    * - offset after trim, vref from 100 kOhm with 10 pF (mV)
      - 150 pF
      - 0.5 or less
-     - 0.127
-     - 0.102
+     - 0.120
+     - 0.097
      -
      - extracted core
    * - wake-up time, vref from 100 kOhm with 10 pF (us)
      - 150 pF
      - 20 or less
-     - 18.98
-     - 18.98
+     - 16.98
+     - 16.98
      -
      - extracted core
    * - vref pin from its source, loop close to rdy (mV)
      - 100 kOhm with 10 pF
      - 2 or less
-     - 0.90
-     - 0.58
+     - 0.99
+     - 0.70
      -
      - extracted core
    * - DC gain, vref 0.25 and 0.35 V (dB)
@@ -304,16 +305,16 @@ signoff/hoylen.toml`` ended SIGNOFF PASS, the model's from its model bench in th
    * - supply current, closed loop (uA)
      - 100 pF
      - 1200 or less at tt
-     - 386.3
-     - 260.2
-     - 553.1
+     - 382.8
+     - 256.5
+     - 550.9
      - extracted core
    * - supply current, highest 100 ns from en to rdy, worst of 8 samples (uA)
      - 100 pF
      - 1200 or less at tt
-     - 531
-     - 384
-     - 733
+     - 447.5
+     - 307.1
+     - 632.0
      - extracted core
    * - supply current, powered down (uA)
      - clock running
@@ -332,9 +333,9 @@ signoff/hoylen.toml`` ended SIGNOFF PASS, the model's from its model bench in th
    * - 100 mV step, settling to 0.1 % (ns)
      - 100 pF
      - 1000 or less (stretch)
-     - 196
-     - 260
-     - 163
+     - 139
+     - 221
+     - 123
      - extracted core
    * - trim step (mV)
      - code held
@@ -353,16 +354,16 @@ signoff/hoylen.toml`` ended SIGNOFF PASS, the model's from its model bench in th
    * - bias start-up, supply ramp or pd (us)
      - 
      - 20 or less
-     - 1.47
-     - 1.65
-     - 1.23
+     - 1.61
+     - 2.10
+     - 1.35
      - schematic bias
    * - bias settled after pd falls (us)
      - 
      - 3 or less
-     - 0.38
-     - 0.47
-     - 0.38
+     - 1.54
+     - 2.10
+     - 1.24
      - schematic bias
    * - wrong decisions 20 uV from the trip point, 8 samples
      - 150 pF, cmp into a flop input
@@ -375,30 +376,30 @@ signoff/hoylen.toml`` ended SIGNOFF PASS, the model's from its model bench in th
      - 150 pF
      - -30 to 30 (stretch)
      -
-     - -10.7 to 7.6
+     - -10.0 to 1.4
      -
      - extracted core
    * - model unity-gain frequency against the transistors (%)
      - 100 pF
      - 15 or less
-     - 1.02
-     - 1.63
-     - 0.50
+     - 1.20
+     - 1.43
+     - 1.57
      - model
 
 The wake-up time is the same at every corner because it is set by the clock: the output settles
-well before rdy, which rises 18 clock periods after E0; the wake-ups with en 20 ns before a clock
-edge give 18.02 us. The trim step and range follow absolute temperature and are held to the
+well before rdy, which rises 16 clock periods after E0; the wake-ups with en 20 ns before a clock
+edge give 16.02 us. The trim step and range follow absolute temperature and are held to the
 specification at tt. The ss_cold figures of both are the least and greatest of the 8 mismatch
 samples. The rows at vref 0.25 and 0.35 V give the worst of both loads and both references. The
 search landing is the trip point of code 32 in the search, found by bisection on the replica
 and referred to the input, against the closed-loop level of code 32 less half the mean step: the
 error with which the search lands where the closed loop sits. The
-controller's own rows are met in the same run: no failure in 277 cases of the self-checking
+controller's own rows are met in the same run: no failure in 385 cases of the self-checking
 bench on the RTL and on the synthesised netlist, no unknown output in the reset test, no
-violation in the routed layout (with the logic bench run on the routed netlist), and 0.336 ns
-and 0.140 ns of worst slack at the slow and fast corners with a 5 % derate. The wake-up at tt
-counts exactly 14 trim cycles (row search_cycles).
+violation in the routed layout (with the logic bench run on the routed netlist), and 0.317 ns
+and 0.132 ns of worst slack at the slow and fast corners with a 5 % derate. The wake-up at tt
+counts exactly 12 trim cycles (row search_cycles).
 
 Class-AB mode
 -------------
@@ -431,15 +432,156 @@ first search after pd falls, so the drive stays off while the bias starts. While
 ab = 1, lg is clamped to vdd and both PMOS outputs are off. rdy rises five cycles after loop
 close, and the output has settled to 0.1 % before then in every wake run.
 
-CLASSAB_TABLE
+Every figure in the table is from ``make test`` on a clean clone at commit 33b5aab (2026-12-26,
+started 17:28 UTC), the model's from its model bench in the same run, and the power-down figure
+from the CI run named under "Supply current". The loop rows read the worst margin over every
+unity crossing, and every class-AB loop crosses once.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 16 12 8 8 8 14
+
+   * - Parameter (ab = 1)
+     - Condition
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Source
+   * - DC open-loop gain (dB)
+     - 1 and 10 nF
+     - 75 or more
+     - 93.73
+     - 94.73
+     - 91.33
+     - extracted core
+   * - unity-gain frequency (MHz)
+     - 10 nF
+     - 0.5 or more
+     - 1.32
+     - 1.01
+     - 1.66
+     - extracted core
+   * - phase margin, worst crossing (deg)
+     - 1, 2.2, 4.7 and 10 nF
+     - 55 or more
+     - 63.7
+     - 70.1
+     - 56.5
+     - extracted core
+   * - ripple 3 us after a 1 mV step (uV)
+     - 1 and 10 nF
+     - 50 or less
+     - 0
+     - 0
+     - 0
+     - extracted core
+   * - 100 mV step to 0.1 %, worse edge (us)
+     - 10 nF
+     - 5 or less
+     - 1.48
+     - 1.39
+     - 1.54
+     - extracted core
+   * - load step 0 to 1 mA and back, largest move (mV)
+     - 10 nF, 100 ns edges
+     - 20 or less
+     - 4.18
+     - 4.71
+     - 4.10
+     - extracted core
+   * - the same, distance 5 us after each edge (mV)
+     - 10 nF
+     - 0.3 or less
+     - 0.035
+     - 0.036
+     - 0.042
+     - extracted core
+   * - quiescent output current (uA)
+     - block run
+     - 544 to 1010
+     - 777
+     - 613
+     - 990
+     - schematic
+   * - drive start in closed loop (us)
+     - 10 nF, load at 0.2 V, v1 at its rail
+     - 5 or less
+     - 4.48
+     - 4.96
+     - 4.08
+     - extracted core
+   * - supply ripple after the start (%)
+     - last 2 us
+     - 1 or less
+     - 0.013
+     - 0.029
+     - 0.006
+     - extracted core
+   * - supply current, closed loop (uA)
+     - 10 nF
+     - 1200 or less
+     - 382.8
+     - 256.5
+     - 550.9
+     - extracted core
+   * - supply current, highest 100 ns of the search (uA)
+     - 10 nF
+     - 1200 or less
+     - 261
+     -
+     -
+     - extracted core
+   * - offset after trim (mV)
+     - 10 nF; vref 0.25, 0.3, 0.35 V at tt, 0.3 V else
+     - 0.5 or less
+     - 0.215
+     - 0.241
+     - 0.154
+     - extracted core
+   * - wake-up time, en to 0.1 % (us)
+     - 1 and 10 nF, load held at 0 V or at vdd
+     - 20 or less
+     -
+     - 19.98
+     -
+     - extracted core
+   * - time from 0.1 % to rdy (us)
+     - the same wake-ups
+     - 0 or more
+     -
+     - 0.34
+     -
+     - extracted core
+   * - power-down current (uA)
+     - after a class-AB wake-up
+     - 5 or less
+     -
+     -
+     - PD_AB
+     - extracted core
+   * - model against transistors, unity-gain frequency (%)
+     - 10 nF
+     - 15 or less
+     - 5.47
+     - 4.79
+     - 6.05
+     - model
 
 The slew rate of the class-AB loop is the stage1 tail current over Cc1 + Cc1b, about 0.3 V/us at
-ss_cold. A load held at vdd until loop close therefore needs some 3.7 us to settle to 0.1 %, and
-one held at 0 V some 3.5 us, which the five cycles before rdy cover. A wake-up charges a
-discharged load at loop close, which draws about 2.5 mA for a microsecond into 10 nF (the
-highest 100 ns average from en to rdy); the search itself and the closed loop stay under
-1.2 mA at tt. While the output slews, the vref pin moves through its source resistance, by up
-to 34 mV through the bench's 1 kOhm, and it is back before rdy.
+ss_cold. A load held at vdd until loop close is within 0.1 % 4.66 us after loop close in the
+same run, one held at 0 V after 4.45 us, and rdy rises 5 us after loop close, 0.34 us after the
+slowest of the four wake-ups. The drive's start bench begins from a harder state, with the load
+pulled to 0.2 V and v1 at its rail, and settles in 4.08 to 4.96 us. A wake-up charges a
+discharged load at loop close, which draws 2.3 to 2.6 mA for about a microsecond into 10 nF;
+the search itself and the closed loop stay under 1.2 mA at tt. While the output slews, the vref
+pin moves through its source resistance, by up to 34 mV through the bench's 1 kOhm, and it is
+back before rdy.
+
+A wake-up with vref from 100 kOhm and 10 pF was run at ab = 1 only on the schematic, before the
+last changes to the mode (2026-12-26, 16:28 UTC, ss_cold, 10 nF, load held at 0 V): 0.221 mV
+after trim, and the vref pin 2.64 mV from its source between loop close and rdy. No class-AB
+row holds a divided reference, and the class-A rows on it do not cover the slewing output.
 
 .. image:: plot_loop_gain_ab.png
 
@@ -474,10 +616,8 @@ form leaves out (v2, the stage3 mirror, the PMOS drive and the switches), so it 
 model's p2. The model's phase margin reads within 4 degrees of the transistors' in both modes,
 and both modes' transistor loops cross unity once.
 
-The figures below are from the model bench on the schematic core (``signoff sim`` at each corner on
-2026-12-26, 16:16 UTC, commit f8015bb), because the core's extraction does not yet hold the
-class-AB parts. The extracted core gave 5.44, 4.14 and 6.93 MHz for the class-A loop (run named
-above), against 5.40, 4.10 and 6.92 MHz here.
+The figures below are from the model bench of the run named under "Electrical characteristics",
+with the extracted core's loop gain for the transistors and schematic block runs for the model.
 
 .. list-table::
    :header-rows: 1
@@ -487,77 +627,79 @@ above), against 5.40, 4.10 and 6.92 MHz here.
      - ss_cold
      - ff_hot
    * - class A, 100 pF: unity-gain frequency, model / transistors (MHz)
-     - 5.355 / 5.405
-     - 4.048 / 4.100
-     - 6.842 / 6.920
+     - 5.355 / 5.420
+     - 4.048 / 4.107
+     - 6.843 / 6.952
    * - model against transistors (%)
-     - 0.92
-     - 1.27
-     - 1.12
+     - 1.20
+     - 1.43
+     - 1.57
    * - DC gain, model / transistors (dB)
      - 88.58 / 88.55
      - 89.68 / 89.68
-     - 85.60 / 85.31
+     - 85.60 / 85.32
    * - phase margin, model / transistors (deg)
-     - 78.5 / 76.5
-     - 79.6 / 80.1
-     - 76.9 / 73.2
+     - 78.5 / 72.4
+     - 79.6 / 76.6
+     - 76.9 / 68.2
    * - dominant pole (Hz)
      - 205
      - 136
      - 372
-   * - second pole, model / transistors (MHz)
-     - 21.43 / 11.14
-     - 17.42 / 12.28
-     - 24.66 / 10.23
+   * - second pole, model (MHz)
+     - 21.43
+     - 17.42
+     - 24.68
    * - third pole, follower zero, right-half-plane zero (MHz)
      - 1452, 109, 7054
      - 1044, 78, 5238
-     - 1466, 143, 6920
+     - 1467, 143, 6930
    * - A2, inner capacitor (pF), gm3 over gmf
      - 36.4, 1.16, 7.1
      - 35.0, 1.28, 7.7
      - 27.9, 1.08, 6.9
    * - class AB, 10 nF: unity-gain frequency, model / transistors (MHz)
-     - 0.725 / 0.749
-     - 0.553 / 0.567
-     - 0.847 / 0.901
+     - 1.248 / 1.320
+     - 0.958 / 1.006
+     - 1.559 / 1.660
    * - model against transistors (%)
-     - 3.24
-     - 2.48
-     - 6.07
+     - 5.47
+     - 4.79
+     - 6.05
    * - DC gain, model / transistors (dB)
-     - 93.85 / 93.81
-     - 95.49 / 95.44
-     - 87.36 / 87.06
+     - 93.76 / 93.73
+     - 94.74 / 94.73
+     - 91.63 / 91.33
    * - phase margin, model / transistors (deg)
-     - 76.6 / 78.2
-     - 80.2 / 83.4
-     - 62.0 / 61.0
+     - 69.4 / 63.8
+     - 72.6 / 70.1
+     - 65.4 / 56.6
    * - dominant pole (Hz)
-     - 15.1
-     - 9.4
-     - 41.1
-   * - second pole, model / transistors (MHz)
-     - 3.00 / 2.29
-     - 3.12 / 2.88
-     - 1.59 / 1.29
+     - 27.4
+     - 18.5
+     - 45.1
+   * - second pole, model (MHz)
+     - 3.25
+     - 2.96
+     - 3.35
    * - third pole, follower zero, right-half-plane zero (MHz)
-     - 252, 108, 2337
-     - 176, 77, 2173
-     - 288, 143, 1182
+     - 359, 107, 6525
+     - 244, 75, 5201
+     - 453, 141, 7106
    * - A2, inner capacitor (pF), gm3 over gmf
-     - 36.4, 1.87, 17.6
-     - 34.4, 2.11, 24.4
-     - 28.2, 1.91, 8.7
+     - 36.2, 1.51, 27.8
+     - 33.7, 1.70, 33.8
+     - 34.0, 1.39, 24.3
    * - gm3 (mS), Cc1 with Cc1b (pF), quiescent output current (uA)
-     - 12.11, 30.0, 424
-     - 13.12, 33.0, 362
-     - 7.12, 27.0, 419
+     - 18.97, 16.8, 777
+     - 17.89, 18.4, 613
+     - 19.83, 15.1, 990
 
-At ff_hot v2 stands at 0.98 V, and the class-AB drive's common source (xab) is left with 44 mV
-from drain to source, in triode. The PMOS output then adds little to gm3 (7.1 mS against 12.1 mS
-at tt), and p2 falls to 1.6 MHz.
+The model's phase margin reads 3 to 9 degrees above the transistors', because it leaves out the
+poles at v2, at the stage3 mirror, on the class-AB drive's mirrors and in the switches. The bench
+also prints the second pole that the transistors' phase implies at the model's own p2; on the
+extracted core that reading lumps every pole that the model leaves out, and is left out of the
+table.
 
 Supply current
 --------------
@@ -573,7 +715,7 @@ Supply current
      - 386.3
      - 260.2
      - 553.1
-   * - search, mean over the 14 trim cycles (uA)
+   * - search, mean over the 12 trim cycles (uA)
      - 121.1
      - 81.8
      - 173.2

@@ -349,14 +349,20 @@ last column names the row or bench that now covers the case.
      - risk on offset and wake time with a real reference
      - A half-size dummy on the vref switch, the Miller plates held at the v1 replica, vf held
        at the follower's own level, and dummies on v1 driven in step with the Miller switches.
-     - divider_vref_excursion at tt and ss_cold
+       Cc1b's T-switch has dummies of its own on v1. At ab = 1 the slewing output moves the
+       vref pin by up to 34 mV through 1 kOhm before rdy; a class-AB wake-up from 100 kOhm
+       and 10 pF was run once on the schematic (0.221 mV after trim), and no row holds it.
+     - divider_vref_excursion at tt and ss_cold (class A); the datasheet, section "Class-AB
+       mode"
    * - 44
      - CI holds about 39 whole-IP runs at 290 to 375 CPU s, and the class-AB rows and an
        extracted macro would add to each.
      - CI gate at risk
      - The cost of one wake run is recorded, and the new rows reuse the runs of the existing
-       ones where they can.
-     - CI time in the README
+       ones where they can. One extracted class-AB wake run took 456 s of ngspice analysis
+       time against 395 to 456 s for the class-A runs of the same run (eight at a time on 8
+       cores), and the class-A runs end 2 us earlier than before, with rdy.
+     - CI time in the README; the whole-IP transient notes
    * - 45
      - At loop close the output devices restart from the level of v2 that the last decision
        left. In the mismatch samples whose last decision leaves v2 low, vout dips by up to

@@ -13,6 +13,14 @@ output branches and the replica, which is off; the signoff run of 2026-12-26 (``
 printed, and the ss_cold samples a range of 10.05 to 10.78 mV. They have not been run again on
 the present design.
 
+None of the records below was run again after the class-AB mode was added (2026-12-26, from
+commit 0f0b409 on). That work changed the class-A core as well: the bias lines are decoupled,
+the core is wider and taller with more wiring, the search is one cycle shorter and rdy rises at
+E16. ``make crossings`` now also covers the class-AB loop rows, the class-AB drive's start and
+one class-AB wake-up from a load held at 0 V at each crossing; it has not been run on the present
+design, so the crossing figures below stand for the earlier design only, and the ff_hot wake
+record likewise.
+
 Crossings of the specification's ranges
 ---------------------------------------
 

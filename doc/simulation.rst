@@ -100,6 +100,17 @@ trtol 10, eight runs at a time and nothing else on the machine), a wake run took
 tt (14 runs), 302 to 371 s at ss_cold (16 runs) and 296 to 325 s at ff_hot (12 runs), and the
 power-down run 328 s: 13,829 s of analysis time in all, of 15,317 CPU s for the whole of CI.
 
+With the class-AB mode the merged core grew to 140 instances and 1,285 extracted capacitors (from
+73 and 528), the search lost a settling cycle, and a class-A run ends
+at 18.3 us in place of 20.3 us, a class-AB run at 21.3 us. In ``make test`` of 2026-12-26,
+17:28 UTC (commit 33b5aab, eight runs at a time), a class-A wake run took 327 to 400 s at tt
+(14 runs), 350 to 456 s at ss_cold (16 runs) and 325 to 374 s at ff_hot (12 runs), and an
+extracted class-AB wake run 453 to 487 s at tt (3 runs), 428 to 464 s at ss_cold (5 runs) and
+440 s at ff_hot, with the power-down runs 448 and 473 s: 20,738 s of analysis time in all for 52
+wake runs and 2 power-down runs. Lumping every coupling capacitor under 1 fF to vss (954 of the
+1,285) took nothing measurable off a tt run (297 to 305 s against 301 to 314 s, three runs each,
+six at a time), so the extraction is simulated as it is.
+
 The controller is synthesised for least area with ABC's deepsyn, from a fixed seed and
 a fixed number of steps, and mapped to the cells that the sign-off configuration
 lists: 84 cells and 874 transistors in place of 98 cells and 1008. The flops are 576
