@@ -44,65 +44,16 @@ def table(path):
         raise PlotError(str(error))
 
 
-def loop_gain(pyplot):
+def loop_plot(pyplot, runs, stages_path, model_load, title, note):
+    """Loop gain of the transistors at each (label, ac table) and of the model fitted at the corner."""
     figure, (magnitude_axis, phase_axis) = pyplot.subplots(2, 1, sharex=True, figsize=(6.4, 5.2))
-    for load in LOADS:
-        path = f"build/plots/ac/spec/ac/tt_cload_{load}/ac.txt"
+    for load, path in runs:
         data = table(path)
         _, unity, margin, _ = loop_margin(data["frequency"], data["mag"], data["phase"])
         label = f"{load}F: {unity / 1e6:.2f} MHz, {margin:.1f} deg"
         magnitude_axis.semilogx(data["frequency"], data["mag"], label=label)
         phase_axis.semilogx(data["frequency"], data["phase"], label=label)
 
-    # the model fitted at the same corner, 100 pF
-    stages_path = "build/plots/model/spec/model/tt/stages.json"
-    if not os.path.exists(stages_path):
-        raise PlotError(f"{stages_path}: no such file")
-    with open(stages_path) as file:
-        loop = rnmc.Loop(rnmc.Stages(**json.load(file)))
-    frequencies = [10 ** (k / 20) for k in range(0, 181)]
-    gains = [loop.gain(frequency) for frequency in frequencies]
-    phases = unwrap([math.degrees(math.atan2(gain.imag, gain.real)) for gain in gains])
-    label = f"model, 100pF: {loop.unity_frequency() / 1e6:.2f} MHz, {loop.phase_margin():.1f} deg"
-    magnitude_axis.semilogx(frequencies, [20 * math.log10(abs(gain)) for gain in gains], "k--", label=label)
-    phase_axis.semilogx(frequencies, phases, "k--", label=label)
-
-    magnitude_axis.axhline(0, color="0.6", linewidth=0.8)
-    phase_axis.axhline(-180, color="0.6", linewidth=0.8)
-    magnitude_axis.set_ylabel("loop gain (dB)")
-    phase_axis.set_ylabel("phase (deg)")
-    phase_axis.set_xlabel("frequency (Hz)")
-    magnitude_axis.set_ylim(-60, 100)
-    phase_axis.set_ylim(-270, 10)
-    magnitude_axis.legend(fontsize=7)
-    magnitude_axis.set_title("Loop gain of the follower, tt, extracted core")
-    for axis in (magnitude_axis, phase_axis):
-        axis.grid(True, which="both", linewidth=0.3)
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
-    footnote(figure, "ac bench; model bench at 100 pF, from schematic block runs", path)
-    return figure
-
-
-def run_folder(pattern):
-    """The one run folder that matches pattern."""
-    found = sorted(glob.glob(pattern))
-    if len(found) != 1:
-        raise PlotError(f"{pattern}: {len(found)} run folders, not one")
-    return found[0]
-
-
-def loop_gain_ab(pyplot):
-    figure, (magnitude_axis, phase_axis) = pyplot.subplots(2, 1, sharex=True, figsize=(6.4, 5.2))
-    for load in AB_LOADS:
-        path = os.path.join(run_folder(f"build/plots/ac_ab/spec/ac/tt_ab_1*_cload_{load}"), "ac.txt")
-        data = table(path)
-        _, unity, margin, _ = loop_margin(data["frequency"], data["mag"], data["phase"])
-        label = f"{load}F: {unity / 1e6:.2f} MHz, {margin:.1f} deg"
-        magnitude_axis.semilogx(data["frequency"], data["mag"], label=label)
-        phase_axis.semilogx(data["frequency"], data["phase"], label=label)
-
-    # the class-AB model fitted at the same corner, 10 nF
-    stages_path = "build/plots/model/spec/model/tt/stages_ab.json"
     if not os.path.exists(stages_path):
         raise PlotError(f"{stages_path}: no such file")
     with open(stages_path) as file:
@@ -111,7 +62,7 @@ def loop_gain_ab(pyplot):
     frequencies = [10 ** (k / 20) for k in range(0, 181)]
     gains = [loop.gain(frequency) for frequency in frequencies]
     phases = unwrap([math.degrees(math.atan2(gain.imag, gain.real)) for gain in gains])
-    label = f"model, 10nF: {loop.unity_frequency() / 1e6:.2f} MHz, {loop.phase_margin():.1f} deg"
+    label = f"model, {model_load}F: {loop.unity_frequency() / 1e6:.2f} MHz, {loop.phase_margin():.1f} deg"
     magnitude_axis.semilogx(frequencies, [20 * math.log10(abs(gain)) for gain in gains], "k--", label=label)
     phase_axis.semilogx(frequencies, phases, "k--", label=label)
 
@@ -123,12 +74,40 @@ def loop_gain_ab(pyplot):
     magnitude_axis.set_ylim(-60, 110)
     phase_axis.set_ylim(-270, 10)
     magnitude_axis.legend(fontsize=7)
-    magnitude_axis.set_title("Loop gain of the class-AB follower, tt, extracted core")
+    magnitude_axis.set_title(title)
     for axis in (magnitude_axis, phase_axis):
         axis.grid(True, which="both", linewidth=0.3)
     figure.tight_layout(rect=(0, 0.03, 1, 1))
-    footnote(figure, "ac bench, ab = 1; model bench at 10 nF, from schematic block runs", path)
+    footnote(figure, note, runs[-1][1])
     return figure
+
+
+def loop_gain(pyplot):
+    runs = [(load, f"build/plots/ac/spec/ac/{run_folder_name('build/plots/ac/spec/ac', load)}/ac.txt") for load in LOADS]
+    return loop_plot(pyplot, runs, "build/plots/model/spec/model/tt/stages.json", "100p",
+                     "Loop gain of the follower, tt, extracted core",
+                     "ac bench; model bench at 100 pF, from schematic block runs")
+
+
+def loop_gain_ab(pyplot):
+    runs = [(load, os.path.join(run_folder(f"build/plots/ac_ab/spec/ac/tt_ab_1*_cload_{load}"), "ac.txt"))
+            for load in AB_LOADS]
+    return loop_plot(pyplot, runs, "build/plots/model/spec/model/tt/stages_ab.json", "10n",
+                     "Loop gain of the class-AB follower, tt, extracted core",
+                     "ac bench, ab = 1; model bench at 10 nF, from schematic block runs")
+
+
+def run_folder_name(parent, load):
+    """The class-A run folder of one load under parent."""
+    return os.path.basename(run_folder(os.path.join(parent, f"tt_*cload_{load}")))
+
+
+def run_folder(pattern):
+    """The one run folder that matches pattern."""
+    found = sorted(glob.glob(pattern))
+    if len(found) != 1:
+        raise PlotError(f"{pattern}: {len(found)} run folders, not one")
+    return found[0]
 
 
 def load_step(pyplot):
