@@ -114,9 +114,9 @@ PLOT_PYTHON ?= python3
 
 plots: netlists extracted noise-spectrum
 	test -d build/trim-yield/dac-nominal/spec/dac && test -d build/trim-yield/dac/spec/dac
-	$(SIGNOFF) sim signoff/hoylen.toml ac --corner tt --samples 0 --at cload=50p,100p,150p -j 3 --out build/plots/ac
+	$(SIGNOFF) sim signoff/hoylen.toml ac --corner tt --samples 0 --at ab=0 --at cload=50p,100p,150p -j 3 --out build/plots/ac
 	$(SIGNOFF) sim signoff/hoylen.toml ac --corner tt --samples 0 --at ab=1 --at cload=1n,10n -j 2 --out build/plots/ac_ab
-	$(SIGNOFF) sim signoff/hoylen.toml step --corner tt --samples 0 --out build/plots/step
+	$(SIGNOFF) sim signoff/hoylen.toml step --corner tt --samples 0 --at ab=0 --out build/plots/step
 	$(SIGNOFF) sim signoff/hoylen.toml loadstep --corner tt --samples 0 --out build/plots/loadstep
 	$(SIGNOFF) sim signoff/hoylen.toml model --corner tt --samples 0 --out build/plots/model
 	$(SIGNOFF) sim signoff/hoylen.toml wake $(WAKE_RUN) --out build/plots/wake

@@ -193,23 +193,23 @@ of them are at ab = 0; the class-AB figures follow under "Class-AB mode".
    * - DC open-loop gain (dB)
      - 100 pF
      - 75 or more
-     - 88.57
-     - 89.67
-     - 85.43
+     - 88.55
+     - 89.69
+     - 85.32
      - extracted core
    * - unity-gain frequency (MHz)
      - 100 pF
      - 2 or more
-     - 5.44
-     - 4.14
-     - 6.93
+     - 5.42
+     - 4.11
+     - 6.95
      - extracted core
    * - phase margin, worst crossing (deg)
      - 50 to 150 pF
      - 55 or more
-     - 67.1
-     - 72.2
-     - 61.9
+     - 66.4
+     - 71.4
+     - 61.0
      - extracted core
    * - ripple 3 us after a 1 mV step (uV)
      - 50 to 150 pF
@@ -284,23 +284,23 @@ of them are at ab = 0; the class-AB figures follow under "Class-AB mode".
    * - DC gain, vref 0.25 and 0.35 V (dB)
      - 50 and 150 pF
      - 75 or more
-     - 87.79
+     - 87.78
      - 89.08
-     - 84.18
+     - 84.08
      - extracted core
    * - unity-gain frequency, vref 0.25 and 0.35 V (MHz)
      - 50 and 150 pF
      - 2 or more
-     - 5.39
-     - 4.09
-     - 6.85
+     - 5.38
+     - 4.07
+     - 6.86
      - extracted core
    * - phase margin, vref 0.25 and 0.35 V (deg)
      - 50 and 150 pF
      - 55 or more
-     - 67.0
-     - 72.1
-     - 61.6
+     - 66.3
+     - 71.3
+     - 60.8
      - extracted core
    * - supply current, closed loop (uA)
      - 100 pF
@@ -319,9 +319,9 @@ of them are at ab = 0; the class-AB figures follow under "Class-AB mode".
    * - supply current, powered down (uA)
      - clock running
      - 5 or less at ff_hot
-     - 
-     - 
-     - 1.72
+     -
+     -
+     - 2.14
      - extracted core
    * - input noise at 10 kHz (nV/rtHz)
      - .noise
@@ -341,14 +341,14 @@ of them are at ab = 0; the class-AB figures follow under "Class-AB mode".
      - code held
      - 0.356 to 0.394 at tt
      - 0.386
-     - 0.314 to 0.337
+     - 0.322 to 0.330
      - 0.467
      - extracted core
    * - trim range (mV)
      - code held
      - 12 or more at tt
      - 12.35
-     - 10.05 to 10.78
+     - 10.30 to 10.57
      - 14.93
      - extracted core
    * - bias start-up, supply ramp or pd (us)
@@ -429,12 +429,14 @@ quiescent current were sized together at ff_hot, where the second pole is lowest
 
 The drive runs while ab and armed are high and trim is low. The controller raises armed at the
 first search after pd falls, so the drive stays off while the bias starts. While it is off at
-ab = 1, lg is clamped to vdd and both PMOS outputs are off. rdy rises five cycles after loop
-close, and the output has settled to 0.1 % before then in every wake run.
+ab = 1, lg is clamped to vdd and both PMOS outputs are off, so between pd falling and the first
+search the loop can only pull vout down. The wake bench starts with the load discharged, and
+vout stands at 17 to 29 mV at loop close at tt and ff_hot, and at 0.31 V at ss_cold, where the
+NMOS output stays off. rdy rises five cycles after loop close, and the output has settled to
+0.1 % before then in every wake run.
 
-Every figure in the table is from ``make test`` on a clean clone at commit 33b5aab (2026-12-26,
-started 17:28 UTC), the model's from its model bench in the same run, and the power-down figure
-from the CI run named under "Supply current". The loop rows read the worst margin over every
+Every figure in the table is from the CI run named under "Electrical characteristics", the
+model's and the quiescent current's from its model bench. The loop rows read the worst margin over every
 unity crossing, and every class-AB loop crosses once.
 
 .. list-table::
@@ -558,7 +560,7 @@ unity crossing, and every class-AB loop crosses once.
      - 5 or less
      -
      -
-     - PD_AB
+     - 2.18
      - extracted core
    * - model against transistors, unity-gain frequency (%)
      - 10 nF
@@ -582,6 +584,11 @@ A wake-up with vref from 100 kOhm and 10 pF was run at ab = 1 only on the schema
 last changes to the mode (2026-12-26, 16:28 UTC, ss_cold, 10 nF, load held at 0 V): 0.221 mV
 after trim, and the vref pin 2.64 mV from its source between loop close and rdy. No class-AB
 row holds a divided reference, and the class-A rows on it do not cover the slewing output.
+
+At 1 nF the loop gain has a peak near 13 MHz, past the unity crossing, and at tt it stands at
+-6.0 dB where the phase passes -180 deg (12.9 MHz, ac bench of the plot below): a gain margin of
+6 dB. No row judges gain margin; the ripple rows at 1 nF read 0 uV, and the open item stands on
+the pending list.
 
 .. image:: plot_loop_gain_ab.png
 
@@ -711,33 +718,50 @@ Supply current
      - tt
      - ss_cold
      - ff_hot
-   * - closed loop (uA)
-     - 386.3
-     - 260.2
-     - 553.1
-   * - search, mean over the 12 trim cycles (uA)
-     - 121.1
-     - 81.8
-     - 173.2
-   * - highest 100 ns average from en to rdy (uA)
-     - 500.0
-     - 350.0
-     - 699.1
+   * - closed loop, ab = 0 (uA)
+     - 382.8
+     - 256.5
+     - 550.9
+   * - search, mean over the 12 trim cycles, ab = 0 (uA)
+     - 115.0
+     - 86.3
+     - 159.2
+   * - highest 100 ns average from en to rdy, ab = 0 (uA)
+     - 417.8
+     - 282.4
+     - 598.7
    * - the same, worst of 8 mismatch samples (uA)
-     - 531.0
-     - 383.6
-     - 732.8
-   * - powered down, clock running (uA)
+     - 447.5
+     - 307.1
+     - 632.0
+   * - closed loop, ab = 1, 10 nF (uA)
+     - 984.0
+     - 777.4
+     - 1253.5
+   * - search, mean over the 12 trim cycles, ab = 1 (uA)
+     - 102.7
+     - 78.2
+     - 139.2
+   * - highest 100 ns average while trim is high, ab = 1 (uA)
+     - 261.2
+     - 216.7
+     - 244.3
+   * - highest 100 ns average from en to rdy, ab = 1, load discharged (uA)
+     - 2578
+     - 773
+     - 2308
+   * - powered down, clock running, after a wake-up at ab = 0 and at ab = 1 (uA)
      -
      -
-     - 1.72
+     - 2.14, 2.18
 
 The output stage is parked while trim is high, so the search draws less than the closed loop: the
-first two stages, the bias, the trim current, the replica (15 uA) and the comparator. The highest
-100 ns average starts within 10 ns of loop close in every wake run, where the output devices start
-from the level of v2 that the last decision left. The figures are from the wake and power-down
-benches (vref 0.3 V, 100 pF) of the run named above, the worst of 8 from its mismatch samples. The
-power-down current is measured at ff_hot, its worst case, only.
+first two stages, the bias, the trim current, the replica (15 uA) and the comparator. In class A
+the highest 100 ns average from en to rdy starts within 10 ns of loop close, where the output
+devices start from the level of v2 that the last decision left. In class AB it is the charge of a
+discharged 10 nF load at loop close. The figures are from the wake and power-down benches (vref
+0.3 V, 100 pF at ab = 0, 10 nF at ab = 1) of the run named above, the worst of 8 from its
+mismatch samples. The power-down current is measured at ff_hot, its worst case, only.
 
 Search and loop close
 ---------------------
@@ -911,9 +935,10 @@ common-centroid input pair, dummies at the finger size of the device they match,
 of the output stage in rows of its own, the class-AB drive in rows of its own with its two long
 reference devices side by side, and the Miller capacitors with their switches. Cc1b is placed
 below the rows, and Cc1, Cc2 and the two capacitors of the class-AB drive in a column beside
-them. The core measures 185.4 by 225.2 um. ``signoff run signoff/hoylen_core.toml`` finds it
-clean in the kit's DRC and LVS, with a DC gain on the extraction of 88.55, 89.68 and 85.32 dB at
-tt, ss_cold and ff_hot, and the project's own check of latch-up tie distance and wide-metal
+them. A metal3 track of v1, v2, vf, d1, inp, inn, vbn or vbp keeps 1 um from its neighbours.
+The core measures 268.4 by 236.8 um (63,557 um²). In the CI run named above
+``signoff run signoff/hoylen_core.toml`` finds it clean in the kit's DRC and LVS, with a DC
+gain on the extraction of 88.55, 89.68 and 85.32 dB at tt, ss_cold and ff_hot, and the project's own check of latch-up tie distance and wide-metal
 spacing (layout/rules.py) passes. Its ports are labels on inner metal, with no pin
 shapes or boundary yet.
 

@@ -140,7 +140,10 @@ def unwrap(phases):
 
 
 def step(pyplot):
-    path = "build/plots/step/spec/step/tt/step.txt"
+    folders = [folder for folder in glob.glob("build/plots/step/spec/step/tt*") if "cload" not in folder]
+    if len(folders) != 1:
+        raise PlotError(f"build/plots/step/spec/step: {len(folders)} class-A runs at tt, not one")
+    path = os.path.join(folders[0], "step.txt")
     data = table(path)
     time = [value * 1e6 for value in data["time"]]
     vout = data["v(vout)"]

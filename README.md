@@ -30,51 +30,51 @@ The datasheet, with pins, modes, timing, the electrical table, supply current in
 
 ## Results
 
-Every figure below comes from `make test` on a clean clone of main at commit add9ddc (started 2026-12-26, 11:10 UTC; the spec check 3,211 s and the planted faults 236 s, on 8 cores shared with the ff_hot record), whose report is build/signoff/hoylen/report.json, with the core extracted from the layout and every other block from its schematic. Both configurations ended SIGNOFF PASS. Where a row has several runs at a corner, the worst is given.
+Every figure below comes from the CI run, `.ci/run` on a clean clone of main at commit b7ced02 (started 2026-12-26, 19:04 UTC, alone on the 8 cores), whose report is build/signoff/hoylen/report.json, with the core extracted from the layout and every other block from its schematic. Both configurations ended SIGNOFF PASS. Where a row has several runs at a corner, the worst is given.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| dc_gain | 75 dB or more | 88.57 dB | 89.67 dB | 85.43 dB | met |
-| unity_gain_frequency | 2 MHz or more | 5.44 MHz | 4.14 MHz | 6.93 MHz | met |
-| phase_margin, 50 to 150 pF | 55 deg or more | 67.1 deg | 72.2 deg | 61.9 deg | met, worst at 150 pF |
-| offset_after_trim, 8 samples | 0.5 mV or less | 0.187 mV | 0.150 mV | 0.216 mV | met |
-| wake_time, 50 and 150 pF | 20 us or less | | 18.98 us | | met |
-| supply_current | 1200 uA or less | 386.3 uA | | | met |
-| powerdown_current | 5 uA or less | | | 1.72 uA | met |
+| dc_gain | 75 dB or more | 88.55 dB | 89.69 dB | 85.32 dB | met |
+| unity_gain_frequency | 2 MHz or more | 5.42 MHz | 4.11 MHz | 6.95 MHz | met |
+| phase_margin, 50 to 150 pF | 55 deg or more | 66.4 deg | 71.4 deg | 61.0 deg | met, worst at 150 pF |
+| offset_after_trim, 8 samples | 0.5 mV or less | 0.209 mV | 0.140 mV | 0.247 mV | met |
+| wake_time, 50 and 150 pF | 20 us or less | | 16.98 us | | met |
+| supply_current | 1200 uA or less | 382.8 uA | | | met |
+| powerdown_current | 5 uA or less | | | 2.14 uA | met |
 | input_noise at 10 kHz (stretch) | 50 nV/rtHz or less | 47.8 | 46.8 | 48.8 | met |
-| step_settling (stretch) | 1000 ns or less | 196 ns | 260 ns | 163 ns | met |
-| function_typical, vref 0.25, 0.3, 0.35 V | 0.5 mV or less | 0.134 mV | | | met |
-| function_corners, vref 0.25, 0.3, 0.35 V | 0.5 mV or less | 0.134 mV | 0.112 mV | 0.128 mV | met |
-| bias_startup | 20 us or less | 1.47 us | 1.65 us | 1.23 us | met |
-| model_agreement, model against transistors | 15 % or less | 1.02 % | 1.63 % | 0.50 % | met (model) |
-| logic_bench, 277 cases on the RTL and on the synthesised netlist | no failure | 0 | | | met |
+| step_settling (stretch) | 1000 ns or less | 139 ns | 221 ns | 123 ns | met |
+| function_typical, vref 0.25, 0.3, 0.35 V | 0.5 mV or less | 0.127 mV | | | met |
+| function_corners, vref 0.25, 0.3, 0.35 V | 0.5 mV or less | 0.127 mV | 0.106 mV | 0.081 mV | met |
+| bias_startup | 20 us or less | 1.61 us | 2.10 us | 1.35 us | met |
+| model_agreement, model against transistors | 15 % or less | 1.20 % | 1.43 % | 1.57 % | met (model) |
+| logic_bench, 385 cases on the RTL and on the synthesised netlist | no failure | 0 | | | met |
 | logic_reset, RTL and synthesised netlist | no unknown output | 0 | | | met |
 | flow_routed, with the logic bench on the routed netlist | no violation | 0 | | | met |
-| slack_slow, slack_fast, 5 % derate | 0 ns or more | 0.336 ns, 0.140 ns | | | met |
+| slack_slow, slack_fast, 5 % derate | 0 ns or more | 0.317 ns, 0.132 ns | | | met |
 
 The project adds its own rows, judged in the same run:
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| bias_wake: bias settled after pd falls | 3 us or less | 0.38 us | 0.47 us | 0.38 us |
-| wake_early_edge: offset with en 20 ns before a clock edge, 150 pF | 0.5 mV or less | 0.127 mV | 0.103 mV | 0.122 mV |
+| bias_wake: bias settled after pd falls | 3 us or less | 1.54 us | 2.10 us | 1.24 us |
+| wake_early_edge: offset with en 20 ns before a clock edge, 150 pF | 0.5 mV or less | 0.123 mV | 0.102 mV | 0.075 mV |
 | decision_overdrive: wrong decisions 20 uV from the trip point, from the opposite rail, 150 pF, 8 samples, cmp loaded by a flop input | none | | 0 | |
 | loop_settles: ripple 3 us after a 1 mV step, 50 to 150 pF | 50 uV or less | 0 | 0 | 0 |
-| search_cycles: trim cycles of a wake-up, vref 0.3 V | exactly 14 | 14 | | |
-| search_current: highest 100 ns average of the supply from en to rdy, 8 samples | 1200 uA or less | 531 uA | | |
-| search_current_corners (stretch, printed) | 1200 uA or less | | 384 uA | 733 uA |
-| divider_offset: vref from 100 kOhm with 10 pF, 150 pF | 0.5 mV or less | 0.127 mV | 0.102 mV | |
-| divider_wake_time, the same wake-ups | 20 us or less | 18.98 us | 18.98 us | |
-| divider_vref_excursion: vref pin from its source, loop close to rdy | 2 mV or less | 0.90 mV | 0.58 mV | |
-| parked_low_wake_time: vout held at 0 V until loop close, 150 pF | 20 us or less | | 18.98 us | |
-| parked_low_offset, the same wake-up | 0.5 mV or less | | 0.104 mV | |
-| search_landing (stretch): where the search lands against the closed-loop levels, 8 samples | -30 to 30 uV | | -10.7 to 7.6 uV | |
-| dc_gain_range: vref 0.25 and 0.35 V, 50 and 150 pF | 75 dB or more | 87.79 dB | 89.08 dB | 84.18 dB |
-| unity_gain_frequency_range, the same runs | 2 MHz or more | 5.39 MHz | 4.09 MHz | 6.85 MHz |
-| phase_margin_range, the same runs | 55 deg or more | 67.0 deg | 72.1 deg | 61.6 deg |
+| search_cycles: trim cycles of a wake-up, vref 0.3 V | exactly 12 | 12 | | |
+| search_current: highest 100 ns average of the supply from en to rdy, 8 samples | 1200 uA or less | 447 uA | | |
+| search_current_corners (stretch, printed) | 1200 uA or less | | 307 uA | 632 uA |
+| divider_offset: vref from 100 kOhm with 10 pF, 150 pF | 0.5 mV or less | 0.120 mV | 0.097 mV | |
+| divider_wake_time, the same wake-ups | 20 us or less | 16.98 us | 16.98 us | |
+| divider_vref_excursion: vref pin from its source, loop close to rdy | 2 mV or less | 0.99 mV | 0.70 mV | |
+| parked_low_wake_time: vout held at 0 V until loop close, 150 pF | 20 us or less | | 16.98 us | |
+| parked_low_offset, the same wake-up | 0.5 mV or less | | 0.100 mV | |
+| search_landing (stretch): where the search lands against the closed-loop levels, 8 samples | -30 to 30 uV | | -10.0 to 1.4 uV | |
+| dc_gain_range: vref 0.25 and 0.35 V, 50 and 150 pF | 75 dB or more | 87.78 dB | 89.08 dB | 84.08 dB |
+| unity_gain_frequency_range, the same runs | 2 MHz or more | 5.38 MHz | 4.07 MHz | 6.86 MHz |
+| phase_margin_range, the same runs | 55 deg or more | 66.3 deg | 71.3 deg | 60.8 deg |
 | trim_step, code held, closed loop | 0.356 to 0.394 mV | 0.386 mV | | |
 | trim_range, code held, closed loop | 12 mV or more | 12.35 mV | | |
-| trim_range_cold and trim_range_hot (stretch) | 12 mV or more | | 10.05 mV, missed | 14.93 mV |
+| trim_range_cold and trim_range_hot (stretch) | 12 mV or more | | 10.30 mV, missed | 14.93 mV |
 
 The class-AB rows, at ab = 1 with the core extracted, in the same run:
 
@@ -96,14 +96,14 @@ The class-AB rows, at ab = 1 with the core extracted, in the same run:
 | wake_time_ab: load held at 0 V or at vdd, 1 and 10 nF | 20 us or less | | 19.98 us | |
 | ready_after_settling_ab: from 0.1 % to rdy, the same wake-ups | 0 us or more | | 0.34 us | |
 | ready_after_settling: the class-A wake_time runs | 0 us or more | | 1.16 us | |
-| powerdown_current_ab | 5 uA or less | | | PD_AB |
+| powerdown_current_ab | 5 uA or less | | | 2.18 uA |
 | model_agreement_ab, 10 nF | 15 % or less | 5.47 % | 4.79 % | 6.05 % (model) |
 
 A wake-up that finds the load discharged charges it at loop close, at 2.3 to 2.6 mA for about a microsecond into 10 nF at tt and ff_hot, where the search itself draws at most 261 uA in any 100 ns. That charge is the load's, and the datasheet gives it under "Class-AB mode" with the other states of the mode.
 
-The model fits the three poles and two zeros of the reversed nested Miller loop to block runs of each stage at the corner and predicts 5.38, 4.07 and 6.90 MHz against the transistors' 5.44, 4.14 and 6.93 MHz, and 88.58, 89.68 and 85.62 dB of gain against 88.57, 89.68 and 85.43 dB. Its phase margin reads 3 to 10 degrees high, because the form leaves out the poles at v2, the stage3 mirror and the switches. The datasheet gives its poles and zeros.
+The model fits the three poles and two zeros of the reversed nested Miller loop to block runs of each stage at the corner and predicts 5.35, 4.05 and 6.84 MHz against the transistors' 5.42, 4.11 and 6.95 MHz in class A at 100 pF, and 1.25, 0.96 and 1.56 MHz against 1.32, 1.01 and 1.66 MHz in class AB at 10 nF. Its second pole carries stage2's finite gain, which makes the inner capacitor act as Cc2 + (Cc1 + Cc2)/A2. Its phase margin reads 3 to 9 degrees high, because the form leaves out the poles at v2, the stage3 mirror, the class-AB drive's mirrors and the switches. The datasheet gives its poles and zeros.
 
-The trim step is a share of the bias current over gm1, so it follows absolute temperature. The same run gives 0.386 mV a step and 12.35 mV of range at tt, 0.314 to 0.337 mV and 10.05 to 10.78 mV over the 8 ss_cold samples, and 0.467 mV and 14.93 mV at ff_hot. The cold range therefore misses the specification's 12 mV by design. The stretch row says so without gating, and the pending list carries it. It still covers the untrimmed error with room to spare: `make trim-yield` (2026-12-25, 23:03 to 23:30 UTC, before the output was parked during the search; the trim and DAC benches hold the loop closed, where the change adds series switches in the output branches and a replica that is off) runs the trim bench over 100 mismatch samples at each corner (untrimmed sigma 0.90, 0.96 and 0.84 mV, smallest range 11.85, 9.79 and 14.41 mV), the DAC over all 64 codes in 40 samples a corner (largest DNL 0.37 of a step) and the model over 1,000 draws a corner, of which every one ends within 0.5 mV (worst 0.252, 0.194 and 0.263 mV). `make wake-record` (2026-12-26, 11:10 to 14:12 UTC) runs 40 wake-ups at ff_hot against the closed-loop levels of their own samples: the worst error after trim is 0.239 mV, 38 wake-ups end on the code of an ideal search on their own levels and two end one code below it on a near tie, and the model on those levels gives 0.31 mV at worst over 1,000 draws. Its record is under "Records outside CI", with `make noise-spectrum`, the input noise from 1 Hz to 10 MHz on the transistors and on the model.
+The trim step is a share of the bias current over gm1, so it follows absolute temperature. The same run gives 0.386 mV a step and 12.35 mV of range at tt, 0.322 to 0.330 mV and 10.30 to 10.57 mV over the 8 ss_cold samples, and 0.467 mV and 14.93 mV at ff_hot. The cold range therefore misses the specification's 12 mV by design. The stretch row says so without gating, and the pending list carries it. It still covers the untrimmed error with room to spare: `make trim-yield` (2026-12-25, 23:03 to 23:30 UTC, before the output was parked during the search; the trim and DAC benches hold the loop closed, where the change adds series switches in the output branches and a replica that is off) runs the trim bench over 100 mismatch samples at each corner (untrimmed sigma 0.90, 0.96 and 0.84 mV, smallest range 11.85, 9.79 and 14.41 mV), the DAC over all 64 codes in 40 samples a corner (largest DNL 0.37 of a step) and the model over 1,000 draws a corner, of which every one ends within 0.5 mV (worst 0.252, 0.194 and 0.263 mV). `make wake-record` (2026-12-26, 11:10 to 14:12 UTC) runs 40 wake-ups at ff_hot against the closed-loop levels of their own samples: the worst error after trim is 0.239 mV, 38 wake-ups end on the code of an ideal search on their own levels and two end one code below it on a near tie, and the model on those levels gives 0.31 mV at worst over 1,000 draws. Its record is under "Records outside CI", with `make noise-spectrum`, the input noise from 1 Hz to 10 MHz on the transistors and on the model.
 
 signoff's table reads "met on the schematic" for every row of this configuration, and its values.csv names the netlist "schematic". The decks do simulate the extracted core: the run's notes list every block taken from a SPICE netlist, and hoylen_core is not among them, and its deck folders hold the extraction, with the fingers of each device merged into one instance. The model's block runs use the schematic leaves of the core, and its transistor loop gain the extraction. The core's own configuration, signoff/hoylen_core.toml, passes DRC, LVS and its dc_gain row on the extraction (85.43 dB worst, at ff_hot) in the same `make test`, and ends SIGNOFF PASS.
 
@@ -115,7 +115,7 @@ Before the corners count as closed, each block's shortest bench was run once at 
 
 While trim is high the output stage is parked: its devices and their drivers carry no current, vout is held by its load, and a replica of the output stage on a small node vrep feeds the comparator. The search itself then draws 121 uA on average at tt in place of 278 uA, and the highest 100 ns average from en to rdy, 456 to 531 uA over the 8 tt samples, falls in the first 100 ns after loop close. At loop close the output devices restart from the level of v2 that the last decision left: in the samples whose last decision leaves v2 low, vout dips by up to 113 mV at tt and 133 mV at ff_hot (100 pF) for about 10 ns and is back within 10 mV after at most 71 ns, and within 0.1 % 0.5 to 0.65 us after loop close, 1.3 us or more before rdy rises. The datasheet gives these states, and the vref pin's, under "Search and loop close".
 
-CI (`.ci/run` on a clean clone of main at commit 3e4ed62, in a new folder, started 2026-12-26, 14:12 UTC, alone on the 8 cores) passed in 2,381 s: the spec check of signoff/hoylen.toml 2,052 s and its four planted faults 257 s, both configurations SIGNOFF PASS, and its values.csv equal to that of the `make test` run above to every digit, for both configurations. It used 15,263 s of user and 54 s of system CPU time, 15,317 CPU s in all against about 16,800 before the whole-IP benches took the merged extraction and trtol 10. On a machine with 2 cores that is about 7,660 s, 128 minutes, if the runs keep both cores busy: over the 120 minutes that CI is held to there, so the pending list carries it (ci-two-cores). The 42 wake runs and the power-down run take about 13,800 s of it in ngspice's analysis time (a wake run 292 to 371 s), and the whole-IP transient notes in doc/ give what each lever took off a run. 40 minutes on 8 cores is within the 60 that CI is held to, and above the 30 that it aims at.
+CI (`.ci/run` on a clean clone of main at commit b7ced02, in a new folder, started 2026-12-26, 19:04 UTC, alone on the 8 cores) passed in 3,252 s: the spec check of signoff/hoylen.toml 2,919 s and its five planted faults 248 s, both configurations SIGNOFF PASS. It used 21,392 s of user and 65 s of system CPU time, 21,457 CPU s in all, against 15,317 before the class-AB mode: its rows add nine wake runs and a power-down run, the larger extracted core costs a fifth more a run, and the class-A runs end 2 us earlier. On a machine with 2 cores that is about 10,730 s, 179 minutes, over the 120 minutes that CI is held to there, so the pending list carries it (ci-two-cores). The 52 wake runs and two power-down runs take about 20,700 s of it in ngspice's analysis time, and the whole-IP transient notes in doc/ give a run's cost. 54 minutes on 8 cores is within the 60 that CI is held to, and above the 30 that it aims at. Later commits change documents, plots and the pending list only.
 
 ## Pins
 
@@ -152,7 +152,7 @@ An en that is high across a rising clock edge starts a full search and cancels a
 | tests/ | unit tests of the measurements, the model, the netlister, the flow's figures, the controller benches, the plots' readers and the layout rule script, their inputs in cases/, and in faults/ the planted faults |
 | doc/ | the datasheet, the design review table, design failures, whole-IP transient notes, the records of the make targets outside CI, plots.py, which draws the datasheet's plots, and the plots and layout pictures |
 
-Five faults are planted, each a patch applied to a copy by signoff: Cc2 returned to v2 in the schematic and the layout (caught by phase_margin, which reads -26.0 deg at 100 pF and -125.7 deg at 50 pF at tt on the extracted core, with three unity crossings each), each bias resistor piece drawn at the length of the whole resistor (caught by unity_gain_frequency, 1.19 MHz at ss_cold), one half of the input pair with its drain open in the layout (caught by LVS), bit 2 of the search decided on the wrong sign of cmp (caught by logic_bench, 544 failures: 272 of the 277 cases on the RTL and 272 on the synthesised netlist) and trim never high (caught by search_cycles). A doubled bias resistor was tried first for the model fault and passes the loop rows, with 2.22 MHz at ss_cold, so the design has margin for half its bias current. The flow places the synthesised netlist that the benches simulate, and its bench runs the logic bench on the routed netlist.
+Six faults are planted, each a patch applied to a copy by signoff: Cc2 returned to v2 in the schematic and the layout (caught by phase_margin, which reads -60.6 deg at 100 pF and -134.2 deg at 50 pF at tt on the extracted core), each bias resistor piece drawn at the length of the whole resistor (caught by unity_gain_frequency, 1.18 MHz at ss_cold), one half of the input pair with its drain open in the layout (caught by LVS), bit 2 of the search decided on the wrong sign of cmp (caught by logic_bench, 750 failures: 375 on the RTL and 375 on the synthesised netlist), trim never high (caught by search_cycles), and Cc1b's switches, dummies and holders driven by the wrong polarity of ab in the schematic and the layout alike, so that Cc1b is in at ab = 0 and out at ab = 1 (caught by phase_margin_ab, 9.2 deg at ff_hot and 10 nF in the run before CI). A doubled bias resistor was tried first for the model fault and passes the loop rows, with 2.22 MHz at ss_cold, so the design has margin for half its bias current. The flow places the synthesised netlist that the benches simulate, and its bench runs the logic bench on the routed netlist.
 
 ## Building and testing
 
