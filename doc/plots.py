@@ -171,7 +171,12 @@ def step(pyplot):
 
 
 def wake(pyplot):
-    path = os.path.join(run_folder("build/plots/wake/spec/wake/tt_*cload_100p*"), "wake.txt")
+    # the hold rows add copies of this run with the load released at once, which differ
+    # from it in name alone
+    folders = [folder for folder in glob.glob("build/plots/wake/spec/wake/tt_*cload_100p*") if "vhold" not in folder]
+    if len(folders) != 1:
+        raise PlotError(f"build/plots/wake/spec/wake: {len(folders)} plain runs at tt and 100 pF, not one")
+    path = os.path.join(folders[0], "wake.txt")
     data = table(path)
     time = [value * 1e6 for value in data["time"]]
     supply = data["vdd_level"][0]
