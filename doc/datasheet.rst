@@ -577,7 +577,7 @@ slowest of the four wake-ups. The drive's start bench begins from a harder state
 pulled to 0.2 V and v1 at its rail, and settles in 4.08 to 4.96 us. A wake-up charges a
 discharged load at loop close, which draws 2.3 to 2.6 mA for about a microsecond into 10 nF;
 the search itself and the closed loop stay under 1.2 mA at tt. While the output slews, the vref
-pin moves through its source resistance, by up to 34 mV through the bench's 1 kOhm, and it is
+pin moves through its source resistance, by up to 34 mV through the bench's 1 kOhm in the CI run, and it is
 back before rdy.
 
 A wake-up with vref from 100 kOhm and 10 pF was run at ab = 1 only on the schematic, before the
@@ -767,31 +767,31 @@ Search and loop close
 ---------------------
 
 Between pd falling and trim rising (E2), the loop runs closed on the code it holds while the
-bias and the stages start, and vout overshoots before the search parks it: from where its load
-held it (24 to 28 mV at tt, 13 to 14 mV at ff_hot and 284 to 304 mV at ss_cold in the benches'
-power-down start) it rises to 0.53 to 0.57 V at tt, 0.40 to 0.43 V at ff_hot and 0.83 to
-0.93 V at ss_cold, 0.24 to 0.60 us after pd falls, and is back within 3 mV of vref 0.45 to
-1.12 us after pd falls, before trim rises at about 3 us (the wake runs of the signoff run named
-above, 100 and 150 pF). rdy is low throughout.
+bias and the stages start, and vout overshoots before the search parks it: it peaks at 0.52 to
+0.54 V at tt, 0.33 to 0.39 V at ff_hot and 0.82 to 0.88 V at ss_cold (the class-A wake runs of
+the CI run named above, 100 and 150 pF, vref 0.3 V). With the search a cycle shorter, trim can
+rise before the overshoot has decayed: in the ss_cold run with en 20 ns before a clock edge the
+search parks vout at 0.675 V. rdy is low throughout.
 
 While trim is high, vout is held by its load where it was: the output devices and their drivers
-carry no current, and the replica drives only vrep. In the run named above vout steps down by
-about 1.5 mV as the output is parked and then drifts with the leakage of the parked stage: at loop
-close it lies 0.9 to 3.5 mV below vref at tt and ss_cold, and 18 to 30 mV below at ff_hot, where it
-drifts down by about 2 mV a microsecond.
+carry no current, and the replica drives only vrep. At loop close vout lies 2 to 12 mV below
+vref at tt, 8 to 14 mV below at ff_hot and up to 26 mV below at ss_cold, apart from the ss_cold
+run above.
 
-At loop close the output devices restart from the level of v2 that the last decision left. Where
-it left v2 high, vout overshoots by up to 22 mV at tt, 35 mV at ss_cold and 47 mV at ss_cold with
-50 pF, within 25 ns of loop close. Where it left v2 low, the output sinks hard for a few
-nanoseconds before the Miller loops pull v2 back: vout dips by up to 113 mV at tt (sample 2 of 8) and 133 mV at ff_hot
-(sample 2), at 100 pF, 7 ns after loop close, rebounds by up to 27 mV and is back within 10 mV of
-vref 71 ns after loop close at worst. A smaller load dips further. In every run vout is within
-0.1 % of its final value 0.51 to 0.65 us after loop close with the 1 kOhm reference source,
-0.91 us (ss_cold) and 1.04 us (tt) with 100 kOhm and 10 pF, and rdy rises 2 us after loop close.
-A load must therefore not use vout before rdy.
+At loop close the output devices restart from the level of v2 that the last decision left.
+Where it left v2 high, vout overshoots by up to 55 mV at tt and 54 mV at ff_hot. Where it left
+v2 low, the output sinks hard for a few nanoseconds before the Miller loops pull v2 back: vout
+dips by up to 157 mV at tt, 182 mV at ff_hot and 105 mV at ss_cold (100 pF, mismatch samples)
+about 12 ns after loop close, and is back within 10 mV of vref after at most 134 ns, or 279 ns
+in the ss_cold run that closes from 0.675 V. In every class-A run vout is within 0.1 % of its
+final value 0.26 to 0.93 us after loop close with the 1 kOhm reference source, 1.16 us (ss_cold)
+and 1.21 us (tt) with 100 kOhm and 10 pF, and rdy rises 2 us after loop close. A load must
+therefore not use vout before rdy.
 
 With vout held at 0 V until loop close (ss_cold, 150 pF, row parked_low_wake_time), the output
-reaches vref in about 0.2 us, overshoots by 22 mV and is within 0.1 % 0.52 us after loop close.
+overshoots by 30 mV and is within 0.1 % 0.85 us after loop close.
+
+The class-AB states are given under "Class-AB mode".
 
 Reference input
 ---------------

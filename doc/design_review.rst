@@ -319,7 +319,8 @@ last column names the row or bench that now covers the case.
        stage2 gain, which leaves 46 deg at 10 nF and ff_hot with the planned Cc1.
      - blocks the class-AB rows
      - Cc1 and the quiescent current sized together at ff_hot: Cc1b of 12.7 pF beside Cc1's
-       4 pF and about 700 uA of quiescent current at tt, held within 30 % by a replica control
+       4 pF and 777 uA of quiescent current at tt (model bench of the CI run of 2026-12-26,
+       19:04 UTC), held within 30 % by a replica control
        whose reference comes from long devices on vbn. The model carries the A2 term.
      - phase_margin_ab at 1 to 10 nF, quiescent_current_ab, model_agreement_ab
    * - 41
@@ -360,8 +361,8 @@ last column names the row or bench that now covers the case.
      - CI gate at risk
      - The cost of one wake run is recorded, and the new rows reuse the runs of the existing
        ones where they can. One extracted class-AB wake run took 456 s of ngspice analysis
-       time against 395 to 456 s for the class-A runs of the same run (eight at a time on 8
-       cores), and the class-A runs end 2 us earlier than before, with rdy.
+       time against 327 to 456 s for the class-A runs in ``make test`` of 2026-12-26, 17:28 UTC
+       (commit 33b5aab, eight at a time on 8 cores), and the class-A runs end 2 us earlier than before, with rdy.
      - CI time in the README; the whole-IP transient notes
    * - 45
      - At loop close the output devices restart from the level of v2 that the last decision

@@ -640,3 +640,46 @@ Fix: the synthesis gives every constant output its own tie cell (the netlist of 
 unchanged, as it has no constant output), and the ac bench sweeps 200 points a decade, where the
 faulty loop reads -134 deg at tt and 50 pF.
 
+Class-AB wake and power-down runs too short for the later rdy
+-------------------------------------------------------------
+
+Seen in the wake bench at ss_cold, ab = 1, on the schematic (2026-12-26, runs started 16:28 UTC) and in the
+power-down bench at ff_hot, ab = 1, in ``make test`` of 17:28 UTC (commit 33b5aab): "the run ends
+too soon after rdy" and "the run ends too soon after pd", so no figure was given.
+
+Cause: rdy rises three cycles later at ab = 1, and the runs kept the class-A length. The power-down
+run then ended exactly 8 us after pd, and the measurement's 8 us window missed by a rounding
+error.
+
+Fix: the wake run ends 1.2 us after the class-AB rdy at the latest clock phase (21.3 us at ab = 1,
+18.3 us at ab = 0), and the power-down run puts pd 2 us later at ab = 1 and keeps 8.5 us after it.
+
+Class-AB search current read across loop close
+----------------------------------------------
+
+Seen in the wake bench at tt, ab = 1, 10 nF, on the extracted core (2026-12-26, 17:07 UTC): the
+highest 100 ns average of the supply from en to rdy read 2,578 uA against the search row's
+1200 uA.
+
+Cause: the bench starts with the load discharged, and with the drive off before the first search
+the loop only pulls vout down, so the loop closes from 29 mV and charges 3 nC into 10 nF in about
+a microsecond. The current is the load's charge, not the part's consumption.
+
+Fix: the class-AB row reads the highest 100 ns average while trim is high (261 uA at tt), as the
+specification's row asks for the search, and the datasheet gives the loop-close charge beside it.
+The class-A row still reads from en to rdy.
+
+Model bench stopped on the extracted class-AB core
+--------------------------------------------------
+
+Seen in the model bench at ff_hot on the extracted core (2026-12-26, 17:26 UTC): it exited with
+"the measured phase leaves 95.9 degrees for the second pole", so no row of it had a figure,
+model_agreement among them.
+
+Cause: the bench derives a second pole from the transistors' phase at the model's own p2, a
+reading aid with no row on it. On the extracted core the phase there holds more than one pole's
+lag, and the derivation raised an error that ended the bench.
+
+Fix: where the lag is not one pole's, that reading aid alone is left out and the log says why;
+every row's figure is printed as before.
+

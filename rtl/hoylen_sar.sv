@@ -14,8 +14,8 @@ module hoylen_sar (
   // ab is not synchronised. It may change only while pd holds every flop in reset, and it
   // is read at the done steps alone, so it is a steady level whenever a flop samples it.
 
-  // while running, step holds the number of the next rising edge plus one (E3 to E19 for
-  // steps 5 to 20), E0 being the first edge that sees en high. The search starts at step 4,
+  // while running, step holds the number of the next rising edge plus one (steps 4 to 20
+  // for E3 to E19), E0 being the first edge that sees en high. The search starts at step 4,
   // with trim and the first equalising pulse together at E2.
   localparam logic [4:0] IDLE     = 5'd0;
   localparam logic [4:0] FIRST    = 5'd4;
