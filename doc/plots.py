@@ -102,9 +102,9 @@ def run_folder_name(parent, load):
     return os.path.basename(run_folder(os.path.join(parent, f"tt_*cload_{load}")))
 
 
-def run_folder(pattern):
-    """The one run folder that matches pattern."""
-    found = sorted(glob.glob(pattern))
+def run_folder(pattern, without=None):
+    """The one run folder that matches pattern, leaving out those whose name holds without."""
+    found = sorted(folder for folder in glob.glob(pattern) if not (without and without in folder))
     if len(found) != 1:
         raise PlotError(f"{pattern}: {len(found)} run folders, not one")
     return found[0]
@@ -140,10 +140,7 @@ def unwrap(phases):
 
 
 def step(pyplot):
-    folders = [folder for folder in glob.glob("build/plots/step/spec/step/tt*") if "cload" not in folder]
-    if len(folders) != 1:
-        raise PlotError(f"build/plots/step/spec/step: {len(folders)} class-A runs at tt, not one")
-    path = os.path.join(folders[0], "step.txt")
+    path = os.path.join(run_folder("build/plots/step/spec/step/tt*", without="cload"), "step.txt")
     data = table(path)
     time = [value * 1e6 for value in data["time"]]
     vout = data["v(vout)"]
@@ -173,10 +170,7 @@ def step(pyplot):
 def wake(pyplot):
     # the hold rows add copies of this run with the load released at once, which differ
     # from it in name alone
-    folders = [folder for folder in glob.glob("build/plots/wake/spec/wake/tt_*cload_100p*") if "vhold" not in folder]
-    if len(folders) != 1:
-        raise PlotError(f"build/plots/wake/spec/wake: {len(folders)} plain runs at tt and 100 pF, not one")
-    path = os.path.join(folders[0], "wake.txt")
+    path = os.path.join(run_folder("build/plots/wake/spec/wake/tt_*cload_100p*", without="vhold"), "wake.txt")
     data = table(path)
     time = [value * 1e6 for value in data["time"]]
     supply = data["vdd_level"][0]
