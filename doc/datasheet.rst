@@ -412,7 +412,7 @@ which is switched in only at ab = 1, are so driven in phase with the NMOS output
 sources and sinks several milliamperes.
 
 Two complementary common sources on one node would set the quiescent current by
-vdd - Vtn - |Vtp|. A replica loop sets it instead. vq, a one-finger copy of the stage3 common
+vdd - Vtn - \|Vtp\|. A replica loop sets it instead. vq, a one-finger copy of the stage3 common
 source carrying its share of the quiescent current, stands for v2 at balance. xabr, a copy of
 xab on vq, shares xab's source node vs, and the loop through xpm, xpc and xns moves vs until
 xabr carries its reference, so that xab carries the same at v2 = vq. The references are long

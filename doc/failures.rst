@@ -360,7 +360,7 @@ diode is widened until it lies within 5 mV of v1 at the three corners, and dummi
 back the switches' channel charge (next entries). The tt divider wake-up then read 0.98 mV.
 
 Replica tripped 25 mV of v2 away from the output's balance
----------------------------------------------------------
+----------------------------------------------------------
 
 Seen in a block run of stage3 and the replica with v2 swept: the replica output crossed vref
 10.7 mV (tt) and 25 mV (ss_cold) of v2 away from the point where the main output current
@@ -573,7 +573,7 @@ xnb) onto lg, which can then be pulled to 0.2 V. xabr sees the same drain voltag
 a finger of xpa, so the quiescent control still matches.
 
 Class-AB output slewed at the PMOS output's limit
-------------------------------------------------
+-------------------------------------------------
 
 Seen in the drive's start bench and in the step bench at ab = 1 on the schematic (2026-12-26):
 with the drive mirrored onto lg, vout still rose into 10 nF at 0.17 V/us at tt with lg at
