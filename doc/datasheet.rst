@@ -1,16 +1,16 @@
 Hoylen datasheet
 ================
 
-Hoylen is a precision reference buffer for IHP SG13G2. It buffers a divided reference of
-0.25 to 0.35 V onto 50 to 150 pF, or onto 1 to 10 nF in its class-AB mode, from a single 1.08
-to 1.32 V supply, over -20 to 85 C, and trims its own input offset to 0.5 mV or less each time
-it wakes. Three plain gain stages give
+Hoylen is a precision reference buffer for IHP SG13G2. It buffers a divided reference of 0.25 to
+0.35 V onto 50 to 150 pF, or onto 1 to 10 nF in its class-AB mode (at 1 nF the loop oscillates
+with ff devices at 1.32 V and -20 C), from a single 1.08 to 1.32 V supply, over -20 to 85 C, and
+trims its own input offset to 0.5 mV or less each time it wakes. Three plain gain stages give
 the loop gain, and reversed nested Miller compensation keeps them stable, with a source follower
 in the inner loop in place of the right-half-plane zero. At wake-up both Miller capacitors are
 switched out, both inputs are tied to vref and the output stage is parked, so the first two
 stages and a small replica of the output stage act as an open-loop comparator, and a
-successive-approximation controller on sg13g2_stdcell searches a 6-bit current trim in the
-first stage from a 1 MHz clock. The loop then closes with the code held.
+successive-approximation controller on sg13g2_stdcell searches a 6-bit current trim in the first
+stage from a 1 MHz clock. The loop then closes with the code held.
 
 ::
 
@@ -50,7 +50,8 @@ Pins
      - reference, 0.25 to 0.35 V
    * - vout
      - output
-     - buffer output, 50 to 150 pF at ab = 0, 1 to 10 nF at ab = 1
+     - buffer output, 50 to 150 pF at ab = 0, 1 to 10 nF at ab = 1 (at 1 nF the loop
+       oscillates with ff devices at 1.32 V and -20 C)
    * - vfb
      - input
      - feedback sense, tied to vout at the load
@@ -66,8 +67,9 @@ Pins
      - asynchronous power-down and controller reset; must be high while vdd rises
    * - ab
      - input
-     - output class: 0 for class A (50 to 150 pF), 1 for class AB (1 to 10 nF); static, and
-       changed only while pd is high
+     - output class: 0 for class A (50 to 150 pF), 1 for class AB (1 to 10 nF) (at 1 nF the
+       loop oscillates with ff devices at 1.32 V and -20 C); static, and changed only while pd
+       is high
    * - rdy
      - output
      - trim done and loop closed
@@ -116,7 +118,7 @@ The pin ab selects the output class. It is read as a level and may change only w
        in this mode.
    * - 1
      - class AB
-     - 1 to 10 nF
+     - 1 to 10 nF (at 1 nF the loop oscillates with ff devices at 1.32 V and -20 C)
      - The class-A bias of lg is cut off, and abdrive pulls the same diode in phase with v2,
        so two PMOS outputs source up to several milliamperes while the NMOS output sinks. A
        replica loop holds the quiescent output current near 780 uA at tt. Cc1b (12.7 pF) is
@@ -157,7 +159,8 @@ sees en high.
 rdy therefore rises 16 clock periods after E0 in class A, 16 to 17 us after en at 1 MHz, and
 19 periods after E0 in class AB, 19 to 20 us after en. The output is within 0.1 % of its final
 value before rdy rises in every run of the wake bench, in both modes (rows
-ready_after_settling and ready_after_settling_ab).
+ready_after_settling and ready_after_settling_ab), except at 1 nF with ff devices at 1.32 V
+and -20 C, where the class-AB loop oscillates.
 
 rdy falls as soon as en rises. An en that is high across a rising clock edge starts a full
 search, and cancels any search still running, and rdy stays low from the rising edge of en until
@@ -433,7 +436,8 @@ ab = 1, lg is clamped to vdd and both PMOS outputs are off, so between pd fallin
 search the loop can only pull vout down. The wake bench starts with the load discharged, and
 vout stands at 17 to 29 mV at loop close at tt and ff_hot, and at 0.31 V at ss_cold, where the
 NMOS output stays off. rdy rises five cycles after loop close, and the output has settled to
-0.1 % before then in every wake run.
+0.1 % before then in every wake run, except at 1 nF with ff devices at 1.32 V and -20 C, where
+the class-AB loop oscillates.
 
 Every figure in the table is from the CI run named under "Electrical characteristics", the
 model's and the quiescent current's from its model bench. The loop rows read the worst margin over every
@@ -522,10 +526,10 @@ unity crossing, and every class-AB loop crosses once.
      - extracted core
    * - supply current, closed loop (uA)
      - 10 nF
-     - 1200 or less
-     - 382.8
-     - 256.5
-     - 550.9
+     - 1200 or less at tt
+     - 984.0
+     - 777.4
+     - 1253.5
      - extracted core
    * - supply current, highest 100 ns of the search (uA)
      - 10 nF
@@ -587,8 +591,11 @@ row holds a divided reference, and the class-A rows on it do not cover the slewi
 
 At 1 nF the loop gain has a peak near 13 MHz, past the unity crossing, and at tt it stands at
 -6.0 dB where the phase passes -180 deg (12.9 MHz, ac bench of the plot below): a gain margin of
-6 dB. No row judges gain margin; the ripple rows at 1 nF read 0 uV, and the open item stands on
-the pending list.
+6 dB. No row judges gain margin; the ripple rows at 1 nF read 0 uV at the three corners, and at
+ff, 1.32 V, -20 C the loop oscillates. Every bench puts 0.5 Ohm between vout and the load
+capacitor: with it a class-AB wake-up at that corner into 1 nF settled before rdy, and with the
+capacitor directly on vout it oscillated after rdy (wake deck with vref from 100 kOhm and 10 pF,
+core extracted, run outside CI on 2026-12-27). The open item stands on the pending list.
 
 .. image:: plot_loop_gain_ab.png
 
@@ -877,9 +884,10 @@ Noise
 -----
 
 The input noise of the closed-loop follower is 47.8 nV/rtHz at 10 kHz at tt, from .noise on the
-extracted core (row input_noise above). Flicker noise dominates below about 40 kHz, where it
-meets a white floor near 23 nV/rtHz, and the density rises again above 1 MHz as the loop gain
-falls. The spectrum from 1 Hz to 10 MHz at the three corners, on the transistors and on the
+extracted core (row input_noise above, met at the three corners; it is also missed at 85 C with
+ss devices at 1.08 V and with tt devices at 1.32 V). Flicker noise dominates below about 40 kHz,
+where it meets a white floor near 23 nV/rtHz, and the density rises again above 1 MHz as the
+loop gain falls. The spectrum from 1 Hz to 10 MHz at the three corners, on the transistors and on the
 model, is recorded in "Records outside CI", section "Input noise spectrum". The model
 is within 3 % of the transistors up to 1 MHz.
 

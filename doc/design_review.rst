@@ -7,7 +7,7 @@ built and the plans for the corners and the drawn core were then reviewed the sa
 to 25), and two cases were met while the core was drawn and extracted (rows 26 and 27). The
 design as built was then read again, with the waveforms of a CI run, together with the plan for
 the parked search and the class-AB mode (rows 28 to 44), and once more on the waveforms of the
-parked design (rows 45 and 46). Each finding below changed the plan or
+parked design (rows 45 to 47). Each finding below changed the plan or
 the circuit, or is marked as belonging to a part that is not built yet. No limit was eased. The
 last column names the row or bench that now covers the case.
 
@@ -389,3 +389,9 @@ last column names the row or bench that now covers the case.
        a park signal from the controller in place of trim at stage3. The datasheet gives the
        excursion; the open item stands on the pending list.
      - the datasheet, section "Search and loop close"
+   * - 47
+     - At ab = 1, 1 nF, ff devices, 1.32 V, -20 C, the class-AB drive's peak past the unity
+       crossing reaches unity: the loop oscillates.
+     - unstable output
+     - Not built; on the pending list.
+     - none

@@ -1,6 +1,6 @@
 # Hoylen
 
-Hoylen is a precision reference buffer for IHP SG13G2 that runs from a single 1.08 to 1.32 V supply and trims its own offset each time it wakes. It buffers a 0.25 to 0.35 V reference onto 50 to 150 pF, or onto 1 to 10 nF with its class-AB output (pin ab). Three plain gain stages give the loop gain, and reversed nested Miller compensation (RNMC) keeps them stable, with a source follower in the inner loop in place of the right-half-plane zero. At wake-up the Miller capacitors are switched out, both inputs are tied to vref and the output stage is parked, so that vout is held by its load and draws no current. The first two stages and a small replica of the output stage then act as an open-loop comparator, and a successive-approximation controller on sg13g2_stdcell searches a 6-bit current trim in the first stage, from a 1 MHz clock.
+Hoylen is a precision reference buffer for IHP SG13G2 that runs from a single 1.08 to 1.32 V supply and trims its own offset each time it wakes. It buffers a 0.25 to 0.35 V reference onto 50 to 150 pF, or onto 1 to 10 nF with its class-AB output (pin ab) (at 1 nF the loop oscillates with ff devices at 1.32 V and -20 C). Three plain gain stages give the loop gain, and reversed nested Miller compensation (RNMC) keeps them stable, with a source follower in the inner loop in place of the right-half-plane zero. At wake-up the Miller capacitors are switched out, both inputs are tied to vref and the output stage is parked, so that vout is held by its load and draws no current. The first two stages and a small replica of the output stage then act as an open-loop comparator, and a successive-approximation controller on sg13g2_stdcell searches a 6-bit current trim in the first stage, from a 1 MHz clock.
 
 ```
 vref ──┬───────────────────────────────── inp
@@ -41,7 +41,7 @@ Every figure below comes from the CI run, `.ci/run` on a clean clone of main at 
 | wake_time, 50 and 150 pF | 20 us or less | | 16.98 us | | met |
 | supply_current | 1200 uA or less | 382.8 uA | | | met |
 | powerdown_current | 5 uA or less | | | 2.14 uA | met |
-| input_noise at 10 kHz (stretch) | 50 nV/rtHz or less | 47.8 | 46.8 | 48.8 | met |
+| input_noise at 10 kHz (stretch) | 50 nV/rtHz or less | 47.8 | 46.8 | 48.8 | met; it is also missed at 85 C with ss devices at 1.08 V and with tt devices at 1.32 V |
 | step_settling (stretch) | 1000 ns or less | 139 ns | 221 ns | 123 ns | met |
 | function_typical, vref 0.25, 0.3, 0.35 V | 0.5 mV or less | 0.127 mV | | | met |
 | function_corners, vref 0.25, 0.3, 0.35 V | 0.5 mV or less | 0.127 mV | 0.106 mV | 0.081 mV | met |
@@ -109,7 +109,7 @@ signoff's table reads "met on the schematic" for every row of this configuration
 
 At ss_cold the ac bench's operating points on the extracted core converge only by source stepping or by ngspice's transient fallback, at every load and reference, and signoff notes it. The model bench's loop of the same extracted core at ss_cold converges by gmin stepping and gives 89.678 dB and 4.135 MHz against the ac bench's 89.673 dB and 4.135 MHz at 100 pF, and the ac bench's own transient holds vout within its ripple limit after a 1 mV step (loop_settles), so the fallback lands on the same operating point.
 
-The wake time is set by the clock. rdy rises 16 clock periods after the first clock edge that sees en in class A, and 19 in class AB, and that edge comes at most one period after en, so the class-A wake_time row holds for any clock of 850 kHz or faster (17 periods within 20 us), and the class-AB wake-up needs the full 1 MHz (20 periods within 20 us, 19.98 us in the bench, whose first edge follows en by 0.98 us). The output has settled to 0.1 % before rdy rises in every wake run, in both modes (rows ready_after_settling and ready_after_settling_ab). The search decisions are shown at 1 MHz only.
+The wake time is set by the clock. rdy rises 16 clock periods after the first clock edge that sees en in class A, and 19 in class AB, and that edge comes at most one period after en, so the class-A wake_time row holds for any clock of 850 kHz or faster (17 periods within 20 us), and the class-AB wake-up needs the full 1 MHz (20 periods within 20 us, 19.98 us in the bench, whose first edge follows en by 0.98 us). The output has settled to 0.1 % before rdy rises in every wake run, in both modes (rows ready_after_settling and ready_after_settling_ab), except at 1 nF with ff devices at 1.32 V and -20 C, where the class-AB loop oscillates. The search decisions are shown at 1 MHz only.
 
 Before the corners count as closed, each block's shortest bench was run once at the crossings of the specification's ranges, outside CI, by `make crossings`: ss devices at 1.08 V and -20 C with passives at their best case, ff devices at 1.08 V and 85 C, ff devices at 1.32 V and 85 C with passives at their worst case, and ss_cold for reference, the core extracted. Its run of 2026-12-26 (12:08 UTC, on commit add9ddc) met every binding row that those benches give: loop gain 83.7 to 91.0 dB and unity-gain frequency 4.08 to 6.41 MHz over vref 0.25 to 0.35 V, phase margin 62.7 deg at worst (ff at 1.08 V, 150 pF) with one unity crossing in every run, bias settled 1.65 us after the supply ramp and 0.47 us after pd at worst, no wrong decision 20 uV from the trip point, and the wake-ups (plain, vref from 100 kOhm with 10 pF, and vout held at 0 V until loop close) trimmed to 0.033 to 0.139 mV with rdy at 18.98 us, 260 to 496 uA in closed loop, at most 616 uA in any 100 ns from en to rdy, and the vref pin within 1.38 mV of its source from loop close to rdy. The trim step there is 0.321 to 0.466 mV and the range 10.27 to 14.91 mV, following temperature as above. The stretch row input_noise reads 50.5 nV/rtHz at ff, 1.32 V, 85 C with the passives at their worst case, 1 % over, and stays on the pending list. doc/ keeps the full record under "Records outside CI", section "Crossings of the specification's ranges". That run predates the class-AB mode, and `make crossings` was not run again on the present design, which adds the class-AB loop rows, the drive's start and one class-AB wake-up from a load held at 0 V at each crossing, and changes the class-A core too (bias decoupling, a wider core, a shorter search). Its figures stand for the earlier design only.
 
