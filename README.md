@@ -115,7 +115,7 @@ Before the corners count as closed, each block's shortest bench was run once at 
 
 While trim is high the output stage is parked: its devices and their drivers carry no current, vout is held by its load, and a replica of the output stage on a small node vrep feeds the comparator. The search itself then draws 121 uA on average at tt in place of 278 uA, and the highest 100 ns average from en to rdy, 456 to 531 uA over the 8 tt samples, falls in the first 100 ns after loop close. At loop close the output devices restart from the level of v2 that the last decision left: in the samples whose last decision leaves v2 low, vout dips by up to 113 mV at tt and 133 mV at ff_hot (100 pF) for about 10 ns and is back within 10 mV after at most 71 ns, and within 0.1 % 0.5 to 0.65 us after loop close, 1.3 us or more before rdy rises. The datasheet gives these states, and the vref pin's, under "Search and loop close".
 
-CI (`.ci/run` on a clean clone of main at commit b7ced02, in a new folder, started 2026-12-26, 19:04 UTC, alone on the 8 cores) passed in 3,252 s: the spec check of signoff/hoylen.toml 2,919 s and its five planted faults 248 s, both configurations SIGNOFF PASS. It used 21,392 s of user and 65 s of system CPU time, 21,457 CPU s in all, against 15,317 before the class-AB mode: its rows add nine wake runs and a power-down run, the larger extracted core costs a fifth more a run, and the class-A runs end 2 us earlier. On a machine with 2 cores that is about 10,730 s, 179 minutes, over the 120 minutes that CI is held to there, so the pending list carries it (ci-two-cores). The 52 wake runs and two power-down runs take about 20,700 s of it in ngspice's analysis time, and the whole-IP transient notes in doc/ give a run's cost. 54 minutes on 8 cores is within the 60 that CI is held to, and above the 30 that it aims at. Later commits change documents, plots, the plot script, the pending list and one comment in the controller's RTL only.
+CI (`.ci/run` on a clean clone of main at commit b7ced02, in a new folder, started 2026-12-26, 19:04 UTC, alone on the 8 cores) passed in 3,252 s: the spec check of signoff/hoylen.toml 2,919 s and its five planted faults 248 s, both configurations SIGNOFF PASS. It used 21,392 s of user and 65 s of system CPU time, 21,457 CPU s in all, against 15,317 before the class-AB mode: its rows add nine wake runs and a power-down run, the larger extracted core costs a fifth more a run, and the class-A runs end 2 us earlier. On a machine with 2 cores that is about 10,730 s, 179 minutes, over the 120 minutes that CI is held to there, so the pending list carries it (ci-two-cores). The 52 wake runs and two power-down runs take about 20,700 s of it in ngspice's analysis time, and the whole-IP transient notes in doc/ give a run's cost. 54 minutes on 8 cores is within the 60 that CI is held to, and above the 30 that it aims at. Later commits change documents, plots, the plot script, the pending list and one comment in the controller's RTL only. CI ran again, `.ci/run` on a clean clone of main at commit 7f29647, whose changes since b7ced02 are of that kind (in a new folder, started 2026-12-27, 04:30 UTC, alone on the 8 cores): both configurations SIGNOFF PASS with the same figures, in 3,614 s (the spec check 3,228 s, its five planted faults 294 s), with 23,714 s of user and 82 s of system CPU time, 23,796 CPU s in all, about 198 minutes on 2 cores. That is 14 s over the 60 minutes that CI is held to on 8 cores, and 11 % more CPU time than the run at b7ced02 for the same circuits and benches; the cause of that difference was not looked into.
 
 ## Pins
 
