@@ -887,9 +887,9 @@ The input noise of the closed-loop follower is 47.8 nV/rtHz at 10 kHz at tt, fro
 extracted core (row input_noise above, met at the three corners; it is also missed at 85 C with
 ss devices at 1.08 V and with tt devices at 1.32 V). Flicker noise dominates below about 40 kHz,
 where it meets a white floor near 23 nV/rtHz, and the density rises again above 1 MHz as the
-loop gain falls. The spectrum from 1 Hz to 10 MHz at the three corners, on the transistors and on the
-model, is recorded in "Records outside CI", section "Input noise spectrum". The model
-is within 3 % of the transistors up to 1 MHz.
+loop gain falls. The spectrum from 1 Hz to 10 MHz at the three corners, on the transistors and
+on the model, is recorded in "Records outside CI", section "Input noise spectrum". The model is
+within 3 % of the transistors up to 1 MHz.
 
 ngspice has no periodic noise analysis, so the noise of the clocked search is an estimate from
 .noise: the stage 1 spectrum, referred to the input, integrated up to pi/2 times the pole of v1
